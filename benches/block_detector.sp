@@ -1,0 +1,128 @@
+* ============================================================================
+* block_detector.sp    Detector decisions, settling and idle current
+* ============================================================================
+
+.param flo    = 1.5e9
+.param tlo    = {1/flo}
+.param edge   = {37.5p*flo}
+.param lead   = 0.01
+.param narrow = 0.23
+.param wide   = 0.27
+.param tstep  = 150n
+.param tcal   = 5n
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+
+* ---------------------------------------------------------------- LO phases
+* Sawtooth in periods, one per phase, and a width control in periods. Each
+* phase is a 50 ohm source with 37.5 ps linear edges (30 ps 10-90%).
+vsaw0 saw0 0 pulse(0 1 {0.00*tlo} {tlo-1p} 1p 0 {tlo})
+vsaw1 saw1 0 pulse(0 1 {0.25*tlo} {tlo-1p} 1p 0 {tlo})
+vsaw2 saw2 0 pulse(0 1 {0.50*tlo} {tlo-1p} 1p 0 {tlo})
+vsaw3 saw3 0 pulse(0 1 {0.75*tlo} {tlo-1p} 1p 0 {tlo})
+
+vw0 width0 0 pwl(0 {narrow} {tstep} {narrow} {tstep+1n} {wide})
+vw1 width1 0 pwl(0 {wide}   {tstep} {wide}   {tstep+1n} {narrow})
+vw2 width2 0 pwl(0 {narrow} {tstep} {narrow} {tstep+1n} {wide})
+vw3 width3 0 pwl(0 {wide}   {tstep} {wide}   {tstep+1n} {narrow})
+
+.func rise(s)    {min(max((s-lead)/edge, 0), 1)}
+.func fall(s, w) {min(max((lead+edge/2+w-s)/edge+0.5, 0), 1)}
+bsrc0 src0 0 v = {vdd}*min(rise(v(saw0)), fall(v(saw0), v(width0)))
+bsrc1 src1 0 v = {vdd}*min(rise(v(saw1)), fall(v(saw1), v(width1)))
+bsrc2 src2 0 v = {vdd}*min(rise(v(saw2)), fall(v(saw2), v(width2)))
+bsrc3 src3 0 v = {vdd}*min(rise(v(saw3)), fall(v(saw3), v(width3)))
+rsrc0 src0 lo0 50
+rsrc1 src1 lo1 50
+rsrc2 src2 lo2 50
+rsrc3 src3 lo3 50
+
+* ---------------------------------------------------------------- control
+* clk_cal rises at 2.5 ns + k*5 ns. sel moves 100 ps after a rising edge
+* and dec is read just before the rising edge two cycles later.
+vclk  clk_src 0 pulse(0 {vdd} 2.5n 30p 30p {tcal/2-30p} {tcal})
+rclk  clk_src clk_cal 50
+
+vsel0 sel0_src 0 pwl(0 0 112.6n 0 112.63n {vdd} 122.6n {vdd} 122.63n 0
++                    132.6n 0 132.63n {vdd} 192.6n {vdd} 192.63n 0
++                    202.6n 0 202.63n {vdd} 212.6n {vdd} 212.63n 0
++                    222.6n 0 222.63n {vdd})
+vsel1 sel1_src 0 pwl(0 0 122.6n 0 122.63n {vdd} 192.6n {vdd} 192.63n 0
++                    212.6n 0 212.63n {vdd})
+rsel0 sel0_src sel0 50
+rsel1 sel1_src sel1 50
+
+ven   en_src 0 pwl(0 {vdd} 270n {vdd} 270.03n 0)
+ren   en_src cmp_en 50
+
+* ---------------------------------------------------------------- device
+xdut lo0 lo1 lo2 lo3 sel0 sel1 cmp_en clk_cal dec vdd vss piestack_detector
+cdec dec 0 5f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(dec) v(lo0) v(clk_cal) v(xdut.pulse0) v(xdut.avg0) v(xdut.avg1)
++ v(xdut.ref) v(xdut.sense) v(xdut.ref_div) i(vdd)
+tran 20p 320n
+
+* reads before the step expect 0101, after it 1010
+meas tran read0a find v(dec) at=112.45n
+meas tran read1a find v(dec) at=122.45n
+meas tran read2a find v(dec) at=132.45n
+meas tran read3a find v(dec) at=142.45n
+meas tran read0b find v(dec) at=202.45n
+meas tran read1b find v(dec) at=212.45n
+meas tran read2b find v(dec) at=222.45n
+meas tran read3b find v(dec) at=232.45n
+meas tran ref_final avg v(xdut.ref_div) from=258.667n to=260n
+let half = ref_final*2
+let reads_before = 1000*(read0a gt half) + 100*(read1a gt half) + 10*(read2a gt half) + (read3a gt half)
+let reads_after = 1000*(read0b gt half) + 100*(read1b gt half) + 10*(read2b gt half) + (read3b gt half)
+print reads_before reads_after
+
+* averager settling 40 ns after the step, phase 0 off the mux from 202.6 ns
+meas tran avg0_settle avg v(xdut.avg0) from=188.667n to=190n
+meas tran avg0_final  avg v(xdut.avg0) from=258.667n to=260n
+meas tran avg1_final  avg v(xdut.avg1) from=258.667n to=260n
+meas tran avg0_ripple pp  v(xdut.avg0) from=250n to=260n
+meas tran sense_mean  avg v(xdut.sense) from=235n to=240n
+meas tran ref_mean    avg v(xdut.ref) from=235n to=240n
+let point = ref_final*4/100
+let settle_pts = (avg0_settle - avg0_final)/point
+let ripple_pts = avg0_ripple/point
+let width0_pct = avg0_final/point
+let width1_pct = avg1_final/point
+let ref_shift_pts = (ref_mean - ref_final)/point
+print settle_pts ripple_pts width0_pct width1_pct ref_shift_pts
+
+* slicer delays on phase 0, 50% crossings
+meas tran lo_rise  when v(lo0)=0.6 rise=1 td=240n
+meas tran out_rise when v(xdut.pulse0)=0.6 rise=1 td=240n
+meas tran lo_fall  when v(lo0)=0.6 fall=1 td=240n
+meas tran out_fall when v(xdut.pulse0)=0.6 fall=1 td=240n
+let delay_rise_ps = (out_rise - lo_rise)*1e12
+let delay_fall_ps = (out_fall - lo_fall)*1e12
+let mismatch_ps = delay_fall_ps - delay_rise_ps
+print delay_rise_ps delay_fall_ps mismatch_ps
+
+* decision after the clk_cal edge at 212.5 ns, dec falls
+meas tran clk_edge when v(clk_cal)=0.6 rise=1 td=210n
+meas tran dec_edge when v(dec)=0.6 fall=1 td=210n
+let dec_delay_ps = (dec_edge - clk_edge)*1e12
+print dec_delay_ps
+
+* supply current, enabled and idle
+meas tran idd_on  avg i(vdd) from=240n to=260n
+meas tran idd_off avg i(vdd) from=300n to=320n
+let idd_on_ua = -idd_on*1e6
+let idd_off_na = -idd_off*1e9
+print idd_on_ua idd_off_na
+
+wrdata wave v(dec) v(clk_cal) v(xdut.sense) v(xdut.ref) v(xdut.avg0) v(xdut.avg1) v(xdut.ref_div)
+rusage cputime
+.endc
+
+.end

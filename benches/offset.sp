@@ -1,0 +1,67 @@
+* ============================================================================
+* offset.sp    Detector trip point against a quarter supply
+* ============================================================================
+
+.param flo    = 1.5e9
+.param tlo    = {1/flo}
+.param edge   = {37.5p*flo}
+.param lead   = 0.01
+.param tcal   = 5n
+.param span   = 0.02
+.param tstart = 60n
+.param tramp  = 120n
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+
+* ---------------------------------------------------------------- LO phase 0
+* The 50% width of lo0 ramps from 23% to 27% and back, one point every
+* 30 ns. Phases 1 to 3 stay low. The width lags into the average by
+* about 9 ns, so the trip point is the mean of the rising and falling trips.
+vsaw0 saw0 0 pulse(0 1 0 {tlo-1p} 1p 0 {tlo})
+vw0   width0 0 pwl(0 {0.25-span} {tstart} {0.25-span} {tstart+tramp} {0.25+span}
++                  {tstart+2*tramp} {0.25-span})
+.func rise(s)    {min(max((s-lead)/edge, 0), 1)}
+.func fall(s, w) {min(max((lead+edge/2+w-s)/edge+0.5, 0), 1)}
+bsrc0 src0 0 v = {vdd}*min(rise(v(saw0)), fall(v(saw0), v(width0)))
+rsrc0 src0 lo0 50
+rlo1  lo1 0 50
+rlo2  lo2 0 50
+rlo3  lo3 0 50
+
+* ---------------------------------------------------------------- control
+vclk  clk_src 0 pulse(0 {vdd} 2.5n 30p 30p {tcal/2-30p} {tcal})
+rclk  clk_src clk_cal 50
+rsel0 sel0 0 50
+rsel1 sel1 0 50
+ven   en_src 0 {vdd}
+ren   en_src cmp_en 50
+
+* ---------------------------------------------------------------- device
+xdut lo0 lo1 lo2 lo3 sel0 sel1 cmp_en clk_cal dec vdd vss piestack_detector
+cdec dec 0 5f
+
+* ---------------------------------------------------------------- measures
+* A trip is placed half a clock period before its deciding edge, in the
+* middle of the interval in which the average crossed.
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(dec) v(vdd)
+tran 20p 300n
+meas tran supply find v(vdd) at=1n
+let mid = supply/2
+meas tran t_up when v(dec)=$&mid rise=1 td=60n
+meas tran t_down when v(dec)=$&mid fall=1 td=180n
+let edge_up = 5n*floor(t_up/5n - 0.5)
+let edge_down = 5n*floor(t_down/5n - 0.5)
+let width_up = 0.23 + 0.04*(edge_up - 60n)/120n
+let width_down = 0.27 - 0.04*(edge_down - 180n)/120n
+let lag_mv = 1000*supply*(width_up - width_down)/2
+let offset_mv = 1000*supply*((width_up + width_down)/2 - 0.25)
+print lag_mv offset_mv
+rusage cputime
+.endc
+
+.end

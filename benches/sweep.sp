@@ -1,0 +1,24 @@
+* piestack sweep: widths at the switch gates for trim codes 0 to 15
+* ============================================================================
+* sweep.sp    Trim characteristic over all sixteen codes
+* ============================================================================
+
+.param flo = 1.5e9
+.include $ROOT/spice/piestack.spice
+.include $ROOT/spice/piestack_wires.spice
+.include $ROOT/benches/include/held_codes.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  tran 10p 10n 0 5p
+  wrdata code$code.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
+end
+quit
+.endc
+
+.end

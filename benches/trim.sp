@@ -1,0 +1,43 @@
+* piestack trim: untrimmed widths under reset, then widths after calibration
+* ============================================================================
+* trim.sp    Pulse widths before and after the start-up search
+* ============================================================================
+
+.param flo      = 1.5e9
+.param tstop    = 500n
+
+.include $ROOT/spice/piestack.spice
+.include $ROOT/spice/piestack_wires.spice
+.include $ROOT/benches/include/calibration_logic.spice
+.include $ROOT/benches/include/calibrated.spice
+
+xlogic clk_cal rst_n dec
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ sel0 sel1 cmp_en done vdd 0 calibration_logic
+
+vclk   clk_src 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+vrf    rf_src  0 0
+
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
++ v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
+.tran 10p {tstop} 0 5p
+
+* Windows: codes are 0 under reset, settled after the search
+.meas tran untrimmed_from_s param='treset-60n'
+.meas tran untrimmed_to_s   param='treset'
+.meas tran trimmed_from_s   param='tstop-40n'
+.meas tran trimmed_to_s     param='tstop'
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata trim.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth)
+.include $ROOT/benches/include/codes.control
+quit
+.endc
+
+.end

@@ -1,0 +1,122 @@
+.. ===========================================================================
+.. design_review.rst    Review findings of the plan and what covers them
+.. ===========================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan by hand and with an ideal model of
+the kernel, and no transistor simulation was run for the review. A second
+review of the plan added cases C1 to C3. Each finding below gives the failing
+case, its severity, the fix or the reason for none, and the run or test that
+covers it. Bench names are those of ``signoff/piestack.toml``.
+
+The findings are listed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A search that keeps a bit while the pulse is wide ends every phase up
+       to one step over 25%, and switches conduct from their threshold, so
+       neighbours overlap at fast_hot and gain drops 2 to 4 dB per point.
+     - serious
+     - The search ends with code + 1, saturating, so every phase ends at or
+       under 25%. Benches print the clearance and largest gap between
+       neighbours at the switch threshold of the corner.
+     - mixer (gain at tt and fast_hot, clearance_pts), trim (clearance_pts)
+   * - R2
+     - The gain budget charged R_on and under-charged bottom-plate
+       capacitance. At 26.8% the slow corner fell to 2.65 to 3.5 dB.
+     - serious
+     - Switches of 30 um (R_on about 20 ohm) keep the bottom plates small. The
+       budget was rebuilt around 3.8 dB.
+     - mixer gain at slow_cold (schematic; extracted core not drawn yet)
+   * - R3
+     - Equation 20 is used outside its range, so the pole at slow_cold and
+       0.5 GHz came out at 14.1 to 14.6 MHz.
+     - serious
+     - C_B sized from transistor runs at both ends of the LO range. C_B is
+       6.7 pF, because 7.5 pF gave 14.85 MHz at slow_cold and 0.5 GHz.
+     - mixer bw_mhz at three corners, 0.5 and 1.5 GHz
+   * - R4
+     - The I/Q difference cancels the even response, so a 2fLO row measured
+       there can never fail.
+     - moderate to serious
+     - The row measures the per-path even mode ((bb0 + bb2) - (bb1 + bb3))/4
+       at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
+     - mixer h2_rejection_db at 0.5 and 1.5 GHz; tests/test_measure.py
+   * - R5
+     - At a first trial of code 8 every phase is narrow, so a dead detector
+       scores 4 of 4.
+     - moderate
+     - The bench holds codes 0, 15, 0, 15, and the first round must keep bit 3
+       exactly on the two wide phases.
+     - calcheck (planted detector fault not built yet, listed)
+   * - R6
+     - The CI budget counted 230 CPU-minutes where the rows need 300 to 380.
+     - moderate
+     - 200 MHz calibration clock, trim row at 1.5 GHz only, codes 0 and 15
+       alone in the range bench, short offset bench.
+     - CI wall time printed by ``.ci/run``, CPU per simulated ns in the README
+   * - R7
+     - Two equal RC sections do not settle in six cycles, and one averager
+       starts at VDD.
+     - moderate
+     - Second section R x10 and C /10, eight cycles of settling, reset held
+       100 ns with the detector enabled.
+     - trim, calcheck
+   * - R8
+     - A PMOS StrongARM resets both outputs low, which sets a NAND latch every
+       cycle, so every code ends at 15.
+     - moderate
+     - NOR SR latch.
+     - calcheck
+   * - R9
+     - Ripple and settling of the averager were under-budgeted.
+     - minor
+     - Impedance-scaled second section, and the row is held at 1.5 GHz, where
+       ripple is smallest.
+     - trim (0.5 GHz set as a make target, not built yet, listed)
+   * - R10
+     - Off switches conduct under negative swing at about -17 dBm at
+       fast_hot, so a linear IIP3 model means nothing.
+     - minor
+     - Gain tones stay at -30 dBm available. The switch I-V goes into the
+       model when it is built.
+     - mixer; model not built yet, listed
+   * - R11
+     - The rise fit reads the pole, 19.7 MHz, where the steady-state -3 dB
+       point is 17.7 MHz.
+     - minor
+     - The figure is the envelope time constant, as the specification
+       defines it. The model will print the -3 dB point beside it.
+     - mixer bw_mhz; model not built yet, listed
+   * - C1
+     - Comparator offset of 2.5 sigma aims the search at 25.6%, so every
+       phase can end overlapping its neighbour, and gain is never simulated
+       with mismatch.
+     - serious
+     - See section 2.
+     - trim clearance_pts over ten mismatch samples at slow_cold
+   * - C2
+     - Codes found at 0.5 GHz are wrong after tuning to 1.5 GHz, because one
+       point is three times longer in time at 0.5 GHz.
+     - serious
+     - Calibration always runs at fLO 1.5 GHz, where a point is the shortest
+       time, and the codes are kept over the LO range.
+     - mixer at 0.5 and 1.0 GHz, which calibrates at 1.5 GHz first
+   * - C3
+     - A slicer that trips below the switch threshold rises far slower than it
+       falls, so the sensed pulse ends tens of points late at 1.5 GHz.
+     - serious
+     - The slicer is a buffered copy of lo_k with matched rise and fall delays
+       that trips near VDD/2, so the average reads the 50% width.
+     - offset, calcheck, trim

@@ -1,0 +1,180 @@
+# ============================================================================
+# measure.py    Gain, bandwidth, tone and pulse-width measurements
+# ============================================================================
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from .wavefile import MeasureError
+
+POINTS_PER_PERIOD = 100.0
+
+
+# ---------------------------------------------------------------------------
+# Sampling
+# ---------------------------------------------------------------------------
+
+def resample(time, values, start, stop, step):
+    """Values on a uniform grid from start to stop, both inside the record."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record "
+                           f"{time[0]:g} to {time[-1]:g}")
+    count = int(round((stop - start) / step)) + 1
+    if count < 16:
+        raise MeasureError("window holds fewer than 16 samples")
+    grid = np.linspace(start, stop, count)
+    return grid, np.interp(grid, time, values)
+
+
+def mean_over(time, values, start, stop, step):
+    grid, sampled = resample(time, values, start, stop, step)
+    return np.trapezoid(sampled, grid) / (stop - start)
+
+
+# ---------------------------------------------------------------------------
+# Baseband quantities
+# ---------------------------------------------------------------------------
+
+def quadrature(bb0, bb1, bb2, bb3):
+    """Per-path I and Q: halved differences of opposite paths."""
+    return (bb0 - bb2) / 2.0, (bb1 - bb3) / 2.0
+
+
+def even_mode(bb0, bb1, bb2, bb3):
+    """Per-path even mode, which cancels the fundamental."""
+    return ((bb0 + bb2) - (bb1 + bb3)) / 4.0
+
+
+def envelope(bb0, bb1, bb2, bb3):
+    in_phase, quad = quadrature(bb0, bb1, bb2, bb3)
+    return np.hypot(in_phase, quad)
+
+
+def gain_db(time, paths, emf, start, stop, step):
+    """Mean I/Q envelope over the window against the source EMF amplitude."""
+    if emf <= 0:
+        raise MeasureError("EMF amplitude must be positive")
+    level = mean_over(time, envelope(*paths), start, stop, step)
+    if level <= 0:
+        raise MeasureError("envelope is zero")
+    return 20.0 * np.log10(level / emf)
+
+
+def _rise(time, level, tau, delay):
+    shifted = np.clip(time - delay, 0.0, None)
+    return level * (1.0 - np.exp(-shifted / tau))
+
+
+def rise_time_constant(time, values, start, stop, step):
+    """Time constant of a first-order rise that begins near start."""
+    grid, sampled = resample(time, values, start, stop, step)
+    offset = grid - start
+    final = np.mean(sampled[-max(4, len(sampled) // 10):])
+    if final <= 0:
+        raise MeasureError("the envelope does not rise")
+    span = stop - start
+    guess = (final, span / 6.0, 0.0)
+    bounds = ((0.0, span / 1000.0, -span / 10.0), (10.0 * final, span, span / 4.0))
+    try:
+        fitted, _ = curve_fit(_rise, offset, sampled, p0=guess, bounds=bounds, maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"rise fit failed ({error})") from None
+    tau = fitted[1]
+    if tau >= span / 3.0:
+        raise MeasureError("the rise does not settle inside the window")
+    return tau
+
+
+def bandwidth_hz(tau):
+    if tau <= 0:
+        raise MeasureError("time constant must be positive")
+    return 1.0 / (2.0 * np.pi * tau)
+
+
+def tone_amplitude(time, values, frequency, start, cycles, step):
+    """Amplitude at a known frequency, fitted over whole cycles with offset and drift."""
+    if cycles < 1:
+        raise MeasureError("the fit needs at least one whole cycle")
+    stop = start + cycles / frequency
+    grid, sampled = resample(time, values, start, stop, step)
+    phase = 2.0 * np.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase),
+                             np.ones_like(grid), grid - start])
+    coefficients, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def rejection_db(fundamental, harmonic):
+    if fundamental <= 0 or harmonic <= 0:
+        raise MeasureError("both amplitudes must be positive")
+    return 20.0 * np.log10(fundamental / harmonic)
+
+
+# ---------------------------------------------------------------------------
+# Pulse widths
+# ---------------------------------------------------------------------------
+
+def crossings(time, values, threshold):
+    """Rising and falling threshold crossings, linearly interpolated."""
+    above = values > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    instants = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return instants[rising], instants[~rising]
+
+
+def pulses(time, values, threshold, start, stop):
+    """(rise, fall) pairs of complete pulses inside the window."""
+    rises, falls = crossings(time, values, threshold)
+    pairs = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if len(later) and later[0] <= stop:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def width_percent(time, values, threshold, period, start, stop):
+    """Mean width of complete pulses in the window, in percent of the period."""
+    pairs = pulses(time, values, threshold, start, stop)
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two complete pulses in the window")
+    return POINTS_PER_PERIOD * float(np.mean([fall - rise for rise, fall in pairs])) / period
+
+
+def worst_error(widths, target=25.0):
+    """Largest distance from the target over all phases, in points."""
+    if len(widths) == 0:
+        raise MeasureError("no widths given")
+    return float(max(abs(width - target) for width in widths))
+
+
+def neighbour_overlaps(time, lo, threshold, period, start, stop):
+    """Signed overlap of each phase's end with the next phase's start, in points.
+
+    Positive is overlap, negative a gap. One entry per start seen in the window.
+    """
+    overlaps = []
+    for phase in range(len(lo)):
+        following = (phase + 1) % len(lo)
+        _, falls = crossings(time, lo[phase], threshold)
+        rises, _ = crossings(time, lo[following], threshold)
+        for rise in rises[(rises >= start) & (rises <= stop)]:
+            if len(falls) == 0:
+                raise MeasureError(f"phase {phase} never ends")
+            near = falls[np.argmin(np.abs(falls - rise))]
+            if abs(near - rise) > period / 4.0:
+                raise MeasureError(f"phase {phase} has no end near the start of phase "
+                                   f"{following} at {rise:g}")
+            overlaps.append(POINTS_PER_PERIOD * (near - rise) / period)
+    if not overlaps:
+        raise MeasureError("no phase starts inside the window")
+    return np.array(overlaps)
+
+
+def code_from_bits(levels, threshold):
+    """Integer code from bit levels, least significant first."""
+    return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)

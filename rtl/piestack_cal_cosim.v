@@ -1,0 +1,31 @@
+// ============================================================================
+// piestack_cal_cosim.v    d_cosim wrapper with one vector each way
+// ============================================================================
+
+// vlnggen reorders scalar ports, so the search is seen through one input
+// vector {clk, rst_n, dec} and one output vector {done, cmp_en, sel, trim}.
+`timescale 1ps/1ps
+
+module piestack_cal_cosim (
+    input  wire [2:0]  in_bus,
+    output wire [19:0] out_bus
+);
+
+    wire [15:0] trim;
+    wire [1:0]  sel;
+    wire        cmp_en;
+    wire        done;
+
+    piestack_cal search (
+        .clk    (in_bus[2]),
+        .rst_n  (in_bus[1]),
+        .dec    (in_bus[0]),
+        .trim   (trim),
+        .sel    (sel),
+        .cmp_en (cmp_en),
+        .done   (done)
+    );
+
+    assign out_bus = {done, cmp_en, sel, trim};
+
+endmodule

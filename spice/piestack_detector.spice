@@ -1,0 +1,142 @@
+* ============================================================================
+* piestack_detector.spice    LO pulse-width detector against a quarter supply
+* ============================================================================
+
+* ---------------------------------------------------------------- slicer
+* Gated buffer of one LO phase. Four inverting stages with equal rise and
+* fall delays, so the output width is the 50% width of lo. With en low the
+* output rests low.
+.subckt piestack_detector_slicer lo en out vdd vss
+xmp1  s1  lo  vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  ; trip near vdd/2 against the stack
+xmp1e s1  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  ; holds s1 high when disabled
+xmn1  s1  lo  n1  vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; small load on the LO driver
+xmn1e n1  en  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; stack equal to the input device
+
+xmp2  s2  s1  vdd vdd sg13_lv_pmos w=5u   l=0.13u ng=2 m=1  ; fan-out about 2
+xmn2  s2  s1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; balanced with the pmos
+
+xmp3  s3  s2  vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=4 m=1  ; fan-out about 3
+xmn3  s3  s2  vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1  ; balanced with the pmos
+
+xmp4  out s3  vdd vdd sg13_lv_pmos w=40u  l=0.13u ng=8 m=1  ; about 100 ohm, small beside R1
+xmn4  out s3  vss vss sg13_lv_nmos w=16u  l=0.13u ng=4 m=1  ; on-resistance equal to the pmos
+.ends piestack_detector_slicer
+
+* ---------------------------------------------------------------- averager
+* Two RC sections. The second has ten times the resistance and a tenth of
+* the capacitance, so it barely loads the first.
+.subckt piestack_detector_averager in out vss
+xr1 in  mid vss rppd w=1u   l=21u  b=0 m=1  ; 5.5 kohm, tau 4 ns with c1
+xc1 mid vss     cap_cmim w=22u l=22u m=1    ; 0.73 pF
+xr2 mid out vss rppd w=0.5u l=105u b=0 m=1  ; 55 kohm, ten times r1
+xc2 out vss     cap_cmim w=7u  l=7u  m=1    ; 74 fF, a tenth of c1
+.ends piestack_detector_averager
+
+* ---------------------------------------------------------------- comparator
+* PMOS-input StrongARM. Evaluates while clkb is low, resets both outputs low.
+.subckt piestack_detector_strongarm inp inn clkb outp outn vdd vss
+xmt  tail clkb vdd  vdd sg13_lv_pmos w=4u  l=0.13u ng=2 m=1  ; tail switch
+xm1  xp   inp  tail vdd sg13_lv_pmos w=8u  l=0.5u  ng=4 m=1  ; area for offset sigma near 1.5 mV
+xm2  xn   inn  tail vdd sg13_lv_pmos w=8u  l=0.5u  ng=4 m=1  ; matched to xm1
+xm3  outn outp xp   vdd sg13_lv_pmos w=2u  l=0.13u ng=1 m=1  ; regeneration
+xm4  outp outn xn   vdd sg13_lv_pmos w=2u  l=0.13u ng=1 m=1  ; regeneration
+xm5  outn outp vss  vss sg13_lv_nmos w=1u  l=0.13u ng=1 m=1  ; regeneration
+xm6  outp outn vss  vss sg13_lv_nmos w=1u  l=0.13u ng=1 m=1  ; regeneration
+xmr1 xp   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; reset
+xmr2 xn   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; reset
+xmr3 outn clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; reset
+xmr4 outp clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; reset
+.ends piestack_detector_strongarm
+
+* ---------------------------------------------------------------- gates
+.subckt piestack_detector_inv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; logic drive
+xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+.ends piestack_detector_inv
+
+.subckt piestack_detector_nor2 a b y vdd vss
+xmpa na  a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; series pull-up
+xmpb y   b na  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; series pull-up
+xmna y   a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+xmnb y   b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+.ends piestack_detector_nor2
+
+.subckt piestack_detector_nor3 a b c y vdd vss
+xmpa na  a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; series pull-up
+xmpb nb  b na  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; series pull-up
+xmpc y   c nb  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1  ; series pull-up
+xmna y   a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+xmnb y   b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+xmnc y   c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
+.ends piestack_detector_nor3
+
+.subckt piestack_detector_nand2 a b y vdd vss
+xmpa y  a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; drives the comparator clock buffer
+xmpb y  b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; drives the comparator clock buffer
+xmna y  a na  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; series pull-down
+xmnb na b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; series pull-down
+.ends piestack_detector_nand2
+
+* ============================================================================
+.subckt piestack_detector lo0 lo1 lo2 lo3 sel0 sel1 cmp_en clk_cal dec vdd vss
+
+* enable
+xenb  cmp_en en_b vdd vss piestack_detector_inv
+xen   en_b   en   vdd vss piestack_detector_inv
+
+* slicers
+xsl0 lo0 en pulse0 vdd vss piestack_detector_slicer
+xsl1 lo1 en pulse1 vdd vss piestack_detector_slicer
+xsl2 lo2 en pulse2 vdd vss piestack_detector_slicer
+xsl3 lo3 en pulse3 vdd vss piestack_detector_slicer
+
+* averagers
+xav0 pulse0 avg0 vss piestack_detector_averager
+xav1 pulse1 avg1 vss piestack_detector_averager
+xav2 pulse2 avg2 vss piestack_detector_averager
+xav3 pulse3 avg3 vss piestack_detector_averager
+
+* select decode
+xs0b sel0 sel0_b vdd vss piestack_detector_inv
+xs1b sel1 sel1_b vdd vss piestack_detector_inv
+xg0  sel1   sel0   en_b gate0 vdd vss piestack_detector_nor3
+xg1  sel1   sel0_b en_b gate1 vdd vss piestack_detector_nor3
+xg2  sel1_b sel0   en_b gate2 vdd vss piestack_detector_nor3
+xg3  sel1_b sel0_b en_b gate3 vdd vss piestack_detector_nor3
+
+* mux
+xmx0 avg0 gate0 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; small charge injection, ron far below r2
+xmx1 avg1 gate1 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
+xmx2 avg2 gate2 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
+xmx3 avg3 gate3 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
+
+* reference
+* Divider with the Thevenin resistance of r1, followed by a copy of the
+* averager and of a mux switch, so kickback settles alike on both inputs.
+* The top pmos has three times the on-resistance of the bottom nmos to keep
+* the ratio exact.
+xpdt div_top en_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 m=1  ; about 90 ohm, 3x xndb
+xrd1 div_top d1      vss rppd w=2u l=56u b=0 m=1  ; 7.35 kohm unit, area for matching
+xrd2 d1      d2      vss rppd w=2u l=56u b=0 m=1  ; unit
+xrd3 d2      ref_div vss rppd w=2u l=56u b=0 m=1  ; unit
+xrd4 ref_div div_bot vss rppd w=2u l=56u b=0 m=1  ; unit
+xndb div_bot en      vss vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1  ; about 30 ohm
+xcr1 ref_div vss         cap_cmim w=22u l=22u m=1   ; as c1
+xrr2 ref_div ref_avg vss rppd w=0.5u l=105u b=0 m=1 ; as r2
+xcr2 ref_avg vss         cap_cmim w=7u l=7u m=1     ; as c2
+xmxr ref_avg en ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummy of the mux switch
+
+* comparator clock
+xck  clk_cal en clkb_n vdd vss piestack_detector_nand2
+xck1 clkb_n clk_d vdd vss piestack_detector_inv
+xck2 clk_d  clkb  vdd vss piestack_detector_inv
+
+* comparator, up when the pulse average is above the reference
+xcmp sense ref clkb up down vdd vss piestack_detector_strongarm
+
+* decision latch
+xq  down q_b q vdd vss piestack_detector_nor2
+xqb up   q   q_b vdd vss piestack_detector_nor2
+xout q_b dec vdd vss piestack_detector_inv
+
+.ends piestack_detector

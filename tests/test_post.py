@@ -1,0 +1,140 @@
+# ============================================================================
+# test_post.py    Bench figures from synthetic tables with known answers
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from piestack import post
+
+FLO = 1.5e9
+VDD = 1.2
+EMF = 0.02
+TONE1, TONE2, SETTLE = 500e-9, 590e-9, 60e-9
+STEP = 1e-12
+
+
+def lo_waves(time, widths, period):
+    waves = []
+    for phase, width in enumerate(widths):
+        start = (0.25 * phase + 0.0) * period
+        position = np.mod(time - start, period)
+        up = np.clip(position / 15e-12, 0, 1)
+        down = np.clip((position - width / 100 * period) / 15e-12, 0, 1)
+        waves.append(VDD * (up - down))
+    return waves
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, data, fmt="%.9e")
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+@pytest.fixture
+def mixer_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time = np.arange(490e-9, 750e-9, STEP)
+    tau, amplitude, even = 8e-9, 0.03, 0.0006
+    rise = amplitude * (1 - np.exp(-np.clip(time - TONE1, 0, None) / tau))
+    harmonic = np.where(time >= TONE2, even * np.sin(2 * np.pi * 10e6 * (time - TONE2)), 0.0)
+    paths = [rise * np.cos(2 * np.pi * 1e6 * time - k * np.pi / 2) + (1 - 2 * (k % 2)) * harmonic
+             for k in range(4)]
+    columns = {"time": time}
+    columns.update({f"v(bb{k})": paths[k] for k in range(4)})
+    columns.update({f"v(xdut.lo{k})": wave
+                    for k, wave in enumerate(lo_waves(time, [24.0, 24.0, 24.0, 23.0], 1 / FLO))})
+    columns["i(vdd)"] = np.full_like(time, -5e-3)
+    columns["v(vth)"] = np.full_like(time, 0.4)
+    write_table(tmp_path / "mixer.dat", columns)
+    (tmp_path / "run.log").write_text(
+        "emf_v               =  2.000000e-02\n"
+        f"tone1_s = {TONE1}\ntone2_s = {TONE2}\nsettle_s = {SETTLE}\ncal_done = 1\n")
+    return tmp_path, dict(tau=tau, amplitude=amplitude, even=even)
+
+
+def test_mixer_figures(mixer_folder, capsys):
+    folder, truth = mixer_folder
+    assert post.main(["mixer", "--folder", str(folder)]) == 0
+    result = figures(capsys.readouterr().out)
+
+    assert result["gain_db"] == pytest.approx(20 * np.log10(truth["amplitude"] / EMF), abs=0.02)
+    assert result["gain_iq_db"] == pytest.approx(result["gain_db"] + 6.02, abs=0.01)
+    assert result["bw_mhz"] == pytest.approx(1 / (2 * np.pi * truth["tau"]) / 1e6, rel=0.03)
+    assert result["h2_rejection_db"] == pytest.approx(
+        20 * np.log10(truth["amplitude"] / truth["even"]), abs=0.1)
+    assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert result["width0_pct"] == pytest.approx(24.0, abs=0.05)
+    assert result["width3_pct"] == pytest.approx(23.0, abs=0.05)
+    # At 50% the gaps are 1 point, and 2 after lo3. At the 0.4 V threshold
+    # each 15 ps edge reaches 2.5 ps further, which takes 0.75 point off each gap.
+    assert result["clearance_pts"] == pytest.approx(0.25, abs=0.05)
+    assert result["gap_pts"] == pytest.approx(1.25, abs=0.05)
+
+
+def test_mixer_fails_without_calibration(mixer_folder, capsys):
+    folder, _ = mixer_folder
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("cal_done = 1", "cal_done = 0"))
+    assert post.main(["mixer", "--folder", str(folder)]) == 1
+    assert "calibration" in capsys.readouterr().err
+
+
+def test_mixer_fails_on_missing_timeline(mixer_folder, capsys):
+    folder, _ = mixer_folder
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("settle_s", "other"))
+    assert post.main(["mixer", "--folder", str(folder)]) == 1
+
+
+def test_mixer_fails_without_flo(mixer_folder, monkeypatch):
+    folder, _ = mixer_folder
+    monkeypatch.delenv("SIGNOFF_FLO")
+    assert post.main(["mixer", "--folder", str(folder)]) == 1
+
+
+@pytest.fixture
+def code_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time = np.arange(0, 10e-9, 0.5e-12)
+    for code in range(16):
+        # phase 2 has one uneven step, between codes 7 and 8
+        widths = [28.0 - 0.4 * code, 28.0 - 0.4 * code,
+                  28.0 - 0.4 * code - (0.9 if code >= 8 else 0.0), 27.5 - 0.4 * code]
+        columns = {"time": time}
+        columns.update({f"v(xdut.lo{k})": wave
+                        for k, wave in enumerate(lo_waves(time, widths, 1 / FLO))})
+        write_table(tmp_path / f"code{code}.dat", columns)
+    return tmp_path
+
+
+def test_sweep_finds_largest_step(code_folder, capsys):
+    assert post.main(["sweep", "--folder", str(code_folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["step_max_pts"] == pytest.approx(1.3, abs=0.05)
+    assert result["step_min_pts"] == pytest.approx(0.4, abs=0.05)
+
+
+def test_range_margin_is_worst_phase(code_folder, capsys):
+    assert post.main(["range", "--folder", str(code_folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    # code 15: 22.0, 22.0, 21.1, 21.5 percent
+    assert result["range_margin_pts"] == pytest.approx(3.0, abs=0.05)
+    assert result["range_min_pts"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_range_fails_on_missing_code(code_folder):
+    (code_folder / "code15.dat").unlink()
+    assert post.main(["range", "--folder", str(code_folder)]) == 1
