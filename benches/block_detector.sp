@@ -17,7 +17,8 @@ vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phases
 * Sawtooth in periods, one per phase, and a width control in periods. Each
-* phase is a 50 ohm source with 37.5 ps linear edges (30 ps 10-90%).
+* phase is a 50 ohm source with 37.5 ps linear edges (30 ps 10-90%). The
+* LO stops at 330 ns for the static current.
 vsaw0 saw0 0 pulse(0 1 {0.00*tlo} {tlo-1p} 1p 0 {tlo})
 vsaw1 saw1 0 pulse(0 1 {0.25*tlo} {tlo-1p} 1p 0 {tlo})
 vsaw2 saw2 0 pulse(0 1 {0.50*tlo} {tlo-1p} 1p 0 {tlo})
@@ -28,12 +29,13 @@ vw1 width1 0 pwl(0 {wide}   {tstep} {wide}   {tstep+1n} {narrow})
 vw2 width2 0 pwl(0 {narrow} {tstep} {narrow} {tstep+1n} {wide})
 vw3 width3 0 pwl(0 {wide}   {tstep} {wide}   {tstep+1n} {narrow})
 
+vlo_on lo_on 0 pwl(0 1 330n 1 330.03n 0)
 .func rise(s)    {min(max((s-lead)/edge, 0), 1)}
 .func fall(s, w) {min(max((lead+edge/2+w-s)/edge+0.5, 0), 1)}
-bsrc0 src0 0 v = {vdd}*min(rise(v(saw0)), fall(v(saw0), v(width0)))
-bsrc1 src1 0 v = {vdd}*min(rise(v(saw1)), fall(v(saw1), v(width1)))
-bsrc2 src2 0 v = {vdd}*min(rise(v(saw2)), fall(v(saw2), v(width2)))
-bsrc3 src3 0 v = {vdd}*min(rise(v(saw3)), fall(v(saw3), v(width3)))
+bsrc0 src0 0 v = {vdd}*v(lo_on)*min(rise(v(saw0)), fall(v(saw0), v(width0)))
+bsrc1 src1 0 v = {vdd}*v(lo_on)*min(rise(v(saw1)), fall(v(saw1), v(width1)))
+bsrc2 src2 0 v = {vdd}*v(lo_on)*min(rise(v(saw2)), fall(v(saw2), v(width2)))
+bsrc3 src3 0 v = {vdd}*v(lo_on)*min(rise(v(saw3)), fall(v(saw3), v(width3)))
 rsrc0 src0 lo0 50
 rsrc1 src1 lo1 50
 rsrc2 src2 lo2 50
@@ -64,9 +66,11 @@ cdec dec 0 5f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(dec) v(lo0) v(clk_cal) v(xdut.pulse0) v(xdut.avg0) v(xdut.avg1)
+save v(vdd) v(dec) v(lo0) v(clk_cal) v(xdut.pulse0) v(xdut.avg0) v(xdut.avg1)
 + v(xdut.ref) v(xdut.sense) v(xdut.ref_div) i(vdd)
-tran 20p 320n
+tran 20p 400n
+meas tran supply find v(vdd) at=1n
+let mid = supply/2
 
 * reads before the step expect 0101, after it 1010
 meas tran read0a find v(dec) at=112.45n
@@ -83,7 +87,7 @@ let reads_before = 1000*(read0a gt half) + 100*(read1a gt half) + 10*(read2a gt 
 let reads_after = 1000*(read0b gt half) + 100*(read1b gt half) + 10*(read2b gt half) + (read3b gt half)
 print reads_before reads_after
 
-* averager settling 40 ns after the step, phase 0 off the mux from 202.6 ns
+* averager settling 40 ns after the width step, against 110 ns after it
 meas tran avg0_settle avg v(xdut.avg0) from=188.667n to=190n
 meas tran avg0_final  avg v(xdut.avg0) from=258.667n to=260n
 meas tran avg1_final  avg v(xdut.avg1) from=258.667n to=260n
@@ -99,30 +103,38 @@ let ref_shift_pts = (ref_mean - ref_final)/point
 print settle_pts ripple_pts width0_pct width1_pct ref_shift_pts
 
 * slicer delays on phase 0, 50% crossings
-meas tran lo_rise  when v(lo0)=0.6 rise=1 td=240n
-meas tran out_rise when v(xdut.pulse0)=0.6 rise=1 td=240n
-meas tran lo_fall  when v(lo0)=0.6 fall=1 td=240n
-meas tran out_fall when v(xdut.pulse0)=0.6 fall=1 td=240n
+meas tran lo_rise  when v(lo0)=$&mid rise=1 td=240n
+meas tran out_rise when v(xdut.pulse0)=$&mid rise=1 td=240n
+meas tran lo_fall  when v(lo0)=$&mid fall=1 td=240n
+meas tran out_fall when v(xdut.pulse0)=$&mid fall=1 td=240n
 let delay_rise_ps = (out_rise - lo_rise)*1e12
 let delay_fall_ps = (out_fall - lo_fall)*1e12
 let mismatch_ps = delay_fall_ps - delay_rise_ps
 print delay_rise_ps delay_fall_ps mismatch_ps
 
-* decision after the clk_cal edge at 212.5 ns, dec falls
-meas tran clk_edge when v(clk_cal)=0.6 rise=1 td=210n
-meas tran dec_edge when v(dec)=0.6 fall=1 td=210n
+* decision after the clk_cal edge at 207.5 ns, dec falls
+meas tran clk_edge when v(clk_cal)=$&mid rise=1 td=205n
+meas tran dec_edge when v(dec)=$&mid fall=1 td=205n
 let dec_delay_ps = (dec_edge - clk_edge)*1e12
 print dec_delay_ps
 
-* supply current, enabled and idle
-meas tran idd_on  avg i(vdd) from=240n to=260n
-meas tran idd_off avg i(vdd) from=300n to=320n
-let idd_on_ua = -idd_on*1e6
-let idd_off_na = -idd_off*1e9
-print idd_on_ua idd_off_na
+* error on the comparator inputs one cycle after sel moved from 27% to 23%,
+* against the same clock phase eight cycles later
+let difference = v(xdut.sense) - v(xdut.ref)
+meas tran diff_early find difference at=227.45n
+meas tran diff_late  find difference at=262.45n
+let sel_error_pts = (diff_early - diff_late)/point
+print sel_error_pts
 
-wrdata wave v(dec) v(clk_cal) v(xdut.sense) v(xdut.ref) v(xdut.avg0) v(xdut.avg1) v(xdut.ref_div)
-rusage cputime
+* supply current enabled, disabled with the LO running, and static
+meas tran idd_on  avg i(vdd) from=240n to=260n
+meas tran idd_lo avg i(vdd) from=300n to=330n
+meas tran idd_off avg i(vdd) from=360n to=400n
+let idd_on_ua = -idd_on*1e6
+let idd_lo_na = -idd_lo*1e9
+let idd_off_na = -idd_off*1e9
+print idd_on_ua idd_lo_na idd_off_na
+
 .endc
 
 .end

@@ -6,11 +6,12 @@
 .param flo      = 1.5e9
 .param fcal     = 1.5e9
 .param emf      = 20m
-.param tswitch  = 480n
-.param tone1    = 500n
-.param tone2    = 590n
+.param tswitch  = 455n
+.param tone1    = 470n
+.param tone2    = 470n
 .param settle   = 60n
-.param tstop    = 750n
+.param window   = 30n
+.param tstop    = 635n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -28,20 +29,23 @@ vclk_cal clk_cal2x 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*fcal)-30p} {1/(2*fcal)})
 vclk_lo  clk_lo2x  0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p}  {1/(2*flo)})
 bclk     clk_src   0 v = time < tswitch ? v(clk_cal2x) : v(clk_lo2x)
 
-* Tone at fLO + 1 MHz, then a tone at 2fLO + 10 MHz added, 20 mV EMF each
+* Tones at fLO + 1 MHz and 2fLO + 10 MHz, 20 mV EMF each. They start
+* together to keep the run short. I and Q cancel the even mode, and the
+* even mode cancels I and Q, so neither tone disturbs the other's figure.
 brf      rf_src 0 v = (time >= tone1 ? emf*sin(2*pi*(flo+1e6)*(time-tone1)) : 0)
 +                   + (time >= tone2 ? emf*sin(2*pi*(2*flo+10e6)*(time-tone2)) : 0)
 
 .save v(bb0) v(bb1) v(bb2) v(bb3) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + i(vdd) v(vth) v(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
-.tran 10p {tstop} 490n 5p
+.tran 10p {tstop} 460n 5p
 
 * Timeline for the figures
 .meas tran emf_v    param='emf'
 .meas tran tone1_s  param='tone1'
 .meas tran tone2_s  param='tone2'
 .meas tran settle_s param='settle'
+.meas tran window_s param='window'
 
 .control
 set num_threads=1

@@ -7,18 +7,22 @@
 .param edge   = {37.5p*flo}
 .param lead   = 0.01
 .param tcal   = 5n
-.param span   = 0.02
-.param tstart = 60n
-.param tramp  = 120n
+.param span   = 0.016
+.param tstart = 40n
+.param tramp  = 96n
+.csparam tstart = {tstart}
+.csparam tramp  = {tramp}
+.csparam span   = {span}
+.csparam tcal   = {tcal}
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
-* The 50% width of lo0 ramps from 23% to 27% and back, one point every
+* The 50% width of lo0 ramps from 23.4% to 26.6% and back, one point every
 * 30 ns. Phases 1 to 3 stay low. The width lags into the average by
-* about 9 ns, so the trip point is the mean of the rising and falling trips.
+* about 10 ns, so the trip point is the mean of the rising and falling trips.
 vsaw0 saw0 0 pulse(0 1 0 {tlo-1p} 1p 0 {tlo})
 vw0   width0 0 pwl(0 {0.25-span} {tstart} {0.25-span} {tstart+tramp} {0.25+span}
 +                  {tstart+2*tramp} {0.25-span})
@@ -49,19 +53,20 @@ cdec dec 0 5f
 .control
 set num_threads=1
 save v(dec) v(vdd)
-tran 20p 300n
+let stop = tstart + 2*tramp
+tran 20p $&stop
 meas tran supply find v(vdd) at=1n
 let mid = supply/2
-meas tran t_up when v(dec)=$&mid rise=1 td=60n
-meas tran t_down when v(dec)=$&mid fall=1 td=180n
-let edge_up = 5n*floor(t_up/5n - 0.5)
-let edge_down = 5n*floor(t_down/5n - 0.5)
-let width_up = 0.23 + 0.04*(edge_up - 60n)/120n
-let width_down = 0.27 - 0.04*(edge_down - 180n)/120n
+let turn = tstart + tramp
+meas tran t_up when v(dec)=$&mid rise=1 td=$&tstart
+meas tran t_down when v(dec)=$&mid fall=1 td=$&turn
+let edge_up = tcal*floor(t_up/tcal - 0.5)
+let edge_down = tcal*floor(t_down/tcal - 0.5)
+let width_up = 0.25 - span + 2*span*(edge_up - tstart)/tramp
+let width_down = 0.25 + span - 2*span*(edge_down - turn)/tramp
 let lag_mv = 1000*supply*(width_up - width_down)/2
 let offset_mv = 1000*supply*((width_up + width_down)/2 - 0.25)
 print lag_mv offset_mv
-rusage cputime
 .endc
 
 .end

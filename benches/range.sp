@@ -16,7 +16,7 @@ foreach code 0 15
   alterparam code = $code
   reset
   tran 10p 12n 0 5p
-  wrdata code$code.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
+  wrdata code$code v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 end
 quit
 .endc

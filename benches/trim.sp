@@ -27,8 +27,8 @@ vrf    rf_src  0 0
 * Windows: codes are 0 under reset, settled after the search
 .meas tran untrimmed_from_s param='treset-60n'
 .meas tran untrimmed_to_s   param='treset'
-.meas tran trimmed_from_s   param='tstop-40n'
-.meas tran trimmed_to_s     param='tstop'
+.meas tran trimmed_from_s   param='tstop-42n'
+.meas tran trimmed_to_s     param='tstop-2n'
 
 .control
 set num_threads=1

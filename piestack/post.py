@@ -93,20 +93,21 @@ def mixer(folder):
     tone1 = logged(figures, "tone1_s")
     tone2 = logged(figures, "tone2_s")
     settle = logged(figures, "settle_s")
+    window = logged(figures, "window_s")
     if logged(figures, "cal_done") != 1:
         raise MeasureError("calibration did not finish before the tones")
 
     time = column(table, "time")
     paths = [column(table, f"v(bb{path})") for path in range(4)]
     period = 1.0 / flo
-    gain_start, gain_stop = tone1 + settle, tone2
+    gain_start, gain_stop = tone1 + settle, tone1 + settle + window
 
     gain = measure.gain_db(time, paths, emf, gain_start, gain_stop, STEP)
     print_figure("gain_db", gain)
     print_figure("gain_iq_db", gain + 20 * np.log10(2))
 
     level = measure.envelope(*paths)
-    tau = measure.rise_time_constant(time, level, tone1, tone2, STEP)
+    tau = measure.rise_time_constant(time, level, tone1, gain_stop, STEP)
     print_figure("bw_mhz", measure.bandwidth_hz(tau) / 1e6)
 
     fundamental = measure.mean_over(time, level, gain_start, gain_stop, STEP)
@@ -146,7 +147,7 @@ def code_widths(folder, codes, vdd, period):
     """Widths of every phase at each held code, from one table per code."""
     widths = {}
     for code in codes:
-        table = read_table(Path(folder, f"code{code}.dat"))
+        table = read_table(Path(folder, f"code{code}"))
         time = column(table, "time")
         start = time[0] + 0.25 * (time[-1] - time[0])
         widths[code] = widths_in(table, vdd, period, start, time[-1])

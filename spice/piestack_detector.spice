@@ -3,41 +3,52 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- slicer
-* Gated buffer of one LO phase. Four inverting stages with equal rise and
-* fall delays, so the output width is the 50% width of lo. With en low the
+* Gated buffer of one LO phase, two stages with equal rise and fall delays,
+* so the output width is the 50% width of lo. Delay mismatch scales with the
+* total delay, which is why there are only two stages. With en low the
 * output rests low.
 .subckt piestack_detector_slicer lo en out vdd vss
-xmp1  s1  lo  vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  ; trip near vdd/2 against the stack
+xmp1  s1  lo  vdd vdd sg13_lv_pmos w=6.7u l=0.13u ng=2 m=1  ; rise and fall delays equal within 1.5 ps over corners
 xmp1e s1  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  ; holds s1 high when disabled
-xmn1  s1  lo  n1  vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; small load on the LO driver
-xmn1e n1  en  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; stack equal to the input device
+xmn1  s1  lo  n1  vss sg13_lv_nmos w=4u   l=0.13u ng=2 m=1  ; area against delay mismatch
+xmn1e n1  en  vss vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1  ; wide, so the stack costs little
 
-xmp2  s2  s1  vdd vdd sg13_lv_pmos w=5u   l=0.13u ng=2 m=1  ; fan-out about 2
-xmn2  s2  s1  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; balanced with the pmos
-
-xmp3  s3  s2  vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=4 m=1  ; fan-out about 3
-xmn3  s3  s2  vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1  ; balanced with the pmos
-
-xmp4  out s3  vdd vdd sg13_lv_pmos w=40u  l=0.13u ng=8 m=1  ; about 100 ohm, small beside R1
-xmn4  out s3  vss vss sg13_lv_nmos w=16u  l=0.13u ng=4 m=1  ; on-resistance equal to the pmos
+xmp2  out s1  vdd vdd sg13_lv_pmos w=20u  l=0.13u ng=4 m=1  ; about 200 ohm, small beside r1
+xmn2  out s1  vss vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1  ; on-resistance equal to the pmos
 .ends piestack_detector_slicer
 
 * ---------------------------------------------------------------- averager
-* Two RC sections. The second has ten times the resistance and a tenth of
-* the capacitance, so it barely loads the first.
+* Two RC sections of 4 ns each. c2 is held near ten times the preamplifier
+* input, so a change of sel shares little charge. The second section then
+* loads the first, and the slow pole moves to about 7 ns, still settled
+* within eight clk_cal cycles.
 .subckt piestack_detector_averager in out vss
 xr1 in  mid vss rppd w=1u   l=21u  b=0 m=1  ; 5.5 kohm, tau 4 ns with c1
 xc1 mid vss     cap_cmim w=22u l=22u m=1    ; 0.73 pF
-xr2 mid out vss rppd w=0.5u l=105u b=0 m=1  ; 55 kohm, ten times r1
-xc2 out vss     cap_cmim w=7u  l=7u  m=1    ; 74 fF, a tenth of c1
+xr2 mid out vss rppd w=1u   l=71u  b=0 m=1  ; 18.5 kohm, tau 4 ns with c2
+xc2 out vss     cap_cmim w=12u l=12u m=1    ; 0.22 pF, ten times the mux node
 .ends piestack_detector_averager
 
 * ---------------------------------------------------------------- comparator
+* Static PMOS pair ahead of the StrongARM. Its input devices never leave
+* saturation, so the latch's kickback barely reaches the averagers.
+.subckt piestack_detector_preamp inp inn en outp outn vdd vss
+xmbu pbias en    vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  ; turns the tail off when disabled
+xmb  pbias pbias vdd  vdd sg13_lv_pmos w=2u   l=1u    ng=1 m=1  ; mirror reference
+xrb  pbias nbias vss  rppd w=0.5u l=52u b=0 m=1                 ; 27 kohm, about 20 uA
+xmbs nbias en    vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  ; bias off when disabled
+xmt  tail  pbias vdd  vdd sg13_lv_pmos w=2u   l=1u    ng=1 m=1  ; 20 uA tail
+xm1  outn  inp   tail vdd sg13_lv_pmos w=8u   l=0.5u  ng=4 m=1  ; area for offset sigma near 1.5 mV
+xm2  outp  inn   tail vdd sg13_lv_pmos w=8u   l=0.5u  ng=4 m=1  ; matched to xm1
+xr1  outn  vss   vss  rppd w=1u l=173u b=0 m=1                  ; 45 kohm, gain near 5
+xr2  outp  vss   vss  rppd w=1u l=173u b=0 m=1                  ; matched to xr1
+.ends piestack_detector_preamp
+
 * PMOS-input StrongARM. Evaluates while clkb is low, resets both outputs low.
 .subckt piestack_detector_strongarm inp inn clkb outp outn vdd vss
 xmt  tail clkb vdd  vdd sg13_lv_pmos w=4u  l=0.13u ng=2 m=1  ; tail switch
-xm1  xp   inp  tail vdd sg13_lv_pmos w=8u  l=0.5u  ng=4 m=1  ; area for offset sigma near 1.5 mV
-xm2  xn   inn  tail vdd sg13_lv_pmos w=8u  l=0.5u  ng=4 m=1  ; matched to xm1
+xm1  xp   inp  tail vdd sg13_lv_pmos w=4u  l=0.25u ng=2 m=1  ; offset divided by the preamp gain
+xm2  xn   inn  tail vdd sg13_lv_pmos w=4u  l=0.25u ng=2 m=1  ; matched to xm1
 xm3  outn outp xp   vdd sg13_lv_pmos w=2u  l=0.13u ng=1 m=1  ; regeneration
 xm4  outp outn xn   vdd sg13_lv_pmos w=2u  l=0.13u ng=1 m=1  ; regeneration
 xm5  outn outp vss  vss sg13_lv_nmos w=1u  l=0.13u ng=1 m=1  ; regeneration
@@ -105,7 +116,7 @@ xg2  sel1_b sel0   en_b gate2 vdd vss piestack_detector_nor3
 xg3  sel1_b sel0_b en_b gate3 vdd vss piestack_detector_nor3
 
 * mux
-xmx0 avg0 gate0 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; small charge injection, ron far below r2
+xmx0 avg0 gate0 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; small charge injection, settles the preamp gate in 0.1 ns
 xmx1 avg1 gate1 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
 xmx2 avg2 gate2 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
 xmx3 avg3 gate3 sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmx0
@@ -122,9 +133,12 @@ xrd3 d2      ref_div vss rppd w=2u l=56u b=0 m=1  ; unit
 xrd4 ref_div div_bot vss rppd w=2u l=56u b=0 m=1  ; unit
 xndb div_bot en      vss vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1  ; about 30 ohm
 xcr1 ref_div vss         cap_cmim w=22u l=22u m=1   ; as c1
-xrr2 ref_div ref_avg vss rppd w=0.5u l=105u b=0 m=1 ; as r2
-xcr2 ref_avg vss         cap_cmim w=7u l=7u m=1     ; as c2
-xmxr ref_avg en ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummy of the mux switch
+xrr2 ref_div ref_avg vss rppd w=1u l=71u b=0 m=1   ; as r2
+xcr2 ref_avg vss         cap_cmim w=12u l=12u m=1   ; as c2
+xmxr ref_avg en  ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummy of the mux switch
+xmd1 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummies of the three off switches
+xmd2 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmd1
+xmd3 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmd1
 
 * comparator clock
 xck  clk_cal en clkb_n vdd vss piestack_detector_nand2
@@ -132,7 +146,8 @@ xck1 clkb_n clk_d vdd vss piestack_detector_inv
 xck2 clk_d  clkb  vdd vss piestack_detector_inv
 
 * comparator, up when the pulse average is above the reference
-xcmp sense ref clkb up down vdd vss piestack_detector_strongarm
+xpre sense ref en amp_p amp_n vdd vss piestack_detector_preamp
+xcmp amp_p amp_n clkb up down vdd vss piestack_detector_strongarm
 
 * decision latch
 xq  down q_b q vdd vss piestack_detector_nor2

@@ -60,7 +60,7 @@ def mixer_folder(tmp_path, monkeypatch):
     write_table(tmp_path / "mixer.dat", columns)
     (tmp_path / "run.log").write_text(
         "emf_v               =  2.000000e-02\n"
-        f"tone1_s = {TONE1}\ntone2_s = {TONE2}\nsettle_s = {SETTLE}\ncal_done = 1\n")
+        f"tone1_s = {TONE1}\ntone2_s = {TONE2}\nsettle_s = {SETTLE}\nwindow_s = 30e-9\ncal_done = 1\n")
     return tmp_path, dict(tau=tau, amplitude=amplitude, even=even)
 
 
@@ -116,7 +116,7 @@ def code_folder(tmp_path, monkeypatch):
         columns = {"time": time}
         columns.update({f"v(xdut.lo{k})": wave
                         for k, wave in enumerate(lo_waves(time, widths, 1 / FLO))})
-        write_table(tmp_path / f"code{code}.dat", columns)
+        write_table(tmp_path / f"code{code}", columns)
     return tmp_path
 
 
@@ -136,5 +136,5 @@ def test_range_margin_is_worst_phase(code_folder, capsys):
 
 
 def test_range_fails_on_missing_code(code_folder):
-    (code_folder / "code15.dat").unlink()
+    (code_folder / "code15").unlink()
     assert post.main(["range", "--folder", str(code_folder)]) == 1

@@ -34,4 +34,3 @@ xdut rf bb0 bb1 bb2 bb3 clk2x
 ivth   bench vth 770n
 xmvth  vth vth 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-.option method=gear reltol=1e-4

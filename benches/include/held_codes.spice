@@ -35,5 +35,4 @@ cload1 bb1 0 0.5p
 cload2 bb2 0 0.5p
 cload3 bb3 0 0.5p
 
-.option method=gear reltol=1e-4
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
