@@ -104,7 +104,7 @@ The findings are listed in this table.
        phase can end overlapping its neighbour, and gain is never simulated
        with mismatch.
      - serious
-     - See section 2.
+     - See the second review below.
      - trim clearance_pts over ten mismatch samples at slow_cold
    * - C2
      - Codes found at 0.5 GHz are wrong after tuning to 1.5 GHz, because one
@@ -120,3 +120,41 @@ The findings are listed in this table.
      - The slicer is a buffered copy of lo_k with matched rise and fall delays
        that trips near VDD/2, so the average reads the 50% width.
      - offset, calcheck, trim
+
+Second review of the plan
+-------------------------
+
+Three cases were worked through the plan by reading, and were then run on
+the first transistor cut. The runs named below are those of the sign-off
+configuration at the stated corner, on the schematic with estimated wire
+loads.
+
+C1, comparator offset and overlap under mismatch
+   The plan trimmed the conduction window with a slicer set below the switch
+   threshold, and simulated gain only without mismatch. The slicer is now a
+   matched buffer that reads the 50% width (C3), and the search still ends on
+   the narrow side. The clearance between neighbours at the switch threshold
+   is printed by every mixer and trim run, and the project's own row
+   ``trim_clearance`` holds it over the ten mismatch samples of the trim
+   bench at slow_cold. Non-overlap gating in the phase generator, which the
+   case proposed, was not built, because a gate that holds each phase until
+   its neighbour has fallen also clamps an untrimmed pulse below 25%, and
+   calcheck then cannot tell a dead detector from a working one. Gain over
+   mismatch samples is not simulated, because a whole-circuit mixer run costs
+   about 25 CPU-minutes.
+
+C2, codes found at one LO frequency and used at another
+   The case held for the plan, which calibrated at whatever frequency was
+   running. Calibration now always runs at fLO 1.5 GHz, and the mixer bench
+   switches the clock to the LO under test after the search. This only works
+   if every trim step and the untrimmed widening are fixed times. The first
+   phase generator failed that (4.5 in doc/failures.rst), and the second one
+   holds it at tt but not at slow_cold, where code 1 gives 18.4 to 22.5% at
+   1.5 GHz and 27.1 to 27.2% at 0.5 GHz.
+
+C3, slicer below the switch threshold
+   The case held for the plan's slicer. The slicer is now a NAND of lo_k and
+   cmp_en followed by one inverter, sized for equal rise and fall delays
+   (within 2.2 ps at tt and 0.5 ps at the extremes on ``block_detector``).
+   The search therefore trims the 50% width, which the trim accuracy row
+   judges.

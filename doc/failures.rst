@@ -74,17 +74,91 @@ another bench is given.
    the code, which left no room for both the fast_hot step and the range. The
    trim now switches binary-weighted capacitor units, which gives equal steps.
 
-2.6 Code 15 lost at slow_cold
-   The capacitor trim's step grows about 3.6 times from fast_hot to slow_cold,
-   because the charging PMOS is weak at ss and -40 C. At code 15 the ph pulse
-   is about 81 ps and does not pass the core's LO driver. This is open, and
-   the range bench at slow_cold fails on it.
+2.6 Trim too steep at slow_cold (open)
+   At slow_cold and 1.5 GHz the ph trailing edge takes 181 ps from 10 to
+   90%, because the NAND is driven by the small restoring inverters and
+   itself drives the 28 fF LO driver input. The LO driver then turns each
+   0.76 point of ph width per code into 1.9 points at lo, and more at higher
+   codes: lo0 is 26.1, 24.2, 21.7 and 14.5% at codes 0, 1, 2 and 4, and the
+   pulse vanishes at code 15 (``block_phasegen`` with codes 0, 1, 2 and 4,
+   slow_cold, 1.5 GHz). With the detector and wire loads on lo, code 1 gives
+   18.4 to 22.5% in the mixer run, which takes the bandwidth to 10.7 MHz, and
+   one trim sample loses a phase at code 2.
 
-3. Benches
+   One repair was tried on the same bench and not kept: a NAND of half the
+   size followed by two inverters (2u/4u, 6u/12u). It gave ph edges of 32 to
+   50 ps at tt and fast_hot with steps of 0.28 to 0.43 point, but at
+   slow_cold code 0 fell to 22.6 to 24.3% and the ph pulse itself vanished at
+   code 4. The pulse is lost inside the phase generator, where the trim and
+   stretch ramps are slow beside the 167 ps pulse at ss and -40 C, so the
+   next repair must shorten the ramps at slow_cold (a stronger charging
+   device with a larger unit capacitor) rather than the output stage alone.
+
+3. Detector
+-----------
+
+3.1 Comparator kickback on the averagers
+   A bare PMOS StrongARM with about 4 um2 of input pair, needed for its
+   offset, pulled both inputs down by about 0.35 V at each reset. A newly
+   selected phase had not yet built up the same error, so decisions after a
+   change of sel came out wrong (0111 and 1111 where 0101 and 1010 were due).
+   A static PMOS preamplifier now sits ahead of the StrongARM, and the
+   reference sees a full copy of the averager and mux network.
+
+3.2 Slicer delay mismatch
+   The four-stage slicer gave an offset sigma of about 3.6 mV from its own
+   delay mismatch, which grows with total delay. The slicer is now a NAND and
+   one inverter with a wide first stage, which gives about 1.65 mV.
+
+3.3 Charge sharing when sel changes (open)
+   The comparator fires one clk_cal cycle after sel moves. Charge shared
+   between C2 and the comparator input leaves 8 to 9% of the difference
+   between the two phases at that instant (0.7 point for the 8-point
+   difference of calcheck, about 0.1 point between phases of a normal search).
+   Reading dec one cycle later, or presetting the comparator input on a sel
+   change, would cut it. Neither is built yet.
+
+3.4 Second averager section not R x10, C /10
+   With C2 at a tenth of C1 (74 fF) the comparator input (about 20 fF) took
+   too large a share on a sel change. C2 is 0.22 pF with R2 at 3.4 times R1,
+   which gives a slow pole near 7 ns that still settles in 40 ns.
+
+3.5 Offset bench too slow for CI
+   The first offset bench ramped the width over 4 points in 300 ns, about
+   125 CPU-seconds a run, or 190 CPU-minutes for 90 runs. The ramp now spans
+   3.2 points from 40 ns and takes about 230 ns.
+
+4. Benches
 ----------
 
-3.1 Transient run twice in batch mode
+4.1 Transient run twice in batch mode
    A deck with a ``.tran`` card and ``run`` in its ``.control`` block ran the
    transient again after the control block, and the second run failed the
    ``param=`` measures, which voided the run. Every deck now ends its control
    block with ``quit``, and quotes ``param='...'`` expressions.
+
+4.2 Comparisons read as redirects
+   In a ``.control`` block ``let x = v(a)[n] > half`` failed with "ambiguous
+   output redirect", because ngspice takes ``>`` there as a redirect. The
+   decks compare with ``gt``.
+
+4.3 File names built from a loop variable
+   ``wrdata code$code.dat`` failed because ngspice read ``code.dat`` as the
+   variable name. The held-code decks write ``code0`` to ``code15`` without
+   an extension.
+
+4.4 Whole circuit slower than planned
+   The first whole-circuit run at reltol 1e-4 took 5.3 CPU-seconds per
+   simulated ns at 1.5 GHz, against 1.2 in the plan, and a mixer run would
+   have taken about an hour. The cost is spread over every PSP device, so the
+   20 output buffers of the logic alone take about a quarter of it. The
+   whole-circuit decks now run at the default reltol of 1e-3 (about 2.3 s per
+   ns), and the two mixer tones start together, which saves 120 ns a run.
+   The offset bench keeps reltol 1e-4, because the default moved its
+   nominal offset by 3 mV.
+
+4.5 Codes from 1.5 GHz wrong at 1.0 GHz with the first phase generator
+   With the first phase generator, whose widening was not a fixed time, the
+   mixer calibrated at 1.5 GHz and then run at 1.0 GHz at tt read widths of
+   28.4 to 29.2% and a gain of 1.13 dB (mixer, tt, flo 1.0 GHz, schematic).
+   The ratiometric stretch of 2.4 fixes the cause.

@@ -62,26 +62,31 @@ def gain_db(time, paths, emf, start, stop, step):
     return 20.0 * np.log10(level / emf)
 
 
-def _rise(time, level, tau, delay):
-    shifted = np.clip(time - delay, 0.0, None)
-    return level * (1.0 - np.exp(-shifted / tau))
+def _settling(offset, final, step, tau):
+    return final - step * np.exp(-offset / tau)
 
 
-def rise_time_constant(time, values, start, stop, step):
-    """Time constant of a first-order rise that begins near start."""
-    grid, sampled = resample(time, values, start, stop, step)
+def rise_time_constant(time, values, start, stop, step, skip):
+    """Time constant of the approach to the final level after a tone starts at start.
+
+    The first charge sharing moves the envelope at once, so the fit begins
+    skip after the start and takes the level, the step and tau as free.
+    """
+    if not 0 <= skip < (stop - start) / 2:
+        raise MeasureError("the skipped part must be under half the window")
+    grid, sampled = resample(time, values, start + skip, stop, step)
     offset = grid - start
     final = np.mean(sampled[-max(4, len(sampled) // 10):])
     if final <= 0:
         raise MeasureError("the envelope does not rise")
     span = stop - start
-    guess = (final, span / 6.0, 0.0)
-    bounds = ((0.0, span / 1000.0, -span / 10.0), (10.0 * final, span, span / 4.0))
+    guess = (final, final, span / 6.0)
+    bounds = ((0.0, 0.0, span / 1000.0), (10.0 * final, 100.0 * final, span))
     try:
-        fitted, _ = curve_fit(_rise, offset, sampled, p0=guess, bounds=bounds, maxfev=20000)
+        fitted, _ = curve_fit(_settling, offset, sampled, p0=guess, bounds=bounds, maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise MeasureError(f"rise fit failed ({error})") from None
-    tau = fitted[1]
+    tau = fitted[2]
     if tau >= span / 3.0:
         raise MeasureError("the rise does not settle inside the window")
     return tau

@@ -14,6 +14,7 @@ from . import measure
 from .wavefile import MeasureError, column, read_table
 
 STEP = 1e-12
+SKIP = 4e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -107,7 +108,7 @@ def mixer(folder):
     print_figure("gain_iq_db", gain + 20 * np.log10(2))
 
     level = measure.envelope(*paths)
-    tau = measure.rise_time_constant(time, level, tone1, gain_stop, STEP)
+    tau = measure.rise_time_constant(time, level, tone1, gain_stop, STEP, SKIP)
     print_figure("bw_mhz", measure.bandwidth_hz(tau) / 1e6)
 
     fundamental = measure.mean_over(time, level, gain_start, gain_stop, STEP)

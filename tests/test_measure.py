@@ -61,7 +61,17 @@ def test_rise_time_constant_with_ripple():
     time = np.arange(0, 120e-9, STEP)
     rise = 0.025 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / tau))
     rise += 0.0005 * np.sin(2 * np.pi * 1.5e9 * time)
-    fitted = measure.rise_time_constant(time, rise, 10e-9, 110e-9, STEP)
+    fitted = measure.rise_time_constant(time, rise, 10e-9, 110e-9, STEP, 4e-9)
+    assert fitted == pytest.approx(tau, rel=0.03)
+
+
+def test_rise_with_a_first_step_keeps_its_time_constant():
+    # Part of the final level arrives within a nanosecond, as the first
+    # charge sharing does, then the rest rises with tau.
+    tau = 8e-9
+    time = np.arange(0, 100e-9, STEP)
+    rise = 0.03 * (1 - 0.3 * np.exp(-time / 1e-9) - 0.7 * np.exp(-time / tau))
+    fitted = measure.rise_time_constant(time, rise, 0.0, 90e-9, STEP, 4e-9)
     assert fitted == pytest.approx(tau, rel=0.03)
 
 
@@ -69,7 +79,9 @@ def test_rise_that_never_settles_fails():
     time = np.arange(0, 60e-9, STEP)
     rise = 0.02 * (1 - np.exp(-time / 200e-9))
     with pytest.raises(MeasureError):
-        measure.rise_time_constant(time, rise, 0.0, 50e-9, STEP)
+        measure.rise_time_constant(time, rise, 0.0, 50e-9, STEP, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.rise_time_constant(time, rise, 0.0, 50e-9, STEP, 30e-9)
 
 
 def test_bandwidth_of_time_constant():

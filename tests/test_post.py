@@ -138,3 +138,36 @@ def test_range_margin_is_worst_phase(code_folder, capsys):
 def test_range_fails_on_missing_code(code_folder):
     (code_folder / "code15").unlink()
     assert post.main(["range", "--folder", str(code_folder)]) == 1
+
+
+@pytest.fixture
+def trim_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    early = np.arange(30e-9, 101e-9, 0.5e-12)
+    late = np.arange(450e-9, 500e-9, 0.5e-12)
+    columns = {"time": np.concatenate([early, late])}
+    untrimmed = lo_waves(early, [28.0, 27.0, 28.5, 27.5], 1 / FLO)
+    trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / FLO)
+    for k in range(4):
+        columns[f"v(xdut.lo{k})"] = np.concatenate([untrimmed[k], trimmed[k]])
+    columns["v(vth)"] = np.full_like(columns["time"], 0.4)
+    write_table(tmp_path / "trim.dat", columns)
+    (tmp_path / "run.log").write_text(
+        "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
+        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n")
+    return tmp_path
+
+
+def test_trim_errors_are_worst_phase(trim_folder, capsys):
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["untrimmed_error_pts"] == pytest.approx(3.5, abs=0.05)
+    assert result["width_error_pts"] == pytest.approx(1.8, abs=0.05)
+    assert result["trimmed2_pct"] == pytest.approx(25.5, abs=0.05)
+
+
+def test_trim_fails_when_search_did_not_end(trim_folder):
+    log = trim_folder / "run.log"
+    log.write_text(log.read_text().replace("cal_done = 1", "cal_done = 0"))
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 1

@@ -32,7 +32,8 @@ with a quarter of the supply.
 
 ## 2. Results
 
-RESULTS_TABLE
+<!-- results: written by tools/readme_results.py -->
+<!-- end of results -->
 
 ## 3. Ports
 
@@ -91,3 +92,39 @@ Run the tests (measurement tests, then every sign-off configuration, whole):
 
 `.ci/run` installs the Python packages, builds from source and runs
 `make test`, then prints signoff/pending and the wall time.
+
+## 6. Simulation cost
+
+The whole circuit has 281 PSP transistors (core 32, phase generator 148,
+detector 101), and the benches add 80 more in the 20 kit buffer cells that
+carry the logic's outputs. In the sign-off run of section 2
+a mixer run at tt and 1.5 GHz took 1,900 s for 635 ns, about 3.0 CPU-seconds
+per simulated ns, with eight single-threaded runs sharing the eight cores. A
+trim run at slow_cold took 1,090 s for 500 ns. The whole-circuit decks run at
+ngspice's default reltol of 1e-3 with gear integration, which halved the cost
+against 1e-4. The offset bench keeps 1e-4.
+
+CI_TIME
+
+## 7. Open items
+
+signoff/pending lists every row that is not met, with its figure and reason,
+and every part of the specification that is not built yet. `.ci/run` prints
+it. The main open fault is the phase generator at slow_cold, where the trim
+step is several points, which costs the bandwidth and trim accuracy rows
+there (doc/failures.rst, item 2.6). The model, the agreement bench, the logic
+bench, its reset test and flow, the core layout and the four planted faults
+are not built yet.
+
+## 8. Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
+| doc/failures.rst | Design failures met, with cause and fix |
+| signoff/piestack.limits.toml | Locked corners and rows (copy of the specification's lock) |
+| signoff/pending | Rows not met and parts not built |
+
+The kernel follows E. Zijlma et al., "Analysis and Design of a Low-Loss
+1-10 GHz Capacitive Stacking N-Path Filter/Mixer", IEEE Journal of
+Solid-State Circuits, 2024, Sections II to IV.
