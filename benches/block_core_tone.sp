@@ -1,8 +1,7 @@
 piestack core and baseband tone testbench
-* ----------------------------------------------------------------------------
-* block_core_tone.sp
-* Core and baseband tone testbench
-* ----------------------------------------------------------------------------
+* ============================================================================
+* block_core_tone.sp    Core and baseband tone testbench
+* ============================================================================
 
 * ---------------------------------------------------------------- settings
 * flo comes from the run, duty is the 50% width of each ph pulse

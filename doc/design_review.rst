@@ -121,6 +121,76 @@ The findings are listed in this table.
        that trips near VDD/2, so the average reads the 50% width.
      - offset, calcheck, trim
 
+Runs for the serious findings
+-----------------------------
+
+The figures below are from the sign-off run of commit e91304f (``.ci/run``
+on a clean clone), on the schematic with estimated wire loads. The mixer
+bench calibrates at fLO 1.5 GHz before each run.
+
+The table gives the mixer figures at each corner and LO frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, fLO
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - 2fLO rejection (dB)
+     - Clearance (points)
+     - Widths after trim (%)
+   * - tt, 1.5 GHz
+     - 4.78
+     - 20.2
+     - 33.1
+     - -1.32
+     - 24.6 to 25.0
+   * - tt, 1.0 GHz
+     - 4.56
+     - 21.9
+     - 31.4
+     - -1.57
+     - 25.5 to 25.7
+   * - tt, 0.5 GHz
+     - 4.78
+     - 17.4
+     - 29.7
+     - -0.83
+     - 25.3 to 25.4
+   * - slow_cold, 1.5 GHz
+     - 5.52
+     - 10.7
+     - 32.4
+     - 4.00
+     - 18.4 to 22.5
+   * - slow_cold, 0.5 GHz
+     - 3.33
+     - 17.9
+     - 28.6
+     - -2.29
+     - 27.1 to 27.2
+   * - fast_hot, 1.5 GHz
+     - 4.26
+     - 24.7
+     - 33.0
+     - -2.14
+     - 25.2
+   * - fast_hot, 0.5 GHz
+     - 4.76
+     - 18.7
+     - 29.8
+     - -0.78
+     - 25.1
+
+R1 shows as a negative clearance at the switch threshold after trim at tt
+and fast_hot, an overlap of up to 2.1 points, which still leaves 4.26 dB at
+fast_hot. R2 shows in the slow_cold gain of 5.52 dB at 1.5 GHz, though with
+phases narrowed to 18 to 22% by the fault of doc/failures.rst 2.6. R3 shows
+in the bandwidth at both ends of the LO range, which misses only at
+slow_cold and 1.5 GHz for the same reason. R4 shows as a per-path even-mode
+rejection of 28.6 to 33.1 dB, where the review's ideal kernel put the I/Q
+difference at 98 to 107 dB.
+
 Second review of the plan
 -------------------------
 

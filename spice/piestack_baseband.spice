@@ -1,7 +1,6 @@
-* ----------------------------------------------------------------------------
-* piestack_baseband.spice
-* Baseband hold capacitors of the four paths
-* ----------------------------------------------------------------------------
+* ============================================================================
+* piestack_baseband.spice    Baseband hold capacitors of the four paths
+* ============================================================================
 
 .subckt piestack_baseband bb0 bb1 bb2 bb3 vss
 xcb0 bb0 vss cap_cmim w=67u l=67u m=1  $ 6.7 pF, pole above 15 MHz at slow_cold and 0.5 GHz

@@ -1,7 +1,6 @@
-* ----------------------------------------------------------------------------
-* piestack_core.spice
-* Four-path stacking switch array with LO drivers
-* ----------------------------------------------------------------------------
+* ============================================================================
+* piestack_core.spice    Four-path stacking switch array with LO drivers
+* ============================================================================
 
 * ---------------------------------------------------------------- LO driver
 .subckt piestack_lo_driver ph lo vdd vss

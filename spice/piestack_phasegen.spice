@@ -1,5 +1,5 @@
 * ============================================================================
-* piestack_phasegen.spice  --  divide-by-two four-phase LO generator with trim
+* piestack_phasegen.spice    Divide-by-two four-phase LO generator with trim
 * ============================================================================
 
 .subckt piestack_phasegen clk2x trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7

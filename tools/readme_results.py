@@ -28,7 +28,9 @@ def block(folder, run_name):
     lines = [BEGIN, "",
              f"The tables below come from {run_name}. Every figure is from the schematic "
              "with estimated wire loads (the core is not drawn yet, and there is no model yet). "
-             "The first table gives each row of the specification at its worst point.", "",
+             "The first table gives each row of the specification at its worst point. "
+             "A row marked not measured has no figure, because some of its runs gave none "
+             "or its bench is not built yet, and signoff/pending says which.", "",
              table, "",
              "The next table gives every value of that run by row and point.", "",
              "| Row | Point | Value | Unit | Netlist |", "|---|---|---|---|---|"]
