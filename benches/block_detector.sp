@@ -1,3 +1,4 @@
+piestack detector bench: decisions, settling and idle current
 * ============================================================================
 * block_detector.sp    Detector decisions, settling and idle current
 * ============================================================================

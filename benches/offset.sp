@@ -1,3 +1,4 @@
+piestack detector offset: trip point of the comparator against VDD/4
 * ============================================================================
 * offset.sp    Detector trip point against a quarter supply
 * ============================================================================
