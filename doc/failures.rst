@@ -162,3 +162,38 @@ another bench is given.
    mixer calibrated at 1.5 GHz and then run at 1.0 GHz at tt read widths of
    28.4 to 29.2% and a gain of 1.13 dB (mixer, tt, flo 1.0 GHz, schematic).
    The ratiometric stretch of 2.4 fixes the cause.
+
+5. Divider start-up
+-------------------
+
+5.1 Level start held by the writers (open)
+   The ÷2 is a ring of two latches, each written by clocked inverters from
+   the other. Besides the dividing mode, that ring has a static state with
+   both sides of each latch level (ma = mb high, sa = sb low, or the
+   reverse), and the writers rebuild it every half clock, so the weak
+   always-on keepers never get to resolve it. Started there with the clock
+   running, lo1 and lo3 stay high together and lo0 and lo2 stay low
+   (``divider_start``, states 0, 3, 12 and 15, schematic, 1.5 GHz). All four
+   level starts fail at tt and slow_cold, and all four pass at fast_hot.
+   The four latch states start in order at every corner. A start with the
+   clock stopped is not affected, because the slave then holds with its
+   keepers alone for as long as it takes.
+
+   Three repairs were tried on the same bench and not kept:
+
+   a. Clocked keepers at half the writer (1u/2u, the twin 10% larger), so a
+      keeper never fights a write. States 0 and 15 then started at tt, 3 and
+      12 still did not (6 of 8).
+   b. The same with the twin at twice its mate (1u/2u against 2u/4u). All
+      eight states started at tt and fast_hot, but at slow_cold the divider
+      fell into the level state from every start, the four latch states
+      included (0 of 8).
+   c. Weaker clocked keepers (0.5u/1u against 1u/2u, and 0.3u/0.6u against
+      0.6u/1.2u) at slow_cold: 0 of 8, the same collapse.
+
+   The level state is a fixed point of the writers themselves, so a repair
+   must break that loop rather than strengthen the hold: a differential
+   latch whose writers only pull down and whose cross-coupled load
+   regenerates in the hold, or a clock held off while reset is asserted so
+   that the slave resolves on its keepers. The row divider_level_start
+   stays open until then.
