@@ -191,9 +191,18 @@ another bench is given.
    c. Weaker clocked keepers (0.5u/1u against 1u/2u, and 0.3u/0.6u against
       0.6u/1.2u) at slow_cold: 0 of 8, the same collapse.
 
+   d. Writers made clocked NOR gates of the data and the other side, with
+      an always-on cross-coupled NMOS pair (0.6u) and PMOS pull-up stacks of
+      three 6u devices, so that no side can be written high while its twin
+      is high. Each rising edge then waits for its twin's fall through the
+      three-stack, which took about 250 ps at tt, longer than the 167 ps
+      half clock, and the divider counted by four from every start (0 of 8
+      at tt and slow_cold).
+
    The level state is a fixed point of the writers themselves, so a repair
-   must break that loop rather than strengthen the hold: a differential
-   latch whose writers only pull down and whose cross-coupled load
-   regenerates in the hold, or a clock held off while reset is asserted so
-   that the slave resolves on its keepers. The row divider_level_start
-   stays open until then.
+   must break that loop rather than strengthen the hold. The candidates are
+   a differential latch whose writers only pull down and whose
+   cross-coupled load regenerates in the hold, sized for the 3 GHz clock at
+   slow_cold, or a clock held off while reset is asserted so that the slave
+   resolves on its keepers. The row divider_level_start stays open until
+   then.

@@ -137,24 +137,30 @@ LO range. This holds at tt and fast_hot, and not yet at slow_cold (section 7).
 
 ## 5. Running it
 
-Two tools are needed beside the PDK, ngspice, Verilator and Python 3 with
-numpy, scipy, matplotlib and pytest: GNU make and `signoff`, the sign-off
-command installed on the design machines. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the
-list in signoff/pending.
+Beside the PDK, ngspice, Verilator, Magic, KLayout, GNU make and Python 3,
+the project needs `signoff`, the sign-off command installed on the design
+machines. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failure is on the list in signoff/pending.
 
-Build the logic and run the whole circuit at the typical corner, calibrating
-and mixing at fLO 1.5 GHz:
+Both commands below install the Python packages of requirements.txt, build
+the logic for d_cosim and draw the core first. The first runs the whole
+circuit at the typical corner, calibrating and mixing at fLO 1.5 GHz:
 
-    make
-    signoff sim signoff/piestack.toml mixer --corner tt --at flo=1.5e9
+    make typical
 
-Run the tests (measurement tests, then every sign-off configuration, whole):
+The second is the test command. It runs the measurement tests, then every
+sign-off configuration in signoff/, whole:
 
     make test
 
-`.ci/run` installs the Python packages, builds from source and runs
-`make test`, then prints signoff/pending and the wall time.
+`.ci/run` builds from source and runs `make test`, then prints
+signoff/pending and the wall time. Two longer sweeps stay outside CI, and
+their results, failures too, are kept in doc/crossings.rst:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | range, divider_start, offset and core_tone once at slow and cold, fast and hot at 1.08 V, and passives against transistors (ss with bcs, ff with wcs) |
+| `make trim-0g5` | the trim set at slow_cold, ten samples, with the LO retuned to 0.5 GHz after the search at 1.5 GHz |
 
 ## 6. Simulation cost
 
