@@ -75,6 +75,13 @@ proc fet {kind name f nf x y} {
     return [list $left $right $odd $even]
 }
 
+# Rails keep clear of the guard rings and reach them through short stubs,
+# because a wide rail merged with a ring needs 0.22 um to the gate strap
+# inside it (M1.e).
+proc tie {x rail ring} {
+    paint_box metal1 [expr {$x - 0.3}] $rail [expr {$x + 0.3}] $ring
+}
+
 # metal2 strap band from x1 to x2
 proc strap {band x1 x2} {
     paint_box metal2 $x1 [lindex $band 0] $x2 [lindex $band 1]
@@ -119,10 +126,14 @@ proc driver {k x0 side track} {
         set rail [expr {$far + $side * 0.95}]
         strap $peven $near [expr {$rail + $side * 0.3}]
         strap $neven $nnear [expr {$rail + $side * 0.3}]
-        paint_box metal2 [expr {$rail - 0.3}] [middle $peven] [expr {$rail + 0.3}] [expr {$vdd_top + 0.7}]
-        via via1 $rail [expr {$vdd_top + 0.5}] 0.4
-        paint_box metal2 [expr {$rail - 0.3}] [middle $neven] [expr {$rail + 0.3}] [expr {$vss_bottom - 0.7}]
-        via via1 $rail [expr {$vss_bottom - 0.5}] 0.4
+        paint_box metal2 [expr {$rail - 0.3}] [middle $peven] [expr {$rail + 0.3}] [expr {$vdd_top + 1.1}]
+        via via1 $rail [expr {$vdd_top + 0.85}] 0.4
+        paint_box metal2 [expr {$rail - 0.3}] [middle $neven] [expr {$rail + 0.3}] [expr {$vss_bottom - 1.1}]
+        via via1 $rail [expr {$vss_bottom - 0.85}] 0.4
+
+        # guard rings to the rails
+        tie $center [expr {$vdd_top + 0.5}] $vdd_top
+        tie $center [expr {$vss_bottom - 0.5}] $vss_bottom
 
         # gate bar between the facing gate straps
         set gate_low  [expr {$ny + $nf / 2.0 + 0.12}]
@@ -184,8 +195,8 @@ proc path {k xc side} {
     set outer [expr {$side > 0 ? $gright : $gleft}]
     set lane [expr {$outer + $side * 0.85}]
     strap $geven [expr {$side > 0 ? $gleft : $gright}] [expr {$lane + $side * 0.3}]
-    paint_box metal2 [expr {$lane - 0.3}] [middle $geven] [expr {$lane + 0.3}] [expr {$switch_y - 2.8}]
-    via via1 $lane [expr {$switch_y - 2.6}] 0.4
+    paint_box metal2 [expr {$lane - 0.3}] [middle $geven] [expr {$lane + 0.3}] [expr {$switch_y - 3.1}]
+    via via1 $lane [expr {$switch_y - 2.9}] 0.4
 
     # transfer switch source is bb_k, outer side
     set outer [expr {$side > 0 ? $tleft : $tright}]
@@ -196,9 +207,10 @@ proc path {k xc side} {
 
     # gate pads below the switches
     foreach xs [list $xg $xt] {
-        paint_box metal2 [expr {$xs - 1.0}] [expr {$switch_y - $switch_f / 2.0 - 0.3}] \
-            [expr {$xs + 1.0}] [expr {$switch_y - $switch_f / 2.0 - 1.3}]
+        paint_box metal2 [expr {$xs - 2.55}] [expr {$switch_y - $switch_f / 2.0 - 0.12}] \
+            [expr {$xs + 2.55}] [expr {$switch_y - $switch_f / 2.0 - 1.3}]
         via via2 $xs [expr {$switch_y - $switch_f / 2.0 - 1.0}]
+        tie $xs [expr {$switch_y - $switch_f / 2.0 - 1.1}] [expr {$switch_y - $switch_f / 2.0 - 0.59}]
     }
     return [list $xg $xt]
 }
@@ -252,16 +264,16 @@ paint_box metal5 [expr {$pitch - 1.0}] [expr {$top + 6.0}] [expr {3 * $pitch + 1
 port_label rf metal5 [expr {2 * $pitch}] [expr {$top + 7.0}]
 
 # rails: driver vss and vdd, switch vss, joined at both ends
-paint_box metal1 0 [expr {$vss_bottom - 1.0}] $width [expr {$vss_bottom + 0.08}]
-paint_box metal1 0 [expr {$vdd_top - 0.08}] $width [expr {$vdd_top + 1.0}]
-paint_box metal1 0 [expr {$switch_y - 3.2}] $width [expr {$switch_y - $switch_f / 2.0 - 0.53}]
+paint_box metal1 0 [expr {$vss_bottom - 1.3}] $width [expr {$vss_bottom - 0.4}]
+paint_box metal1 0 [expr {$vdd_top + 0.4}] $width [expr {$vdd_top + 1.3}]
+paint_box metal1 0 [expr {$switch_y - 3.4}] $width [expr {$switch_y - $switch_f / 2.0 - 0.99}]
 foreach x [list 1.0 [expr {$width - 1.0}]] {
-    paint_box metal2 [expr {$x - 0.5}] [expr {$vss_bottom - 0.9}] [expr {$x + 0.5}] [expr {$switch_y - 2.6}]
-    via via1 $x [expr {$vss_bottom - 0.5}] 0.6
+    paint_box metal2 [expr {$x - 0.5}] [expr {$vss_bottom - 1.2}] [expr {$x + 0.5}] [expr {$switch_y - 2.6}]
+    via via1 $x [expr {$vss_bottom - 0.85}] 0.6
     via via1 $x [expr {$switch_y - 2.9}] 0.4
 }
-port_label vss metal1 [expr {$width / 2.0}] [expr {$vss_bottom - 0.5}]
-port_label vdd metal1 [expr {$width / 2.0}] [expr {$vdd_top + 0.5}]
+port_label vss metal1 [expr {$width / 2.0}] [expr {$vss_bottom - 0.85}]
+port_label vdd metal1 [expr {$width / 2.0}] [expr {$vdd_top + 0.85}]
 
 # ---------------------------------------------------------------- write
 select top cell

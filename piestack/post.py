@@ -179,7 +179,22 @@ def trim_range(folder):
     print_figure("range_margin_pts", min(25.0 - width for width in widths[15]))
 
 
-BENCHES = {"mixer": mixer, "trim": trim, "sweep": sweep, "range": trim_range}
+def core_tone(folder):
+    table = read_table(Path(folder, "core_tone.dat"))
+    figures = logged_figures(folder)
+    emf = logged(figures, "emf_v")
+    start = logged(figures, "tone_s") + logged(figures, "settle_s")
+    stop = start + logged(figures, "window_s")
+
+    time = column(table, "time")
+    paths = [column(table, f"v(bb{path})") for path in range(4)]
+    gain = measure.gain_db(time, paths, emf, start, stop, STEP)
+    print_figure("gain_db", gain)
+    print_figure("gain_iq_db", gain + 20 * np.log10(2))
+
+
+BENCHES = {"mixer": mixer, "trim": trim, "sweep": sweep, "range": trim_range,
+           "core_tone": core_tone}
 
 
 def main(argv=None):

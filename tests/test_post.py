@@ -171,3 +171,41 @@ def test_trim_fails_when_search_did_not_end(trim_folder):
     log = trim_folder / "run.log"
     log.write_text(log.read_text().replace("cal_done = 1", "cal_done = 0"))
     assert post.main(["trim", "--folder", str(trim_folder)]) == 1
+
+
+@pytest.fixture
+def core_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    time = np.arange(0, 103e-9, 10e-12)
+    amplitude, offsets = 0.028, [0.004, -0.002, 0.004, -0.002]
+    rise = amplitude * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 8e-9))
+    paths = [rise * np.cos(2 * np.pi * 1e6 * time - k * np.pi / 2) + offsets[k] for k in range(4)]
+    columns = {"time": time}
+    columns.update({f"v(bb{k})": paths[k] for k in range(4)})
+    write_table(tmp_path / "core_tone.dat", columns)
+    (tmp_path / "run.log").write_text(
+        "emf_v               =  2.000000e-02\n"
+        "tone_s = 2e-09\nsettle_s = 6e-08\nwindow_s = 4e-08\n")
+    return tmp_path, amplitude
+
+
+def test_core_tone_gain(core_folder, capsys):
+    folder, amplitude = core_folder
+    assert post.main(["core_tone", "--folder", str(folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    # 60 ns after the tone the rise is within 0.06 dB of its final level
+    assert result["gain_db"] == pytest.approx(20 * np.log10(amplitude / EMF), abs=0.01)
+    assert result["gain_iq_db"] == pytest.approx(result["gain_db"] + 6.02, abs=0.01)
+
+
+def test_core_tone_fails_past_the_record(core_folder):
+    folder, _ = core_folder
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("window_s = 4e-08", "window_s = 8e-08"))
+    assert post.main(["core_tone", "--folder", str(folder)]) == 1
+
+
+def test_core_tone_fails_without_table(core_folder):
+    folder, _ = core_folder
+    (folder / "core_tone.dat").unlink()
+    assert post.main(["core_tone", "--folder", str(folder)]) == 1
