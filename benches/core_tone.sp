@@ -4,14 +4,14 @@ piestack core and baseband gain at one tone
 * ============================================================================
 
 * ---------------------------------------------------------------- settings
-.param flo    = 1.5e9
+* flo and vdd come from the run
 .param period = {1/flo}
 .param duty   = 0.25
 .param edge   = 30p
 .param emf    = 20m
 .param tone   = 2n
-.param settle = 60n
-.param window = 40n
+.param settle = 50n
+.param window = 20n
 .param tstop  = {tone + settle + window + 1n}
 
 .include $ROOT/spice/piestack_baseband.spice

@@ -34,6 +34,26 @@ another bench is given.
    under the 15 MHz design goal. C_B is now 6.7 pF, which gives 16.0 MHz
    there and 24.8 MHz at fast_hot and 1.5 GHz.
 
+1.5 Drawn switches and drivers shorted source to drain
+   The first drawing extracted every device with source, drain and body on
+   one net. The fet generator's defaults (``viasrc 100 viadrn 100``) put a
+   Metal2 stripe with Via1 on every diffusion, so the horizontal Metal2
+   straps of the script joined all of them. The script now asks for
+   ``viasrc 0 viadrn 0`` and places its own Via1 on the odd diffusions under
+   the drain strap and on the even ones under the source strap
+   (``signoff extract``).
+
+1.6 Rails too close to the gate straps (M1.e)
+   Supply rails drawn over the bottom and top sides of the guard rings
+   merged with them into wide Metal1, which needs 0.22 um to the gate strap
+   inside the ring where 0.185 um was left (32 errors). The rails now keep
+   0.3 um from the rings and reach each ring through a 0.6 um stub.
+
+1.7 Metal2 notches at the switch gate pads (M2.b)
+   A 2 um gate pad under each switch left notches of less than 0.21 um
+   against the generator's own gate contact pads (16 errors). The pad now
+   spans the whole gate strap.
+
 2. Phase generator
 ------------------
 

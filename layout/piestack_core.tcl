@@ -22,7 +22,7 @@ set switch_f   3.0                 ;# switch finger width
 set cap_half   22.6                ;# metal5 plate of the 44 um cmim
 set vss_bottom 2.0                 ;# driver nmos ring bottom
 set vdd_top    14.7                ;# driver pmos ring top
-set channel    [expr {($vss_bottom + 4.51 + $vdd_top - 5.18) / 2.0}]
+set channel    [expr {($vss_bottom + 4.51 + $vdd_top - 5.18) / 2.0}]  ;# between the tallest rings
 set track_high 20.4                ;# lo0 and lo1
 set track_low  18.4                ;# lo2 and lo3
 
@@ -55,6 +55,7 @@ proc port_label {name layer x y} {
 # Returns the x extents of the diffusions and the two strap bands.
 proc fet {kind name f nf x y} {
     global finger
+    # guard ring centre line
     set half_w [expr {$nf / 2.0 * $finger + $finger}]
     set half_h [expr {$f / 2.0 + 0.59}]
     box values [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]] \
