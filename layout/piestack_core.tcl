@@ -99,9 +99,9 @@ proc middle {band} {
 proc driver {k x0 side track} {
     global vss_bottom vdd_top channel finger
     # stage: pmos finger, pmos fingers, nmos finger, nmos fingers
+    # The middle nmos (20 um in 6 fingers) is drawn 19.98 um on the 5 nm grid.
     set stages {{3 24 2.5 12} {4 12 3.33 6} {3 4 2.5 2}}
     set lane $x0
-    set previous ""
     set offset 1.5
     foreach stage $stages number {3 2 1} {
         lassign $stage pf pn nf nn
