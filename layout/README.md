@@ -52,9 +52,9 @@ schematic ones from `signoff sim signoff/piestack_core.toml core_tone
 
 | Corner | Extracted (dB) | Schematic (dB) | CPU-s, extracted | CPU-s, schematic |
 |---|---|---|---|---|
-| tt | 4.25 | 4.49 | 157 | 20 |
-| slow_cold | 4.77 | 4.91 | 123 | 16 |
-| fast_hot | 3.38 | 3.71 | 175 | 19 |
+| tt | 4.25 | 4.49 | 155 | 20 |
+| slow_cold | 4.77 | 4.91 | 151 | 16 |
+| fast_hot | 3.38 | 3.71 | 177 | 19 |
 
 The limit is 3.0 dB at every corner. DRC and LVS are clean in the same
 sign-off run. The extracted netlist has one device for every finger (324
