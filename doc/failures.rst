@@ -58,10 +58,10 @@ another bench is given.
    Magic extracts every finger as its own device, so the core has 324
    devices in place of 36, with 613 fF of wiring. A 103 ns ``core_tone`` run
    took 171 to 214 CPU-seconds at the three corners against 18 to 23 for the
-   schematic. The tone now
-   settles for 50 ns and is read over 20 ns, which moves the gain by less
-   than 0.01 dB and gives 123 to 177 CPU-seconds over two sign-off runs
-   (``signoff run signoff/piestack_core.toml``). In the whole circuit the
+   schematic. The tone now settles for 50 ns and is read over 20 ns, which
+   moves the gain by less than 0.01 dB and gives 123 to 177 CPU-seconds
+   over two sign-off runs (``signoff run signoff/piestack_core.toml``). In
+   the whole circuit the
    held-code ``sweep`` at tt took 1,046 CPU-seconds with the extracted core
    against 477 with the schematic. Merging the fingers of the extracted
    netlist would win most of this back and is not done yet.
