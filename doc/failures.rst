@@ -62,8 +62,9 @@ another bench is given.
    moves the gain by less than 0.01 dB and gives 123 to 177 CPU-seconds
    over two sign-off runs (``signoff run signoff/piestack_core.toml``). In
    the whole circuit the held-code ``sweep`` at tt took 1,046 CPU-seconds
-   with the extracted core against 477 with the schematic. Merging the fingers of the extracted
-   netlist would win most of this back and is not done yet.
+   with the extracted core against 477 with the schematic. Merging the
+   fingers of the extracted netlist would win most of this back and is not
+   done yet.
 
 2. Phase generator
 ------------------
