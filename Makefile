@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile    Builds the calibration logic for ngspice and runs tests
+# Makefile    Builds the logic and the core layout, runs tests
 # ============================================================================
 
 BUILD   := build
@@ -8,10 +8,14 @@ SETUP   := $(BUILD)/requirements.stamp
 COSIM   := $(BUILD)/cosim/piestack_cal_cosim.so
 RTL     := rtl/piestack_cal.sv rtl/piestack_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT  := $(BUILD)/layout/piestack_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MERGED  := $(BUILD)/extracted/piestack_core_merged.spice
 
-.PHONY: all setup cosim typical test pytest signoff crossings trim-0g5 clean
+.PHONY: all setup cosim layout layout-png extract typical test pytest signoff \
+        crossings trim-0g5 clean
 
-all: cosim
+all: cosim layout extract
 
 # ---------------------------------------------------------------- set-up
 setup: $(SETUP)
@@ -20,6 +24,7 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p $(BUILD) && touch $@
 
+# ---------------------------------------------------------------- logic
 cosim: $(COSIM)
 
 # vlnggen names its library after the first .v argument and works in the
@@ -30,6 +35,33 @@ $(COSIM): $(RTL)
 	    $(abspath rtl/piestack_cal_cosim.v) $(abspath rtl/piestack_cal.sv) > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
 	test -f $@
+
+# ---------------------------------------------------------------- core layout
+# Magic writes the generator cells beside the GDS, so it runs inside the
+# build folder
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/piestack_core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/piestack_core.tcl) < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -f $@
+
+layout-png: doc/piestack_core.png
+
+doc/piestack_core.png: $(LAYOUT) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT) $@
+
+# Magic extracts one device per finger, which doubles the cost of a
+# whole-circuit run, so those runs take the extraction with the fingers of
+# each device merged back and every wiring capacitance kept
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT) tools/merge_fingers.py
+	signoff extract signoff/piestack_core.toml piestack_core > $(BUILD)/extract.log 2>&1 \
+	    || { tail -20 $(BUILD)/extract.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/piestack_core.spice $@
 
 # ---------------------------------------------------------------- runs
 # Whole circuit at the typical corner, calibrating and mixing at 1.5 GHz
