@@ -2,15 +2,16 @@
 * piestack_wires.spice    Estimated wire loads between blocks
 * ============================================================================
 
-* These stand for routing that is not drawn yet, so they are plain
-* capacitors to ground, as an extraction would give them. Lengths assume
-* the core in the middle, the phase generator on its LO side and the
-* detector beside it, at about 0.2 fF/um for Metal2 to Metal4.
+* These stand for routing between the blocks, which is not drawn yet, so
+* they are plain capacitors to ground, as an extraction would give them.
+* Lengths assume the core in the middle, the phase generator on its LO side
+* and the detector beside it, at about 0.2 fF/um for Metal2 to Metal4.
 
 .subckt piestack_wires rf ph0 ph1 ph2 ph3 lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 clk2x vss
 
-* RF feed, 150 um on Metal4 from the input to the C_R top plates
-cwire_rf   rf    vss 30f
+* RF feed, 50 um on Metal4 from the input to the core's edge. The tree
+* inside the core to the C_R plates is drawn and extracted.
+cwire_rf   rf    vss 10f
 
 * Pre-driver outputs, 50 um each to the LO driver inputs
 cwire_ph0  ph0   vss 10f
