@@ -4,7 +4,7 @@
 * ============================================================================
 
 .param flo      = 1.5e9
-.param tstop    = 200n
+.param tstop    = 90n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -38,7 +38,7 @@ vt15 trim15 narrow 0
 xlogic clk_cal rst_n dec
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 ltrim6 ltrim7
 + ltrim8 ltrim9 ltrim10 ltrim11 ltrim12 ltrim13 ltrim14 ltrim15
-+ sel0 sel1 cmp_en done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
 
 .save v(ltrim3) v(ltrim7) v(ltrim11) v(ltrim15) v(vdd) v(dec) v(sel0) v(sel1)
 .tran 10p {tstop} 0 5p

@@ -6,12 +6,12 @@
 .param flo      = 1.5e9
 .param fcal     = 1.5e9
 .param emf      = 20m
-.param tswitch  = 455n
-.param tone1    = 470n
-.param tone2    = 470n
-.param settle   = 60n
+.param tswitch  = 178n
+.param tone1    = 179n
+.param tone2    = 179n
+.param settle   = 40n
 .param window   = 30n
-.param tstop    = 635n
+.param tstop    = 320n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -21,7 +21,7 @@
 xlogic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
 
 * Calibration runs at fLO 1.5 GHz, then the LO under test takes over.
 * Both sources start a rising edge at tswitch, so the change is clean.
@@ -38,7 +38,7 @@ brf      rf_src 0 v = (time >= tone1 ? emf*sin(2*pi*(flo+1e6)*(time-tone1)) : 0)
 .save v(bb0) v(bb1) v(bb2) v(bb3) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + i(vdd) v(vth) v(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
-.tran 10p {tstop} 460n 5p
+.tran 10p {tstop} 176n 5p
 
 * Timeline for the figures
 .meas tran emf_v    param='emf'

@@ -7,10 +7,10 @@ piestack detector offset: trip point of the comparator against VDD/4
 .param tlo    = {1/flo}
 .param edge   = {37.5p*flo}
 .param lead   = 0.01
-.param tcal   = 5n
+.param tcal   = 2n
 .param span   = 0.016
-.param tstart = 40n
-.param tramp  = 96n
+.param tstart = 4n
+.param tramp  = 25.5n
 .csparam tstart = {tstart}
 .csparam tramp  = {tramp}
 .csparam span   = {span}
@@ -22,8 +22,13 @@ vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
 * The 50% width of lo0 ramps from 23.4% to 26.6% and back, one point every
-* 30 ns. Phases 1 to 3 stay low. The width lags into the average by
-* about 10 ns, so the trip point is the mean of the rising and falling trips.
+* 7.8 ns. Phases 1 to 3 stay low. The width lags into the average by
+* about 5 ns, so the trip point is the mean of the rising and falling trips.
+* The averager of phase 0 starts at the first width, which saves its 20 ns
+* of settling from 0 V. tstart + tramp is an odd quarter period of clk_cal
+* away from a deciding edge, so the falling ramp samples the widths halfway
+* between those of the rising ramp and the mean of the two trips resolves
+* half a clock step.
 vsaw0 saw0 0 pulse(0 1 0 {tlo-1p} 1p 0 {tlo})
 vw0   width0 0 pwl(0 {0.25-span} {tstart} {0.25-span} {tstart+tramp} {0.25+span}
 +                  {tstart+2*tramp} {0.25-span})
@@ -36,16 +41,19 @@ rlo2  lo2 0 50
 rlo3  lo3 0 50
 
 * ---------------------------------------------------------------- control
-vclk  clk_src 0 pulse(0 {vdd} 2.5n 30p 30p {tcal/2-30p} {tcal})
+* The comparator decides at each falling edge of clk_cal, at (k + 1/2) tcal
+vclk  clk_src 0 pulse({vdd} 0 {tcal/2} 30p 30p {tcal/2-30p} {tcal})
 rclk  clk_src clk_cal 50
 rsel0 sel0 0 50
 rsel1 sel1 0 50
 ven   en_src 0 {vdd}
 ren   en_src cmp_en 50
+rstb  en_src strobe 50
 
 * ---------------------------------------------------------------- device
-xdut lo0 lo1 lo2 lo3 sel0 sel1 cmp_en clk_cal dec vdd vss piestack_detector
+xdut lo0 lo1 lo2 lo3 sel0 sel1 cmp_en strobe clk_cal dec vdd vss piestack_detector
 cdec dec 0 5f
+.ic v(xdut.xav0.mid)={vdd*(0.25-span)} v(xdut.avg0)={vdd*(0.25-span)}
 
 * ---------------------------------------------------------------- measures
 * A trip is placed half a clock period before its deciding edge, in the

@@ -4,7 +4,7 @@
 * ============================================================================
 
 .param flo      = 1.5e9
-.param tstop    = 500n
+.param tstop    = 190n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -14,7 +14,7 @@
 xlogic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
 
 vclk   clk_src 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
 vrf    rf_src  0 0
@@ -25,10 +25,10 @@ vrf    rf_src  0 0
 .tran 10p {tstop} 0 5p
 
 * Windows: codes are 0 under reset, settled after the search
-.meas tran untrimmed_from_s param='treset-60n'
+.meas tran untrimmed_from_s param='treset-20n'
 .meas tran untrimmed_to_s   param='treset'
-.meas tran trimmed_from_s   param='tstop-42n'
-.meas tran trimmed_to_s     param='tstop-2n'
+.meas tran trimmed_from_s   param='tstop-15n'
+.meas tran trimmed_to_s     param='tstop-1n'
 
 .control
 set num_threads=1

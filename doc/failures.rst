@@ -110,13 +110,21 @@ another bench is given.
    delay mismatch, which grows with total delay. The slicer is now a NAND and
    one inverter with a wide first stage, which gives about 1.65 mV.
 
-3.3 Charge sharing when sel changes (open)
-   The comparator fires one clk_cal cycle after sel moves. Charge shared
-   between C2 and the comparator input leaves 8 to 9% of the difference
+3.3 Charge sharing when sel changes
+   The comparator fired one clk_cal cycle after sel moved. Charge shared
+   between C2 and the comparator input left 8 to 9% of the difference
    between the two phases at that instant (0.7 point for the 8-point
    difference of calcheck, about 0.1 point between phases of a normal search).
-   Reading dec one cycle later, or presetting the comparator input on a sel
-   change, would cut it. Neither is built yet.
+   The comparator is now clocked only in decision cycles, through the logic's
+   strobe output, and every decision follows a counted wait of three cycles
+   after sel moves. With C2 at 0.22 pF the newly selected average first drops
+   by about 5% of the difference (a comparator input near 12 fF, so C2 is
+   about 18 times larger). On ``block_detector`` at tt, after a 4-point step
+   between the two phases, the error at the comparator inputs is -0.32 point
+   one cycle after the move and -0.13 point at the decision. About half of
+   it sits on the reference, which the preamplifier's common tail kicks when
+   the sense node jumps, and which recovers with the slow pole of its copy of
+   the averager.
 
 3.4 Second averager section not R x10, C /10
    With C2 at a tenth of C1 (74 fF) the comparator input (about 20 fF) took
@@ -127,6 +135,31 @@ another bench is given.
    The first offset bench ramped the width over 4 points in 300 ns, about
    125 CPU-seconds a run, or 190 CPU-minutes for 90 runs. The ramp now spans
    3.2 points from 40 ns and takes about 230 ns.
+
+3.6 Search too long for the whole-circuit benches
+   The search took 70 cycles of a 200 MHz clk_cal (350 ns) after a 100 ns
+   reset, and whole-circuit runs during the search cost about 4.5
+   CPU-seconds per simulated ns. The averagers are now two 2 ns sections
+   (slow pole about 4.6 ns on ``block_detector``), clk_cal runs at 500 MHz
+   and reset is 30 ns. Each phase takes its next trial bit as soon as it is
+   decided, so its averager settles for 29 ns while the other three phases
+   are compared, and only the first trial bit has its own wait. The search
+   takes 73 cycles (146 ns) from reset release to done.
+
+3.7 First trial bit not settled
+   With ten cycles before the first decision, the average of a phase that
+   had stepped by 4 points was still 0.13 point wide of its final value
+   17 ns after the step (``block_detector``, tt). The first trial moves a
+   phase by 8 steps, up to 8 points at slow_cold, which would have left
+   about 0.26 point. The first decision now waits eleven cycles (23 ns).
+
+3.8 Decision late in the low half of clk_cal
+   The comparator evaluates in the low half of clk_cal, so that strobe,
+   which moves just after a rising edge, gates it without a runt pulse. At
+   500 MHz that half is 1 ns, and dec followed the falling edge by 568 ps at
+   tt with a 4-point input (``block_detector``). The logic now reads dec one
+   cycle later, while the latch holds it and sel has already moved on, which
+   gives the comparator 1.5 cycles at no cost in search time.
 
 4. Benches
 ----------

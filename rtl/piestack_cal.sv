@@ -11,92 +11,118 @@ module piestack_cal (
     output logic [15:0] trim,
     output logic [1:0]  sel,
     output logic        cmp_en,
+    output logic        strobe,
     output logic        done
 );
 
-    localparam int SETTLE_CYCLES = 8;
+    // Cycles of clk before the first decision, for the averagers to follow
+    // the first trial bit, and before each later decision, for the charge
+    // that a change of sel leaves on the comparator input
+    localparam int FIRST_SETTLE_CYCLES = 11;
+    localparam int SELECT_WAIT_CYCLES  = 3;
 
     typedef enum logic [2:0] {
-        TRIAL,
-        SETTLE,
-        COMPARE,
-        FINISH,
+        START,
+        WAIT,
+        FIRE,
+        LAST,
         IDLE
     } state_t;
 
-    state_t     state;
+    state_t      state;
     logic [15:0] code;
-    logic [1:0] bit_index;
-    logic [1:0] phase;
-    logic [2:0] count;
-    logic       strobe;
+    logic [1:0]  bit_index;
+    logic [1:0]  phase;
+    logic [3:0]  count;
+    logic [3:0]  wait_last;
+    logic        pending;
+    logic [1:0]  pending_phase;
+    logic [1:0]  pending_bit;
+    logic [3:0]  decided;
 
     // Phase k on trim[4k+3:4k]
     assign trim = code;
 
+    // Code of the phase last compared once dec is applied
+    always_comb begin
+        decided = code[4*pending_phase +: 4];
+        if (!dec) decided[pending_bit] = 1'b0;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= TRIAL;
-            code      <= '0;
-            bit_index <= 2'd3;
-            phase     <= 2'd0;
-            count     <= 3'd0;
-            strobe    <= 1'b0;
-            sel       <= 2'd0;
-            cmp_en    <= 1'b1;
-            done      <= 1'b0;
+            state         <= START;
+            code          <= '0;
+            bit_index     <= 2'd3;
+            phase         <= 2'd0;
+            count         <= 4'd0;
+            wait_last     <= 4'd0;
+            pending       <= 1'b0;
+            pending_phase <= 2'd0;
+            pending_bit   <= 2'd0;
+            sel           <= 2'd0;
+            cmp_en        <= 1'b1;
+            strobe        <= 1'b0;
+            done          <= 1'b0;
         end else begin
+
+            // Decision of the previous slot. dec is read one cycle after the
+            // comparator fired, so it has a whole cycle to resolve, and the
+            // phase then takes its next trial bit while the other three are
+            // compared.
+            if (pending) begin
+                pending <= 1'b0;
+                if (pending_bit != 2'd0)
+                    code[4*pending_phase +: 4] <= decided | (4'd1 << (pending_bit - 2'd1));
+                else
+                    code[4*pending_phase +: 4] <= (decided == 4'd15) ? 4'd15 : decided + 4'd1;
+            end
+
             case (state)
 
-                // Trial bit on every phase
-                TRIAL: begin
-                    for (int k = 0; k < 4; k++) code[{2'(k), bit_index}] <= 1'b1;
-                    phase <= 2'd0;
-                    sel   <= 2'd0;
-                    count <= 3'd0;
-                    state <= SETTLE;
+                // Trial bit 3 on every phase
+                START: begin
+                    for (int k = 0; k < 4; k++) code[4*k + 3] <= 1'b1;
+                    count     <= 4'd0;
+                    wait_last <= 4'(FIRST_SETTLE_CYCLES - 1);
+                    state     <= WAIT;
                 end
 
-                // Averagers settle on the new widths
-                SETTLE: begin
-                    count <= count + 3'd1;
-                    if (count == 3'(SETTLE_CYCLES - 1)) begin
-                        strobe <= 1'b0;
-                        state  <= COMPARE;
+                // strobe rises at the last wait edge, so the comparator
+                // resolves in the low half of the next cycle
+                WAIT: begin
+                    count <= count + 4'd1;
+                    if (count == wait_last) begin
+                        strobe <= 1'b1;
+                        state  <= FIRE;
                     end
                 end
 
-                // dec is read two edges after sel moved, so one whole
-                // comparison has run on a settled mux
-                COMPARE: begin
-                    strobe <= ~strobe;
-                    if (strobe) begin
-                        if (!dec) code[{phase, bit_index}] <= 1'b0;
-                        if (phase == 2'd3) begin
-                            if (bit_index == 2'd0) begin
-                                state <= FINISH;
-                            end else begin
-                                bit_index <= bit_index - 2'd1;
-                                state     <= TRIAL;
-                            end
-                        end else begin
-                            phase <= phase + 2'd1;
-                            sel   <= phase + 2'd1;
-                        end
+                // Next phase selected while dec is held by the latch
+                FIRE: begin
+                    strobe        <= 1'b0;
+                    pending       <= 1'b1;
+                    pending_phase <= phase;
+                    pending_bit   <= bit_index;
+                    if (phase == 2'd3 && bit_index == 2'd0) begin
+                        state <= LAST;
+                    end else begin
+                        if (phase == 2'd3) bit_index <= bit_index - 2'd1;
+                        phase     <= phase + 2'd1;
+                        sel       <= phase + 2'd1;
+                        count     <= 4'd0;
+                        wait_last <= 4'(SELECT_WAIT_CYCLES - 1);
+                        state     <= WAIT;
                     end
                 end
 
-                // One step to the narrow side, saturating
-                FINISH: begin
-                    for (int k = 0; k < 4; k++)
-                        if (code[4*k +: 4] != 4'd15) code[4*k +: 4] <= code[4*k +: 4] + 4'd1;
+                LAST: begin
                     cmp_en <= 1'b0;
+                    done   <= 1'b1;
                     state  <= IDLE;
                 end
 
-                IDLE: begin
-                    done <= 1'b1;
-                end
+                IDLE: ;
 
                 default: state <= IDLE;
             endcase

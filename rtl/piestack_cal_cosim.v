@@ -3,17 +3,19 @@
 // ============================================================================
 
 // vlnggen reorders scalar ports, so the search is seen through one input
-// vector {clk, rst_n, dec} and one output vector {done, cmp_en, sel, trim}.
+// vector {clk, rst_n, dec} and one output vector
+// {done, strobe, cmp_en, sel, trim}.
 `timescale 1ps/1ps
 
 module piestack_cal_cosim (
     input  wire [2:0]  in_bus,
-    output wire [19:0] out_bus
+    output wire [20:0] out_bus
 );
 
     wire [15:0] trim;
     wire [1:0]  sel;
     wire        cmp_en;
+    wire        strobe;
     wire        done;
 
     piestack_cal search (
@@ -23,9 +25,10 @@ module piestack_cal_cosim (
         .trim   (trim),
         .sel    (sel),
         .cmp_en (cmp_en),
+        .strobe (strobe),
         .done   (done)
     );
 
-    assign out_bus = {done, cmp_en, sel, trim};
+    assign out_bus = {done, strobe, cmp_en, sel, trim};
 
 endmodule

@@ -18,15 +18,16 @@ xmn2  out s1  vss vss sg13_lv_nmos w=8u   l=0.13u ng=2 m=1  ; on-resistance equa
 .ends piestack_detector_slicer
 
 * ---------------------------------------------------------------- averager
-* Two RC sections of 4 ns each. c2 is held near ten times the preamplifier
-* input, so a change of sel shares little charge. The second section then
-* loads the first, and the slow pole moves to about 7 ns, still settled
-* within eight clk_cal cycles.
+* Two RC sections of 2 ns each, for a search clocked at 500 MHz. r1 stays
+* large beside the slicer's output resistance, whose pull-up and pull-down
+* mismatch would otherwise shift the average. c2 is about 18 times the
+* comparator input, so a change of sel first moves the average by about 5%
+* of the difference between the two phases. The slow pole is near 4.6 ns.
 .subckt piestack_detector_averager in out vss
-xr1 in  mid vss rppd w=1u   l=21u  b=0 m=1  ; 5.5 kohm, tau 4 ns with c1
-xc1 mid vss     cap_cmim w=22u l=22u m=1    ; 0.73 pF
-xr2 mid out vss rppd w=1u   l=71u  b=0 m=1  ; 18.5 kohm, tau 4 ns with c2
-xc2 out vss     cap_cmim w=12u l=12u m=1    ; 0.22 pF, ten times the mux node
+xr1 in  mid vss rppd w=1u   l=21u  b=0 m=1    ; 5.5 kohm, tau 2 ns with c1
+xc1 mid vss     cap_cmim w=15.5u l=15.5u m=1  ; 0.36 pF
+xr2 mid out vss rppd w=1u   l=35u  b=0 m=1    ; 9.1 kohm, tau 2 ns with c2
+xc2 out vss     cap_cmim w=12u l=12u m=1      ; 0.22 pF, 18 times the comparator input
 .ends piestack_detector_averager
 
 * ---------------------------------------------------------------- comparator
@@ -81,15 +82,17 @@ xmnb y   b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
 xmnc y   c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; logic drive
 .ends piestack_detector_nor3
 
-.subckt piestack_detector_nand2 a b y vdd vss
+.subckt piestack_detector_nand3 a b c y vdd vss
 xmpa y  a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; drives the comparator clock buffer
 xmpb y  b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; drives the comparator clock buffer
-xmna y  a na  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; series pull-down
-xmnb na b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; series pull-down
-.ends piestack_detector_nand2
+xmpc y  c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; drives the comparator clock buffer
+xmna y  a na  vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  ; series pull-down, three high
+xmnb na b nb  vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  ; series pull-down, three high
+xmnc nb c vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  ; series pull-down, three high
+.ends piestack_detector_nand3
 
 * ============================================================================
-.subckt piestack_detector lo0 lo1 lo2 lo3 sel0 sel1 cmp_en clk_cal dec vdd vss
+.subckt piestack_detector lo0 lo1 lo2 lo3 sel0 sel1 cmp_en strobe clk_cal dec vdd vss
 
 * enable
 xenb  cmp_en en_b vdd vss piestack_detector_inv
@@ -132,8 +135,8 @@ xrd2 d1      d2      vss rppd w=2u l=56u b=0 m=1  ; unit
 xrd3 d2      ref_div vss rppd w=2u l=56u b=0 m=1  ; unit
 xrd4 ref_div div_bot vss rppd w=2u l=56u b=0 m=1  ; unit
 xndb div_bot en      vss vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1  ; about 30 ohm
-xcr1 ref_div vss         cap_cmim w=22u l=22u m=1   ; as c1
-xrr2 ref_div ref_avg vss rppd w=1u l=71u b=0 m=1   ; as r2
+xcr1 ref_div vss         cap_cmim w=15.5u l=15.5u m=1  ; as c1
+xrr2 ref_div ref_avg vss rppd w=1u l=35u b=0 m=1      ; as r2
 xcr2 ref_avg vss         cap_cmim w=12u l=12u m=1   ; as c2
 xmxr ref_avg en  ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummy of the mux switch
 xmd1 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; dummies of the three off switches
@@ -141,7 +144,11 @@ xmd2 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmd1
 xmd3 ref_avg vss ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  ; as xmd1
 
 * comparator clock
-xck  clk_cal en clkb_n vdd vss piestack_detector_nand2
+* The comparator evaluates in the low half of clk_cal while strobe is high.
+* strobe moves just after a rising edge, while clk_cal is high, so the gated
+* clock has no runt pulse.
+xckb clk_cal clk_cal_b vdd vss piestack_detector_inv
+xck  clk_cal_b strobe en clkb_n vdd vss piestack_detector_nand3
 xck1 clkb_n clk_d vdd vss piestack_detector_inv
 xck2 clk_d  clkb  vdd vss piestack_detector_inv
 

@@ -5,7 +5,7 @@
 * The deck that includes this file drives clk_src (clock at 2fLO) and rf_src,
 * and places the search logic.
 
-.param treset = 100n
+.param treset = 30n
 
 vdd    vdd    0 {vdd}
 vbench bench  0 {vdd}
@@ -13,8 +13,8 @@ vbench bench  0 {vdd}
 * Clock at 2fLO through 50 ohm
 rclk   clk_src clk2x 50
 
-* Calibration clock, 200 MHz, and reset
-vcal   cal_src 0 pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
+* Calibration clock, 500 MHz, and reset
+vcal   cal_src 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
 rcal   cal_src clk_cal 50
 vreset rst_n   0 pwl(0 0 {treset} 0 {treset+100p} {vdd})
 
@@ -28,7 +28,7 @@ cload3 bb3 0 0.5p
 xdut rf bb0 bb1 bb2 bb3 clk2x
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en clk_cal dec vdd 0 piestack
++ sel0 sel1 cmp_en strobe clk_cal dec vdd 0 piestack
 
 * Switch threshold at this corner, constant current of 100 nA x W/L
 ivth   bench vth 770n

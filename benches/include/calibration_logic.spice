@@ -8,7 +8,7 @@
 .subckt calibration_logic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en done vdd vss
++ sel0 sel1 cmp_en strobe done vdd vss
 
 * Analog to digital, at mid supply
 abridge_in [clk_cal rst_n dec] [clk_d rst_d dec_d] bridge_in
@@ -16,34 +16,35 @@ abridge_in [clk_cal rst_n dec] [clk_d rst_d dec_d] bridge_in
 
 * Search logic, MSB first on both vectors
 asearch [clk_d rst_d dec_d]
-+ [done_d en_d sel1_d sel0_d t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] search
++ [done_d strobe_d en_d sel1_d sel0_d t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] search
 .model search d_cosim simulation="$ROOT/build/cosim/piestack_cal_cosim.so" delay=10p
 
 * Digital to analog, ahead of the buffer cells
-abridge_out [done_d en_d sel1_d sel0_d t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
-+ [done_a en_a sel1_a sel0_a a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] bridge_out
+abridge_out [done_d strobe_d en_d sel1_d sel0_d t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
++ [done_a strobe_a en_a sel1_a sel0_a a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 * Output buffers
-xbuf_done  done   done_a vdd vss sg13g2_buf_1
-xbuf_en    cmp_en en_a   vdd vss sg13g2_buf_1
-xbuf_sel1  sel1   sel1_a vdd vss sg13g2_buf_1
-xbuf_sel0  sel0   sel0_a vdd vss sg13g2_buf_1
-xbuf_t0    trim0  a0     vdd vss sg13g2_buf_1
-xbuf_t1    trim1  a1     vdd vss sg13g2_buf_1
-xbuf_t2    trim2  a2     vdd vss sg13g2_buf_1
-xbuf_t3    trim3  a3     vdd vss sg13g2_buf_1
-xbuf_t4    trim4  a4     vdd vss sg13g2_buf_1
-xbuf_t5    trim5  a5     vdd vss sg13g2_buf_1
-xbuf_t6    trim6  a6     vdd vss sg13g2_buf_1
-xbuf_t7    trim7  a7     vdd vss sg13g2_buf_1
-xbuf_t8    trim8  a8     vdd vss sg13g2_buf_1
-xbuf_t9    trim9  a9     vdd vss sg13g2_buf_1
-xbuf_t10   trim10 a10    vdd vss sg13g2_buf_1
-xbuf_t11   trim11 a11    vdd vss sg13g2_buf_1
-xbuf_t12   trim12 a12    vdd vss sg13g2_buf_1
-xbuf_t13   trim13 a13    vdd vss sg13g2_buf_1
-xbuf_t14   trim14 a14    vdd vss sg13g2_buf_1
-xbuf_t15   trim15 a15    vdd vss sg13g2_buf_1
+xbuf_done   done   done_a   vdd vss sg13g2_buf_1
+xbuf_strobe strobe strobe_a vdd vss sg13g2_buf_1
+xbuf_en     cmp_en en_a     vdd vss sg13g2_buf_1
+xbuf_sel1   sel1   sel1_a   vdd vss sg13g2_buf_1
+xbuf_sel0   sel0   sel0_a   vdd vss sg13g2_buf_1
+xbuf_t0     trim0  a0       vdd vss sg13g2_buf_1
+xbuf_t1     trim1  a1       vdd vss sg13g2_buf_1
+xbuf_t2     trim2  a2       vdd vss sg13g2_buf_1
+xbuf_t3     trim3  a3       vdd vss sg13g2_buf_1
+xbuf_t4     trim4  a4       vdd vss sg13g2_buf_1
+xbuf_t5     trim5  a5       vdd vss sg13g2_buf_1
+xbuf_t6     trim6  a6       vdd vss sg13g2_buf_1
+xbuf_t7     trim7  a7       vdd vss sg13g2_buf_1
+xbuf_t8     trim8  a8       vdd vss sg13g2_buf_1
+xbuf_t9     trim9  a9       vdd vss sg13g2_buf_1
+xbuf_t10    trim10 a10      vdd vss sg13g2_buf_1
+xbuf_t11    trim11 a11      vdd vss sg13g2_buf_1
+xbuf_t12    trim12 a12      vdd vss sg13g2_buf_1
+xbuf_t13    trim13 a13      vdd vss sg13g2_buf_1
+xbuf_t14    trim14 a14      vdd vss sg13g2_buf_1
+xbuf_t15    trim15 a15      vdd vss sg13g2_buf_1
 
 .ends calibration_logic

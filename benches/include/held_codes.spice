@@ -19,6 +19,7 @@ vbit3  bit3 0 {vdd*floor(code/8)}
 
 * Detector idle, as after calibration
 vcmp_en cmp_en 0 0
+vstrobe strobe 0 0
 vsel0   sel0   0 0
 vsel1   sel1   0 0
 vcal    clk_cal 0 0
@@ -26,7 +27,7 @@ vcal    clk_cal 0 0
 xdut rf bb0 bb1 bb2 bb3 clk2x
 + bit0 bit1 bit2 bit3 bit0 bit1 bit2 bit3
 + bit0 bit1 bit2 bit3 bit0 bit1 bit2 bit3
-+ sel0 sel1 cmp_en clk_cal dec vdd 0 piestack
++ sel0 sel1 cmp_en strobe clk_cal dec vdd 0 piestack
 
 * RF source idle, baseband loads
 rsrc   rf 0 50
