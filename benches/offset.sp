@@ -8,27 +8,25 @@ piestack detector offset: trip point of the comparator against VDD/4
 .param edge   = {37.5p*flo}
 .param lead   = 0.01
 .param tcal   = 2n
-.param span   = 0.016
+.param tfire  = {2*tcal}
+.param span   = 0.012
 .param tstart = 4n
-.param tramp  = 25.5n
+.param tramp  = 58n
 .csparam tstart = {tstart}
 .csparam tramp  = {tramp}
 .csparam span   = {span}
-.csparam tcal   = {tcal}
+.csparam tfire  = {tfire}
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
-* The 50% width of lo0 ramps from 23.4% to 26.6% and back, one point every
-* 7.8 ns. Phases 1 to 3 stay low. The width lags into the average by
+* The 50% width of lo0 ramps from 23.8% to 26.2% and back, one point every
+* 24 ns. Phases 1 to 3 stay low. The width lags into the average by
 * about 5 ns, so the trip point is the mean of the rising and falling trips.
 * The averager of phase 0 starts at the first width, which saves its 20 ns
-* of settling from 0 V. tstart + tramp is an odd quarter period of clk_cal
-* away from a deciding edge, so the falling ramp samples the widths halfway
-* between those of the rising ramp and the mean of the two trips resolves
-* half a clock step.
+* of settling from 0 V.
 vsaw0 saw0 0 pulse(0 1 0 {tlo-1p} 1p 0 {tlo})
 vw0   width0 0 pwl(0 {0.25-span} {tstart} {0.25-span} {tstart+tramp} {0.25+span}
 +                  {tstart+2*tramp} {0.25-span})
@@ -41,14 +39,18 @@ rlo2  lo2 0 50
 rlo3  lo3 0 50
 
 * ---------------------------------------------------------------- control
-* The comparator decides at each falling edge of clk_cal, at (k + 1/2) tcal
+* The comparator decides at every second falling edge of clk_cal, at
+* (k + 3/4) tfire. Firing every cycle at 500 MHz leaves the kickback of one
+* decision on the preamplifier outputs at the next, which gave hysteresis
+* and, in one sample, a decision held for 36 ns.
 vclk  clk_src 0 pulse({vdd} 0 {tcal/2} 30p 30p {tcal/2-30p} {tcal})
 rclk  clk_src clk_cal 50
+vstb  stb_src 0 pulse(0 {vdd} {tcal+0.1n} 30p 30p {tcal-30p} {tfire})
+rstb  stb_src strobe 50
 rsel0 sel0 0 50
 rsel1 sel1 0 50
 ven   en_src 0 {vdd}
 ren   en_src cmp_en 50
-rstb  en_src strobe 50
 
 * ---------------------------------------------------------------- device
 xdut lo0 lo1 lo2 lo3 sel0 sel1 cmp_en strobe clk_cal dec vdd vss piestack_detector
@@ -56,7 +58,7 @@ cdec dec 0 5f
 .ic v(xdut.xav0.mid)={vdd*(0.25-span)} v(xdut.avg0)={vdd*(0.25-span)}
 
 * ---------------------------------------------------------------- measures
-* A trip is placed half a clock period before its deciding edge, in the
+* A trip is placed half a firing period before its deciding edge, in the
 * middle of the interval in which the average crossed.
 .option method=gear reltol=1e-4
 .control
@@ -69,8 +71,8 @@ let mid = supply/2
 let turn = tstart + tramp
 meas tran t_up when v(dec)=$&mid rise=1 td=$&tstart
 meas tran t_down when v(dec)=$&mid fall=1 td=$&turn
-let edge_up = tcal*floor(t_up/tcal - 0.5)
-let edge_down = tcal*floor(t_down/tcal - 0.5)
+let edge_up = tfire*(floor(t_up/tfire - 0.75) + 0.25)
+let edge_down = tfire*(floor(t_down/tfire - 0.75) + 0.25)
 let width_up = 0.25 - span + 2*span*(edge_up - tstart)/tramp
 let width_down = 0.25 + span - 2*span*(edge_down - turn)/tramp
 let lag_mv = 1000*supply*(width_up - width_down)/2
