@@ -161,6 +161,33 @@ another bench is given.
    cycle later, while the latch holds it and sel has already moved on, which
    gives the comparator 1.5 cycles at no cost in search time.
 
+3.9 Comparator kickback held over between decisions (open)
+   Fired at every cycle of a 500 MHz clk_cal, the comparator kept part of
+   each decision for the next one. Each evaluation kicks the preamplifier
+   outputs by about 250 mV in common mode, and those 45 kOhm nodes recover
+   with about 2.4 ns. In one of 30 samples at tt the offset bench then held
+   dec high for 36 ns while the input fell 10 mV below the trip, and the run
+   gave no figure (``offset``, tt, 30 samples, firing every cycle). Firing
+   every second cycle, the trips of every sample moved in steps of two
+   firing periods. The search fires once every four cycles (8 ns), where
+   about 5% of the kick is left, and the offset bench now fires at the same
+   rate. A preamplifier with a lower load resistance at a higher current
+   would recover within one cycle and is not built yet.
+
+3.10 Offset bench over its CPU budget (open)
+   One offset run is budgeted at 30 CPU-seconds. The detector alone costs
+   about 0.86 CPU-seconds per simulated ns with a 1.5 GHz LO at tt, so the
+   budget holds about 35 ns, and two trips resolved to 3 mV with a decision
+   every 8 ns need more than 100 ns. Attempts, all at tt on one thread:
+
+   - 100 ns (20 ns settling, two 40 ns ramps, firing every cycle): about
+     75 CPU-seconds a run.
+   - 55 ns (averager started at the first width by ``.ic``, two 25.5 ns
+     ramps, firing every cycle): about 50 CPU-seconds a run, trips in 3 mV
+     steps, and one sample of 30 without a figure (3.9).
+   - 132 ns (two 64 ns ramps over 2 points, firing every fourth cycle as in
+     the search, 3 mV a step): about 78 CPU-seconds a run.
+
 4. Benches
 ----------
 
