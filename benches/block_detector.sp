@@ -46,7 +46,7 @@ rsrc3 src3 lo3 50
 * clk_cal at 500 MHz rises at 1 ns + k*2 ns. As in the search, sel moves
 * 100 ps after a rising edge, strobe is high for the fourth cycle after it,
 * the comparator resolves at the falling edge in that cycle, and dec is read
-* just before the next rising edge.
+* just before the second rising edge after it, when sel has moved on.
 vclk  clk_src 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
 rclk  clk_src clk_cal 50
 
@@ -86,14 +86,14 @@ meas tran supply find v(vdd) at=1n
 let mid = supply/2
 
 * reads before the step expect 0101, after it 1010
-meas tran read0a find v(dec) at=24.95n
-meas tran read1a find v(dec) at=32.95n
-meas tran read2a find v(dec) at=40.95n
-meas tran read3a find v(dec) at=48.95n
-meas tran read0b find v(dec) at=88.95n
-meas tran read1b find v(dec) at=96.95n
-meas tran read2b find v(dec) at=104.95n
-meas tran read3b find v(dec) at=112.95n
+meas tran read0a find v(dec) at=26.95n
+meas tran read1a find v(dec) at=34.95n
+meas tran read2a find v(dec) at=42.95n
+meas tran read3a find v(dec) at=50.95n
+meas tran read0b find v(dec) at=90.95n
+meas tran read1b find v(dec) at=98.95n
+meas tran read2b find v(dec) at=106.95n
+meas tran read3b find v(dec) at=114.95n
 meas tran ref_final avg v(xdut.ref_div) from=138.667n to=140n
 let half = ref_final*2
 let reads_before = 1000*(read0a gt half) + 100*(read1a gt half) + 10*(read2a gt half) + (read3a gt half)
