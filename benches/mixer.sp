@@ -23,11 +23,7 @@ xlogic clk_cal rst_n dec
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
 
-* Calibration runs at fLO 1.5 GHz, then the LO under test takes over.
-* Both sources start a rising edge at tswitch, so the change is clean.
-vclk_cal clk_cal2x 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*fcal)-30p} {1/(2*fcal)})
-vclk_lo  clk_lo2x  0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p}  {1/(2*flo)})
-bclk     clk_src   0 v = time < tswitch ? v(clk_cal2x) : v(clk_lo2x)
+.include $ROOT/benches/include/retuned_clock.spice
 
 * Tones at fLO + 1 MHz and 2fLO + 10 MHz, 20 mV EMF each. They start
 * together to keep the run short. I and Q cancel the even mode, and the

@@ -4,6 +4,8 @@
 * ============================================================================
 
 .param flo      = 1.5e9
+.param fcal     = 1.5e9
+.param tswitch  = 178n
 .param tstop    = 190n
 
 .include $ROOT/spice/piestack.spice
@@ -16,7 +18,7 @@ xlogic clk_cal rst_n dec
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
 
-vclk   clk_src 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+.include $ROOT/benches/include/retuned_clock.spice
 vrf    rf_src  0 0
 
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done)
@@ -24,10 +26,10 @@ vrf    rf_src  0 0
 + v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 .tran 10p {tstop} 0 5p
 
-* Windows: codes are 0 under reset, settled after the search
+* Windows: codes are 0 under reset, settled after the search and the retune
 .meas tran untrimmed_from_s param='treset-20n'
 .meas tran untrimmed_to_s   param='treset'
-.meas tran trimmed_from_s   param='tstop-15n'
+.meas tran trimmed_from_s   param='tswitch+3n'
 .meas tran trimmed_to_s     param='tstop-1n'
 
 .control
