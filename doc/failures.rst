@@ -186,7 +186,8 @@ another bench is given.
      ramps, firing every cycle): about 50 CPU-seconds a run, trips in 3 mV
      steps, and one sample of 30 without a figure (3.9).
    - 132 ns (two 64 ns ramps over 2 points, firing every fourth cycle as in
-     the search, 3 mV a step): about 78 CPU-seconds a run.
+     the search, 3 mV a step): 95 CPU-seconds a run on average over 30
+     samples at tt (2,861 CPU-seconds), sigma 2.47 mV.
 
 4. Benches
 ----------
