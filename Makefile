@@ -84,7 +84,7 @@ CROSSINGS := slow_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
 
 crossings: setup all
 	signoff sim benches/crossings/piestack.toml range divider_start offset \
-	    --corner $(CROSSINGS) --samples 1 --at flo=1.5e9 --out $(BUILD)/crossings/piestack
+	    --corner $(CROSSINGS) --samples 2 --at flo=1.5e9 --out $(BUILD)/crossings/piestack
 	signoff sim benches/crossings/piestack_core.toml core_tone \
 	    --corner $(CROSSINGS) --at flo=1.5e9 --out $(BUILD)/crossings/piestack_core
 

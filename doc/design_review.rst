@@ -228,3 +228,100 @@ C3, slicer below the switch threshold
    (within 2.2 ps at tt and 0.5 ps at the extremes on ``block_detector``).
    The search therefore trims the 50% width, which the trim accuracy row
    judges.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with all four blocks as transistors, the search in
+d_cosim and CI green at tt, was reviewed by reading its netlists and decks
+and by short runs on the schematic. The plan was then revised, and one
+reviewer who had no part in it checked the revision by reading and
+calculation. D1 to D6 come from the reading and the runs, D7 to D10 from the
+reviewer. The table gives each finding with its fix and the run or row that
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every code held on all phases at slow_cold and 1.5 GHz gave 24.0 to
+       26.5% at code 0 and no pulse at codes 4, 8 and 12, because the ramps
+       did not reach their threshold inside the 167 ps pulse.
+     - serious
+     - Phase cell redrawn: light ramp inverters that trip low, lead and
+       trail in five stages each, a NOR pulse gate (doc/failures.rst 2.6 to
+       2.13).
+     - rows trim_step, trim_range, trim_accuracy, bandwidth at slow_cold;
+       sweep at slow_cold and range at fast_hot in doc/crossings.rst
+   * - D2
+     - Trim units were PMOS capacitors on their own floating n-well, whose
+       capacitance and diode the models do not see.
+     - moderate
+     - NMOS gate capacitors with the switched node on source and drain, and
+       a PMOS that ties every clear unit to vdd (doc/failures.rst 2.7, 2.9).
+     - sweep and range; the phase generator is not drawn yet
+   * - D3
+     - Whole-circuit runs at their 40-minute limit and CI at 67 minutes.
+     - serious
+     - Reset of 30 ns and a search of 146 ns at a 500 MHz clk_cal; the
+       drawn core enters whole-circuit runs with its fingers merged
+       (doc/failures.rst 1.8, 3.6).
+     - CI wall time and the cost table of the README
+   * - D4
+     - A change of sel shared 8 to 9% of the difference between two phases
+       with the comparator input, and shrinking the averagers raises it.
+     - moderate
+     - See D7.
+     - calcheck, trim_accuracy
+   * - D5
+     - The ÷2 has no reset, and nothing showed that it starts from every
+       latch state at every corner.
+     - moderate
+     - Bench divider_start with each state set by ``.ic``. The four latch
+       states start at every corner. A start with both sides of each latch
+       level is held by the writers at tt and slow_cold, and four repairs
+       failed (doc/failures.rst 5.1).
+     - rows divider_start (met) and divider_level_start (open, listed)
+   * - D6
+     - The window at the switch threshold is wider than the 50% width by 1.9
+       points at fast_hot, so clearance there overstates the cost of
+       overlap.
+     - minor
+     - The gain over the trim's mismatch is to come from the model, which
+       is not built yet.
+     - trim clearance_pts at slow_cold; the model is listed as not built
+   * - D7
+     - After a change of sel the shared charge decays with the averager's
+       time constant, so a decision one cycle later can flip.
+     - serious
+     - The comparator is clocked on decision cycles only, through the
+       logic's strobe, and every decision waits three cycles after sel
+       moves, with C2 about 18 times the comparator input (doc/failures.rst
+       3.3).
+     - calcheck, trim_accuracy
+   * - D8
+     - The CPU budget was low by 3,000 to 8,000 CPU-s, because the tone
+       costs more than the plan assumed once the logic stays in the run.
+     - moderate
+     - Benches cut to the budgets of architecture section 6, with the cost
+       of each measured again.
+     - the cost table of the README
+   * - D9
+     - The step row at fast_hot and the range row at slow_cold pass for
+       almost any current-starved cell.
+     - moderate
+     - Step ratio between slow_cold and fast_hot near 2 with NMOS units,
+       largest step and range recorded at both ends.
+     - sweep at slow_cold and range at fast_hot in doc/crossings.rst
+   * - D10
+     - Overlap under mismatch is never simulated at fast_hot.
+     - moderate
+     - To come with the model and the agreement bench, which are not built
+       yet.
+     - listed as not built (agreement)
