@@ -16,9 +16,9 @@ with a quarter of the supply.
 ## 1. Block diagram
 
 ```
- clk2x (2fLO) ─►┌──────────────────────────┐               clk_cal (200 MHz) ─► piestack_cal (SAR)
+ clk2x (2fLO) ─►┌──────────────────────────┐               clk_cal (500 MHz) ─► piestack_cal (SAR)
                 │ piestack_phasegen        │◄── trim[15:0] ────────────────────┤   ▲ dec
-                │ ÷2, 25% gates, 4 trim    │                                   │ sel[1:0], cmp_en
+                │ ÷2, 25% gates, 4 trim    │                                   │ sel[1:0], cmp_en, strobe
                 │ delay cells, pre-drivers │                                   ▼   │
                 └────────┬─────────────────┘               ┌──────────────────────────────────┐
                          │ ph0..ph3                        │ piestack_detector                │
@@ -100,8 +100,8 @@ The next table gives every value of that run by row and point.
 ## 3. Ports
 
 The top level `piestack` (spice/piestack.spice) has the ports below. In the
-benches the search logic drives the trim, select and enable ports through
-sg13g2_buf_1 cells, as the placed logic would.
+benches the search logic drives the trim, select, enable and strobe ports
+through sg13g2_buf_1 cells, as the placed logic would.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -110,30 +110,37 @@ sg13g2_buf_1 cells, as the placed logic would.
 | clk2x | in | 0 to VDD | Clock at 2fLO (1 to 3 GHz), 50% duty |
 | trim0 .. trim15 | in | 0 to VDD | Four 4-bit codes, phase k on trim[4k+3:4k]; code 0 is the widest pulse, 15 the narrowest |
 | sel0, sel1 | in | 0 to VDD | Phase routed to the comparator |
-| cmp_en | in | 0 to VDD | Enables the slicers, comparator and divider; low after calibration |
-| clk_cal | in | 0 to VDD | Calibration clock, 200 MHz, also the comparator clock |
+| cmp_en | in | 0 to VDD | Enables the slicers and the comparator; low after calibration |
+| strobe | in | 0 to VDD | Clocks the comparator in decision cycles only |
+| clk_cal | in | 0 to VDD | Calibration clock, 500 MHz |
 | dec | out | 0 to VDD | High when the selected pulse is wider than 25% |
 | vdd, vss | supply | 1.08 to 1.32 V | Single supply |
 
 The search `piestack_cal` (rtl/piestack_cal.sv) has inputs clk, rst_n and
-dec, and outputs trim[15:0], sel[1:0], cmp_en and done. Reset holds every
-code at 0 with the detector enabled, so the averagers settle on the untrimmed
-widths while reset is held. Reset must be held for at least 100 ns.
+dec, and outputs trim[15:0], sel[1:0], cmp_en, strobe and done. Reset is
+asynchronous and active low, and holds every code at 0 with the detector
+enabled, so the averagers settle on the untrimmed widths while reset is held.
+Reset must be held for at least 30 ns.
 
 ## 4. Calibration
 
-The search runs once after reset is released, with the LO at 1.5 GHz. For
-bit 3 down to bit 0 it sets the trial bit of all four codes, waits eight
-cycles of clk_cal for the averagers, then compares each phase in turn, two
-cycles each. A trial bit is kept while the pulse is still wider than 25%.
-At the end each code is raised by one, saturating at 15, so every phase ends
-at or below 25%. The search takes 70 cycles of clk_cal (350 ns at 200 MHz),
-after which cmp_en falls and done rises.
+The search runs once after reset is released, with the LO at 1.5 GHz. It is
+a successive approximation from bit 3 down to bit 0. Every phase first takes
+trial bit 3, and the averagers settle for eleven cycles of clk_cal. The
+phases are then compared in turn. Each comparison follows a wait of three
+cycles after sel moves, and the comparator fires in that cycle alone. A
+trial bit is kept while the pulse is still wider than 25%, and the phase
+takes its next trial bit at once, so its averager settles while the other
+three phases are compared. After bit 0 each code is raised by one,
+saturating at 15, so every phase ends at or below 25%. The search takes 73
+cycles of clk_cal (146 ns at 500 MHz) from reset release, after which cmp_en
+falls and done rises.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
 shortest time (6.7 ps), and the codes are kept when the LO is retuned. The
 trim and the untrimmed widening act on time, so the same codes hold over the
-LO range. This holds at tt and fast_hot, and not yet at slow_cold (section 7).
+LO range. Calibrate again after a change of supply or temperature that moves
+the widths by more than a step.
 
 ## 5. Running it
 
