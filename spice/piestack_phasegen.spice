@@ -54,26 +54,36 @@ xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
 xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
 
 * ---------------------------------------------------------------- quadrature taps
-* Equal taps give every ramp the same sharp input edge. The ramps start on
-* falling taps, so each phase edge follows a rising latch node, which a
-* clocked PMOS times from clk (master) or clkb (slave).
-xmta_n  tma    ma     vss  vss  sg13_lv_nmos w=1u    l=0.13u   $ two ramp inputs, light on the latch
-xmta_p  tma    ma     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtb_n  tmb    mb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtb_p  tmb    mb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtc_n  tsa    sa     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtc_p  tsa    sa     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtd_n  tsb    sb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtd_p  tsb    sb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+* Each tap buffers the opposite latch node, so the taps keep their order
+* (tsa, tma, tsb, tmb falling) and each phase edge follows a falling latch
+* node, which a clocked NMOS times from clkb (master) or clk (slave). The
+* first inverter stays light on the latch, the second drives two ramp switches.
+xmua_n  uma    mb     vss  vss  sg13_lv_nmos w=1u    l=0.13u   $ latch load as a single tap inverter
+xmua_p  uma    mb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmta_n  tma    uma    vss  vss  sg13_lv_nmos w=3u    l=0.13u   $ two ramp switches, about 15 fF
+xmta_p  tma    uma    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmub_n  umb    ma     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmub_p  umb    ma     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtb_n  tmb    umb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtb_p  tmb    umb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmuc_n  usa    sb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmuc_p  usa    sb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtc_n  tsa    usa    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtc_p  tsa    usa    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmud_n  usb    sa     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmud_p  usb    sa     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtd_n  tsb    usb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtd_p  tsb    usb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ---------------------------------------------------------------- phases
 * The taps fall in the order tsa, tma, tsb, tmb. Phase k starts a delay
-* after the fall of its lead tap and ends after the fall of the next one.
-*    lead   trail
-xph0 tsa    tma   trim0  trim1  trim2  trim3  ph0 vdd vss piestack_phasegen_phase
-xph1 tma    tsb   trim4  trim5  trim6  trim7  ph1 vdd vss piestack_phasegen_phase
-xph2 tsb    tmb   trim8  trim9  trim10 trim11 ph2 vdd vss piestack_phasegen_phase
-xph3 tmb    tsa   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phase
+* after the fall of its lead tap and ends after the fall of the next one,
+* which each phase takes as the rise of the opposite tap.
+*    lead   rising trail
+xph0 tsa    tmb   trim0  trim1  trim2  trim3  ph0 vdd vss piestack_phasegen_phase
+xph1 tma    tsa   trim4  trim5  trim6  trim7  ph1 vdd vss piestack_phasegen_phase
+xph2 tsb    tma   trim8  trim9  trim10 trim11 ph2 vdd vss piestack_phasegen_phase
+xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phase
 .ends
 
 * ============================================================================
@@ -82,44 +92,59 @@ xph3 tmb    tsa   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 .subckt piestack_phasegen_phase lead trail t0 t1 t2 t3 ph vdd vss
 
 * ---------------------------------------------------------------- trim ramp
-* A falling lead starts a fixed current into the ramp node, and each set
-* trim bit grounds the wells of its unit capacitors, so every code adds the
-* same charge and the same delay. Code 0 leaves them floating (fastest
-* ramp, widest pulse).
-xmv_n   va     lead   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ empties the node in a quarter period
-xmv_p   va     lead   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u   $ charging current, sets the step
-xmvc0   vx0    va     vx0  vx0  sg13_lv_pmos w=0.4u  l=0.3u m=1   $ unit capacitor, LSB
-xmvc1   vx1    va     vx1  vx1  sg13_lv_pmos w=0.4u  l=0.3u m=2
-xmvc2   vx2    va     vx2  vx2  sg13_lv_pmos w=0.4u  l=0.3u m=4
-xmvc3   vx3    va     vx3  vx3  sg13_lv_pmos w=0.4u  l=0.3u m=8
-xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=1   $ unit switch, small against the capacitor
-xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=2
-xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=4
-xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=8
+* A falling lead charges va through the resistor, and each set trim bit
+* grounds the bottom plates of its MIM units, so every code adds the same
+* capacitance and the same RC delay. The resistor sets most of the step, so
+* the step follows the poly and MIM corners more than the transistors.
+xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u   $ empties va well inside half a period
+xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u   $ switch, small beside the resistor
+xrv     vp     va     vss  rppd w=0.5u  l=1.2u  b=0 m=1        $ 0.8 kohm at slow_cold, sets the step
+xcv0    va     vx0    cap_cmim w=1.1u l=1.1u m=1             $ unit, LSB
+xcv1    va     vx1    cap_cmim w=1.1u l=1.1u m=2
+xcv2    va     vx2    cap_cmim w=1.1u l=1.1u m=4
+xcv3    va     vx3    cap_cmim w=1.1u l=1.1u m=8
+xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1   $ unit switch
+xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
+xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
+xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=8
 
 * ---------------------------------------------------------------- stretch ramp
-* An exact copy of the trim ramp at a fixed code, so the untrimmed widening
-* is a fixed number of trim steps at every corner and frequency.
-xmf_n   vb     trail  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ same as the trim ramp
-xmf_p   vb     trail  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u
-xmfc1   fx1    vb     fx1  fx1  sg13_lv_pmos w=0.4u  l=0.3u m=4   $ fixed code 4, on
-xmfc0   fx0    vb     fx0  fx0  sg13_lv_pmos w=0.4u  l=0.3u m=11  $ remaining units, off
-xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=4
-xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=11
-* ---------------------------------------------------------------- restoring inverters
-* Both ramps meet the same inverter. The lead path has one more, so that the
-* pulse gate sees a rising lead and a falling trail.
-xmra_n  ra     va     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ part of the ramp capacitance, as in the stretch ramp
-xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ same as the lead inverter, drives the gate
-xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=2u    l=0.13u  $ drives the gate
-xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+* A copy of the trim ramp at a fixed code, so the untrimmed widening is a
+* fixed number of trim steps at every corner and frequency. The inverter
+* ahead of it stands for the third stage of the lead path, so both paths
+* pass the same number of stages.
+xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
+xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xrf     vq     vb     vss  rppd w=0.5u  l=1.2u  b=0 m=1
+xcf1    vb     fx1    cap_cmim w=1.1u l=1.1u m=1             $ fixed code 1, on
+xcf0    vb     fx0    cap_cmim w=1.1u l=1.1u m=14            $ remaining units, off
+xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1
+xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=14
+
+* ---------------------------------------------------------------- ramp inverters
+* Both ramps see the same light inverter, because a heavy load on a slow
+* ramp makes the delay grow with the code. It trips low on the ramp, where
+* the ramp is steepest.
+xmra_n  ra     va     vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmrc_n  rc     rb     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmrc_p  rc     rb     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmre_n  re     rd     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmre_p  re     rd     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ---------------------------------------------------------------- pulse gate and output
-* ph is low while rd is high and rb is still high.
-xmga_n  ph     rd     gx   vss  sg13_lv_nmos w=6u    l=0.13u  $ LO driver input, about 28 fF, series pair
-xmgb_n  gx     rb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
-xmga_p  ph     rd     vdd  vdd  sg13_lv_pmos w=5u    l=0.13u  $ rising output ends the pulse
-xmgb_p  ph     rb     vdd  vdd  sg13_lv_pmos w=5u    l=0.13u
+* gx is high while re is low and rc is still low. The lead input is on the
+* PMOS next to the output, because it arrives last.
+xmga_p  gx     re     gm   vdd  sg13_lv_pmos w=14u   l=0.13u
+xmgb_p  gm     rc     vdd  vdd  sg13_lv_pmos w=14u   l=0.13u
+xmga_n  gx     re     vss  vss  sg13_lv_nmos w=5u    l=0.13u
+xmgb_n  gx     rc     vss  vss  sg13_lv_nmos w=5u    l=0.13u
+xmo_n   ph     gx     vss  vss  sg13_lv_nmos w=6u    l=0.13u   $ LO driver input and wire, about 38 fF
+xmo_p   ph     gx     vdd  vdd  sg13_lv_pmos w=12u   l=0.13u
 .ends
