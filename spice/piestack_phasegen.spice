@@ -99,10 +99,10 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u   $ empties va well inside half a period
 xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u   $ switch, small beside the resistor
 xrv     vp     va     vss  rppd w=0.5u  l=1.2u  b=0 m=1        $ 0.8 kohm at slow_cold, sets the step
-xcv0    va     vx0    cap_cmim w=1.1u l=1.1u m=1             $ unit, LSB
-xcv1    va     vx1    cap_cmim w=1.1u l=1.1u m=2
-xcv2    va     vx2    cap_cmim w=1.1u l=1.1u m=4
-xcv3    va     vx3    cap_cmim w=1.1u l=1.1u m=8
+xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1             $ unit, LSB
+xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2
+xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.4u m=4
+xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.4u m=8
 xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1   $ unit switch
 xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
@@ -118,8 +118,8 @@ xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
 xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xrf     vq     vb     vss  rppd w=0.5u  l=1.2u  b=0 m=1
-xcf1    vb     fx1    cap_cmim w=1.1u l=1.1u m=1             $ fixed code 1, on
-xcf0    vb     fx0    cap_cmim w=1.1u l=1.1u m=14            $ remaining units, off
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1             $ fixed code 1, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=14            $ remaining units, off
 xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1
 xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=14
 
