@@ -15,7 +15,7 @@ set wr_vecnames
 foreach code 0 15
   alterparam code = $code
   reset
-  tran 10p 12n 0 5p
+  tran 10p 8n 0 5p
   wrdata code$code v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 end
 quit

@@ -15,7 +15,7 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
-  tran 10p 10n 0 5p
+  tran 10p 8n 0 5p
   wrdata code$code v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 end
 quit
