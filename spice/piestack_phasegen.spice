@@ -92,59 +92,61 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 .subckt piestack_phasegen_phase lead trail t0 t1 t2 t3 ph vdd vss
 
 * ---------------------------------------------------------------- trim ramp
-* A falling lead charges va through the resistor, and each set trim bit
-* grounds the bottom plates of its MIM units, so every code adds the same
-* capacitance and the same RC delay. The resistor sets most of the step, so
-* the step follows the poly and MIM corners more than the transistors.
-xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u   $ empties va well inside half a period
-xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u   $ switch, small beside the resistor
-xrv     vp     va     vss  rppd w=0.5u  l=1.2u  b=0 m=1        $ 0.8 kohm at slow_cold, sets the step
-xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.45u m=1             $ unit, LSB
+* A falling lead charges va through the resistor. Each set trim bit grounds
+* the source and drain of its NMOS gate capacitors, so every code adds the
+* same load and the same delay. At fast_hot the ramp passes further above
+* the unit threshold before the inverter trips, so the units grow there and
+* offset part of the faster charging.
+xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
+xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u        $ below the resistor at every corner
+xrv     vp     va     vss  rppd w=0.5u  l=1.2u  b=0 m=1             $ 0.8 kohm at slow_cold
+xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.45u m=1    $ 0.45 point a step at slow_cold
 xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.45u m=2
 xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.45u m=4
 xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.45u m=8
-xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1   $ unit switch
+xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1    $ settles a unit in a few ps
 xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
 xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=8
 
 * ---------------------------------------------------------------- stretch ramp
-* A copy of the trim ramp at a fixed code, so the untrimmed widening is a
-* fixed number of trim steps at every corner and frequency. The inverter
-* ahead of it stands for the third stage of the lead path, so both paths
-* pass the same number of stages.
-xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u
+* An exact copy of the trim ramp at a fixed code, so the untrimmed widening
+* is a fixed number of trim steps at every corner and frequency. trail is
+* the rising opposite tap, and the inverter ahead of the ramp stands for the
+* third lead stage, so both paths pass five stages.
+xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ drives one ramp switch pair
 xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
 xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xrf     vq     vb     vss  rppd w=0.5u  l=1.2u  b=0 m=1
-xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.45u m=2             $ fixed code 2, on
-xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.45u m=13            $ remaining units, off
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.45u m=2    $ fixed code 2, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.45u m=13   $ remaining units, off
 xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=13
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
-* ramp makes the delay grow with the code. It trips low on the ramp, where
-* the ramp is steepest.
-xmra_n  ra     va     vss  vss  sg13_lv_nmos w=4u    l=0.13u
-xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+* ramp makes the delay grow faster than the code. It trips low, where the
+* ramp is steepest.
+xmra_n  ra     va     vss  vss  sg13_lv_nmos w=4u    l=0.13u        $ trip point near 0.4 vdd
+xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u        $ resets ra before the next pulse
 xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=4u    l=0.13u
 xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
-xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ restores the edge
 xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
-xmrc_n  rc     rb     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmrc_n  rc     rb     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ same as rd
 xmrc_p  rc     rb     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
-xmre_n  re     rd     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmre_n  re     rd     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ same as rd
 xmre_p  re     rd     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ---------------------------------------------------------------- pulse gate and output
-* gx is high while re is low and rc is still low. The lead input is on the
-* PMOS next to the output, because it arrives last.
-xmga_p  gx     re     gm   vdd  sg13_lv_pmos w=14u   l=0.13u
+* gx is high while re is low and rc is still low. Lead and trail meet only
+* here, because at slow_cold every stage that carries the pulse narrows it.
+* The lead input sits on the PMOS next to gx, because it arrives last.
+xmga_p  gx     re     gm   vdd  sg13_lv_pmos w=14u   l=0.13u        $ series pair, rise near the fall
 xmgb_p  gm     rc     vdd  vdd  sg13_lv_pmos w=14u   l=0.13u
 xmga_n  gx     re     vss  vss  sg13_lv_nmos w=5u    l=0.13u
 xmgb_n  gx     rc     vss  vss  sg13_lv_nmos w=5u    l=0.13u
-xmo_n   ph     gx     vss  vss  sg13_lv_nmos w=6u    l=0.13u   $ LO driver input and wire, about 38 fF
+xmo_n   ph     gx     vss  vss  sg13_lv_nmos w=6u    l=0.13u        $ LO driver input and wire, about 38 fF
 xmo_p   ph     gx     vdd  vdd  sg13_lv_pmos w=12u   l=0.13u
 .ends
