@@ -94,7 +94,9 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 * ---------------------------------------------------------------- trim ramp
 * A falling lead charges va through the resistor. Each set trim bit grounds
 * the source and drain of its NMOS gate capacitors, so every code adds the
-* same load and the same delay. At fast_hot the ramp passes further above
+* same load and the same delay. A clear bit ties them to vdd, where no
+* channel can form. Left floating, they drifted at fast_hot and some units
+* stayed partly on. At fast_hot the ramp passes further above
 * the unit threshold before the inverter trips, so the units grow there and
 * offset part of the faster charging.
 xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
@@ -108,6 +110,10 @@ xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1    $ settles a 
 xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
 xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=8
+xmvh0   vx0    t0     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ only holds a level
+xmvh1   vx1    t1     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=2
+xmvh2   vx2    t2     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=4
+xmvh3   vx3    t3     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=8
 
 * ---------------------------------------------------------------- stretch ramp
 * An exact copy of the trim ramp at a fixed code, so the untrimmed widening
@@ -123,6 +129,8 @@ xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.45u m=2    $ fixed code
 xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.45u m=13   $ remaining units, off
 xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=13
+xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=2
+xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=13
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
