@@ -93,15 +93,14 @@ another bench is given.
    stretch ramps are slow beside the 167 ps pulse at ss and -40 C, so the
    next repair must shorten the ramps at slow_cold (a stronger charging
    device with a larger unit capacitor) rather than the output stage alone.
-   The phase cell was redrawn along those lines, as 2.7 to 2.12 describe.
+   The phase cell was redrawn along those lines, as 2.7 to 2.13 describe.
 
 2.7 Trim units on a floating n-well
    Each trim unit was a PMOS whose drain, source and n-well formed the
    switched node. The well-to-substrate capacitance and diode are not in the
    device model, so an off unit looked more off in simulation than it would
    in silicon. The units are now NMOS gate capacitors whose source and drain
-   are the switched node, grounded by the unit switch, so every junction on
-   that node is in the model.
+   are the switched node, so every junction on that node is in the model.
 
 2.8 Step ratio of 3 with MIM units
    A first redraw charged the ramp through a 0.8 kohm rppd resistor into
@@ -111,17 +110,29 @@ another bench is given.
    0, 1, 8 and 15, 1.5 GHz). The switch transistor and the ramp inverter
    still set most of the delay, so the resistor and MIM corners did not
    help. NMOS gate units grow at fast_hot, where the ramp passes further
-   above their threshold before the inverter trips, and with an inverter
-   that trips near 0.4 vdd the ratio fell to about 2.0 at ph and 2.1 at lo.
+   above their threshold before the inverter trips, so they offset part of
+   the faster charging. With 0.5/0.56 um units and a 3u/1.2u ramp inverter
+   the ratio is 1.7 (``sweep``, slow_cold and fast_hot, 1.5 GHz). The step
+   depends strongly on the trip point. A 4u/1.2u inverter gave 0.19 to 0.39
+   point at slow_cold against 0.29 at fast_hot.
 
-2.9 Heavy inverter on the ramp
+2.9 Clear trim units floating at fast_hot
+   With only an NMOS switch, the source and drain of a clear unit floated.
+   At fast_hot phases 2 and 3 then gave no step at some codes (2, 9, 13 and
+   15) and a double step at others (5, 12 and 14), while phases 0 and 1
+   stepped evenly
+   (``sweep``, fast_hot, 1.5 GHz). The charge left on the floating node kept
+   some units partly on. A small PMOS now ties every clear unit to vdd, where
+   no channel can form.
+
+2.10 Heavy inverter on the ramp
    With 2u/3u restoring inverters on the ramps, the lead delay grew by twice
    the ramp step itself, because the inverter output follows a slower input
    more slowly, and at slow_cold the pulse was lost from code 4 up. The
-   ramp inverters are now light and trip low (4u/1.2u), and a restoring
-   inverter follows each.
+   ramp inverters are now light and trip low, and a restoring inverter
+   follows each.
 
-2.10 Pulse narrowed by every stage at slow_cold
+2.11 Pulse narrowed by every stage at slow_cold
    An inverter with a fanout of two takes 63 to 67 ps at slow_cold against
    28 to 31 ps at fast_hot. With the lead and trail joined in a NAND that
    was followed by two inverters, each stage narrowed the pulse by 40 to
@@ -129,35 +140,35 @@ another bench is given.
    down their own inverters and meet only in the NOR ahead of the output
    inverter.
 
-2.11 Lead path one stage longer
+2.12 Lead path one stage longer
    The NOR needs a falling lead and a rising trail, so the lead passed three
    inverters after its ramp and the trail two, and ph came out 7 points
    narrow at slow_cold with the stretch at code 4. The trail now starts on
    the rise of the opposite tap through one inverter, so both paths pass five
-   stages and the widening is 2 trim steps plus the skew between a rising
-   and a falling tap.
+   stages. The widening is then the fixed code of 4 steps plus the skew
+   between a rising and a falling tap.
 
-2.12 Divider miscounts with heavier taps
+2.13 Divider miscounts with heavier taps
    Doubling the tap inverters to 2u/4u, to drive the larger ramp switches,
    loaded the latch nodes so that the divider miscounted at slow_cold (lo
    widths of 38 to 58%). Each tap is now a buffer of the opposite latch node
    whose first inverter keeps the old 1u/2u size.
 
-2.13 LO driver needs a wide ph at slow_cold (open)
+2.14 LO driver needs a wide ph at slow_cold (open)
    The first stage of the LO driver in the core (12u/5u into about 68 um of
    gate) is slow at slow_cold. Driven from the testbench with 32 ps ph edges
    at 1.5 GHz, ph pulses of 12 and 15% gave no lo pulse, 18% gave 13.1% with
-   a 52 ps rise, and 21% gave 19.7% with 35 ps edges. A code must therefore
-   keep ph above about 20.5% at slow_cold, which caps the step there near
-   0.45 point. With the step ratio of 2 that leaves about 0.22 point at
-   fast_hot, where the same driver widens lo by about 1 point over ph. The
-   repair belongs in the core (a lighter first stage).
+   a 52 ps rise, and 21% gave 19.7% with 35 ps edges. Every code must
+   therefore keep ph above about 20.5% at slow_cold, which caps the step
+   there near 0.55 point. The same driver widens lo by about 1 point over ph
+   at fast_hot and steepens the lo step at slow_cold by about 1.2 times at
+   narrow pulses. The repair belongs in the core (a lighter first stage).
 
-2.14 ph edges above 40 ps at slow_cold (open)
+2.15 ph edges above 40 ps at slow_cold (open)
    The 6u/12u output inverter gives 48 ps edges on ph at slow_cold (32 ps
-   at fast_hot), while lo stays within 35 to 39 ps. Two attempts were made
+   at fast_hot), while lo stays within 35 to 37 ps. Two attempts were made
    on the held-code sweep circuit at slow_cold and 1.5 GHz. An 8u/16u output
-   with an 18u/6u NOR gave 45 ps, but code 0 fell to 24.7% on phase 1. A
+   with an 18u/6u NOR gave 45 ps, but code 0 fell to 25.1% on phase 1. A
    5u/10u lead inverter with 18u NOR PMOS and a 7u output NMOS gave 49 ps
    and widened every phase by 2 points. Neither was kept.
 
