@@ -120,10 +120,9 @@ another bench is given.
    With only an NMOS switch, the source and drain of a clear unit floated.
    At fast_hot phases 2 and 3 then gave no step at some codes (2, 9, 13 and
    15) and a double step at others (5, 12 and 14), while phases 0 and 1
-   stepped evenly
-   (``sweep``, fast_hot, 1.5 GHz). The charge left on the floating node kept
-   some units partly on. A small PMOS now ties every clear unit to vdd, where
-   no channel can form.
+   stepped evenly (``sweep``, fast_hot, 1.5 GHz). The charge left on the
+   floating node kept some units partly on. A small PMOS now ties every
+   clear unit to vdd, where no channel can form.
 
 2.10 Heavy inverter on the ramp
    With 2u/3u restoring inverters on the ramps, the lead delay grew by twice
