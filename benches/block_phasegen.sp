@@ -41,9 +41,11 @@ foreach c 0 15
   reset
   tran 5p $&tstop $&tset
   meas tran vhi max v(lo0)
+  meas tran vck max v(clk2x)
   let half = 0.5*vhi
-  meas tran tck1 when v(clk2x)=$&half rise=1 td=$&tset
-  meas tran tck2 when v(clk2x)=$&half rise=3 td=$&tset
+  let hck = 0.5*vck
+  meas tran tck1 when v(clk2x)=$&hck rise=1 td=$&tset
+  meas tran tck2 when v(clk2x)=$&hck rise=3 td=$&tset
   let tlo = tck2 - tck1
   meas tran ipg avg i(vpg) from=$&tck1 to=$&tck2
   let pw = -1000*ipg*vhi
