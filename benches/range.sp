@@ -8,6 +8,10 @@
 .include $ROOT/spice/piestack_wires.spice
 .include $ROOT/benches/include/held_codes.spice
 
+* Some mismatch samples found no operating point at slow_cold. A 1 Tohm
+* shunt on every node lets them start and is far below any leakage here.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -101,11 +101,11 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 * offset part of the faster charging.
 xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
 xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u        $ below the resistor at every corner
-xrv     vp     va     vss  rppd w=0.5u  l=1.2u  b=0 m=1             $ 0.8 kohm at slow_cold
-xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.56u m=1    $ 0.5 point a step at slow_cold
-xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.56u m=2
-xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.56u m=4
-xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.56u m=8
+xrv     vp     va     vss  rppd w=1u    l=2.4u  b=0 m=1             $ 0.8 kohm at slow_cold
+xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1    $ 0.5 point a step at slow_cold
+xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2
+xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.4u m=4
+xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.4u m=8
 xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1    $ settles a unit in a few ps
 xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
@@ -124,21 +124,21 @@ xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ drives one
 xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
 xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
-xrf     vq     vb     vss  rppd w=0.5u  l=1.2u  b=0 m=1
-xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.56u m=4    $ fixed code 4, on
-xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.56u m=11   $ remaining units, off
-xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
-xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=11
-xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=4
-xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=11
+xrf     vq     vb     vss  rppd w=1u    l=2.4u  b=0 m=1
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=3    $ fixed code 3, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=12   $ remaining units, off
+xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=3
+xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=12
+xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=3
+xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=12
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
 * ramp makes the delay grow faster than the code. It trips low, where the
 * ramp is steepest.
-xmra_n  ra     va     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ trip point near 0.4 vdd
+xmra_n  ra     va     vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ trip point near 0.45 vdd
 xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u        $ resets ra before the next pulse
-xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
 xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
 xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ restores the edge
 xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
