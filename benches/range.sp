@@ -9,7 +9,7 @@
 .include $ROOT/benches/include/held_codes.spice
 
 * Some mismatch samples found no operating point at slow_cold. A 1 Tohm
-* shunt on every node lets them start and is far below any leakage here.
+* shunt on every node lets them start and draws about 1 pA.
 .option rshunt=1e12
 
 .control
