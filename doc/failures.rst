@@ -111,10 +111,11 @@ another bench is given.
    still set most of the delay, so the resistor and MIM corners did not
    help. NMOS gate units grow at fast_hot, where the ramp passes further
    above their threshold before the inverter trips, so they offset part of
-   the faster charging. With 0.5/0.56 um units and a 3u/1.2u ramp inverter
-   the ratio is 1.7 (``sweep``, slow_cold and fast_hot, 1.5 GHz). The step
-   depends strongly on the trip point. A 4u/1.2u inverter gave 0.19 to 0.39
-   point at slow_cold against 0.29 at fast_hot.
+   the faster charging. The step depends strongly on the trip point. With
+   0.5/0.56 um units a 4u/1.2u ramp inverter gave 0.19 to 0.39 point at
+   slow_cold against 0.29 at fast_hot, and a 3u/1.2u inverter gave a ratio
+   of 1.7 (``sweep``, slow_cold and fast_hot, 1.5 GHz). 2.16 explains why
+   neither was kept.
 
 2.9 Clear trim units floating at fast_hot
    With only an NMOS switch, the source and drain of a clear unit floated.
@@ -170,6 +171,27 @@ another bench is given.
    with an 18u/6u NOR gave 45 ps, but code 0 fell to 25.1% on phase 1. A
    5u/10u lead inverter with 18u NOR PMOS and a 7u output NMOS gave 49 ps
    and widened every phase by 2 points. Neither was kept.
+
+2.16 Trim step lost under mismatch at slow_cold
+   With 0.5/0.56 um units and a 3u/1.2u ramp inverter the units only began
+   to invert near the trip point at slow_cold, so a few millivolts of
+   threshold mismatch changed the step. In the range bench at slow_cold
+   (10 samples, 1.5 GHz) phase 0 of sample 6 stepped 0.18 point against
+   0.37 to 0.55 nominal, code 15 stayed at 27.0%, and the worst margin was
+   -2.0 points. A 2u/1.2u inverter trips higher, where the units are
+   inverted at every corner, and 0.5/0.4 um units bring the step back to
+   about 0.5 point. The ramp resistors went from 0.5/1.2 um to 1/2.4 um to
+   halve their mismatch. With the stretch at code 3 the margin was then 0.33
+   to 4.97 points at 1.5 GHz but -0.13 to 0.75 at 0.5 GHz (sample 7), where
+   the LO driver no longer narrows code 15. The stretch is now at code 2.
+
+2.17 No operating point in some mismatch samples
+   Two of twenty range runs at slow_cold (sample 8 at both frequencies)
+   stopped with "timestep too small" before the first time point, while the
+   same sample with the earlier phase generator started. The held-code
+   benches (``sweep``, ``range``) now set rshunt to 1 Tohm, and all twenty
+   runs start. The whole-circuit benches with the search do not carry that
+   option yet.
 
 3. Detector
 -----------
