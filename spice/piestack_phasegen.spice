@@ -125,12 +125,12 @@ xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
 xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xrf     vq     vb     vss  rppd w=1u    l=2.4u  b=0 m=1
-xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2    $ fixed code 2, on
-xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=13   $ remaining units, off
-xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
-xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=13
-xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=2
-xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=13
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=3    $ fixed code 3, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=12   $ remaining units, off
+xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=3
+xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=12
+xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=3
+xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=12
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
