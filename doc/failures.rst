@@ -181,11 +181,21 @@ another bench is given.
    -2.0 points. A 2u/1.2u inverter trips higher, where the units are
    inverted at every corner, and 0.5/0.4 um units bring the step back to
    about 0.5 point. The ramp resistors went from 0.5/1.2 um to 1/2.4 um to
-   halve their mismatch. With the stretch at code 3 the margin was then 0.33
-   to 4.97 points at 1.5 GHz but -0.13 to 0.75 at 0.5 GHz (sample 7), where
-   the LO driver no longer narrows code 15. The stretch is now at code 2.
+   halve their mismatch.
 
-2.17 No operating point in some mismatch samples
+2.17 Trim range at slow_cold and 0.5 GHz (open)
+   With the stretch at code 3 the range margin at slow_cold over 10 samples
+   is 0.33 to 4.97 points at 1.5 GHz but -0.13 to 0.75 at 0.5 GHz (sample
+   7), where the LO driver no longer narrows code 15. The untrimmed spread
+   is about as wide as the range that 2.14 allows. At 1.5 GHz the code 0
+   widths have a sigma of 1.0 to 1.4 points a phase and span 25.2 to 30.8%.
+   An attempt with the stretch at code 2 cleared 0.5 GHz (worst margin 0.02
+   point), but phase 1 of sample 2 then started at 24.8% and lost its lo
+   pulse at code 15 at 1.5 GHz, so the run gave no figure. The stretch stays
+   at code 3. A lighter LO driver input (2.14) or less spread in the phase
+   generator is needed to close the row.
+
+2.18 No operating point in some mismatch samples
    Two of twenty range runs at slow_cold (sample 8 at both frequencies)
    stopped with "timestep too small" before the first time point, while the
    same sample with the earlier phase generator started. The held-code
