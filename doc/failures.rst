@@ -181,7 +181,10 @@ another bench is given.
    -2.0 points. A 2u/1.2u inverter trips higher, where the units are
    inverted at every corner, and 0.5/0.4 um units bring the step back to
    about 0.5 point. The ramp resistors went from 0.5/1.2 um to 1/2.4 um to
-   halve their mismatch.
+   halve their mismatch. The steps are now 0.50 to 0.68 point at slow_cold
+   and 0.23 to 0.29 point at fast_hot (means 0.54 and 0.25, ratio 2.2), and
+   the largest step at slow_cold comes from the LO driver at codes 13 to 15
+   (``sweep``, slow_cold and fast_hot, 1.5 GHz).
 
 2.17 Trim range at slow_cold and 0.5 GHz (open)
    With the stretch at code 3 the range margin at slow_cold over 10 samples
