@@ -94,14 +94,14 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 * ---------------------------------------------------------------- trim ramp
 * A falling lead charges va through the resistor. Each set trim bit grounds
 * the source and drain of its NMOS gate capacitors, so every code adds the
-* same load and the same delay. A clear bit ties them to vdd, where no
-* channel can form. Left floating, they drifted at fast_hot and some units
-* stayed partly on. At fast_hot the ramp passes further above
+* same load and the same delay. At fast_hot the ramp passes further above
 * the unit threshold before the inverter trips, so the units grow there and
 * offset part of the faster charging.
+* A clear bit ties its units to vdd, where no channel can form. Left
+* floating, they drifted at fast_hot and some stayed partly on.
 xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
 xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u        $ below the resistor at every corner
-xrv     vp     va     vss  rppd w=1u    l=2.4u  b=0 m=1             $ 0.8 kohm at slow_cold
+xrv     vp     va     vss  rppd w=1u    l=2.4u  b=0 m=1             $ 0.75 kohm at slow_cold, area for matching
 xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1    $ 0.5 point a step at slow_cold
 xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2
 xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.4u m=4
@@ -134,8 +134,9 @@ xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=12
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
-* ramp makes the delay grow faster than the code. It trips low, where the
-* ramp is steepest.
+* ramp makes the delay grow faster than the code. It trips a little below
+* vdd/2. A lower trip point left the units at the edge of inversion at
+* slow_cold, where threshold mismatch changed the step.
 xmra_n  ra     va     vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ trip point near 0.45 vdd
 xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u        $ resets ra before the next pulse
 xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
