@@ -198,6 +198,11 @@ another bench is given.
    at code 3. A lighter LO driver input (2.14) or less spread in the phase
    generator is needed to close the row.
 
+   The same holds at fast_hot, where the range is only 15 steps of about
+   1.7 ps. In the range bench at fast_hot and 0.5 GHz (samples 1 to 5 of
+   the mismatch set, the rest not run), code 0 gave 25.7 to 26.3% and code
+   15 gave 24.4 to 25.03%, so one phase of sample 4 stayed above 25%.
+
 2.18 No operating point in some mismatch samples
    Two of twenty range runs at slow_cold (sample 8 at both frequencies)
    stopped with "timestep too small" before the first time point, while the
