@@ -106,7 +106,7 @@ another bench is given.
    the code, which left no room for both the fast_hot step and the range. The
    trim now switches binary-weighted capacitor units, which gives equal steps.
 
-2.6 Trim too steep at slow_cold (open)
+2.6 Trim too steep at slow_cold
    At slow_cold and 1.5 GHz the ph trailing edge takes 181 ps from 10 to
    90%, because the NAND is driven by the small restoring inverters and
    itself drives the 28 fF LO driver input. The LO driver then turns each
@@ -125,6 +125,123 @@ another bench is given.
    stretch ramps are slow beside the 167 ps pulse at ss and -40 C, so the
    next repair must shorten the ramps at slow_cold (a stronger charging
    device with a larger unit capacitor) rather than the output stage alone.
+   The phase cell was redrawn along those lines, as 2.7 to 2.13 describe.
+
+2.7 Trim units on a floating n-well
+   Each trim unit was a PMOS whose drain, source and n-well formed the
+   switched node. The well-to-substrate capacitance and diode are not in the
+   device model, so an off unit looked more off in simulation than it would
+   in silicon. The units are now NMOS gate capacitors whose source and drain
+   are the switched node, so every junction on that node is in the model.
+
+2.8 Step ratio of 3 with MIM units
+   A first redraw charged the ramp through a 0.8 kohm rppd resistor into
+   binary MIM units of 1.1 by 1.1 um. At the lo gates the step was 1.0 point
+   at slow_cold and 0.32 point at fast_hot (ratio 3.1), and codes above 10
+   lost their lo pulse at slow_cold (held codes on the sweep circuit, codes
+   0, 1, 8 and 15, 1.5 GHz). The switch transistor and the ramp inverter
+   still set most of the delay, so the resistor and MIM corners did not
+   help. NMOS gate units grow at fast_hot, where the ramp passes further
+   above their threshold before the inverter trips, so they offset part of
+   the faster charging. The step depends strongly on the trip point. With
+   0.5/0.56 um units a 4u/1.2u ramp inverter gave 0.19 to 0.39 point at
+   slow_cold against 0.29 at fast_hot, and a 3u/1.2u inverter gave a ratio
+   of 1.7 (``sweep``, slow_cold and fast_hot, 1.5 GHz). 2.16 explains why
+   neither was kept.
+
+2.9 Clear trim units floating at fast_hot
+   With only an NMOS switch, the source and drain of a clear unit floated.
+   At fast_hot phases 2 and 3 then gave no step at some codes (2, 9, 13 and
+   15) and a double step at others (5, 12 and 14), while phases 0 and 1
+   stepped evenly (``sweep``, fast_hot, 1.5 GHz). The charge left on the
+   floating node kept some units partly on. A small PMOS now ties every
+   clear unit to vdd, where no channel can form.
+
+2.10 Heavy inverter on the ramp
+   With 2u/3u restoring inverters on the ramps, the lead delay grew by twice
+   the ramp step itself, because the inverter output follows a slower input
+   more slowly, and at slow_cold the pulse was lost from code 4 up. The
+   ramp inverters are now light and trip low, and a restoring inverter
+   follows each.
+
+2.11 Pulse narrowed by every stage at slow_cold
+   An inverter with a fanout of two takes 63 to 67 ps at slow_cold against
+   28 to 31 ps at fast_hot. With the lead and trail joined in a NAND that
+   was followed by two inverters, each stage narrowed the pulse by 40 to
+   60 ps and ph was lost at code 8. Lead and trail now run as single edges
+   down their own inverters and meet only in the NOR ahead of the output
+   inverter.
+
+2.12 Lead path one stage longer
+   The NOR needs a falling lead and a rising trail, so the lead passed three
+   inverters after its ramp and the trail two, and ph came out 7 points
+   narrow at slow_cold with the stretch at code 4. The trail now starts on
+   the rise of the opposite tap through one inverter, so both paths pass five
+   stages. The widening is then the fixed code of 4 steps plus the skew
+   between a rising and a falling tap.
+
+2.13 Divider miscounts with heavier taps
+   Doubling the tap inverters to 2u/4u, to drive the larger ramp switches,
+   loaded the latch nodes so that the divider miscounted at slow_cold (lo
+   widths of 38 to 58%). Each tap is now a buffer of the opposite latch node
+   whose first inverter keeps the old 1u/2u size.
+
+2.14 LO driver needs a wide ph at slow_cold (open)
+   The first stage of the LO driver in the core (12u/5u into about 68 um of
+   gate) is slow at slow_cold. Driven from the testbench with 32 ps ph edges
+   at 1.5 GHz, ph pulses of 12 and 15% gave no lo pulse, 18% gave 13.1% with
+   a 52 ps rise, and 21% gave 19.7% with 35 ps edges. Every code must
+   therefore keep ph above about 20.5% at slow_cold, which caps the step
+   there near 0.55 point. The same driver widens lo by about 1 point over ph
+   at fast_hot and steepens the lo step at slow_cold by about 1.2 times at
+   narrow pulses. The repair belongs in the core (a lighter first stage).
+
+2.15 ph edges above 40 ps at slow_cold (open)
+   The 6u/12u output inverter gives 48 ps edges on ph at slow_cold (32 ps
+   at fast_hot), while lo stays within 35 to 37 ps. Two attempts were made
+   on the held-code sweep circuit at slow_cold and 1.5 GHz. An 8u/16u output
+   with an 18u/6u NOR gave 45 ps, but code 0 fell to 25.1% on phase 1. A
+   5u/10u lead inverter with 18u NOR PMOS and a 7u output NMOS gave 49 ps
+   and widened every phase by 2 points. Neither was kept.
+
+2.16 Trim step lost under mismatch at slow_cold
+   With 0.5/0.56 um units and a 3u/1.2u ramp inverter the units only began
+   to invert near the trip point at slow_cold, so a few millivolts of
+   threshold mismatch changed the step. In the range bench at slow_cold
+   (10 samples, 1.5 GHz) phase 0 of sample 6 stepped 0.18 point against
+   0.37 to 0.55 nominal, code 15 stayed at 27.0%, and the worst margin was
+   -2.0 points. A 2u/1.2u inverter trips higher, where the units are
+   inverted at every corner, and 0.5/0.4 um units bring the step back to
+   about 0.5 point. The ramp resistors went from 0.5/1.2 um to 1/2.4 um to
+   halve their mismatch. The steps are now 0.50 to 0.68 point at slow_cold
+   and 0.23 to 0.29 point at fast_hot (means 0.54 and 0.25, ratio 2.2), and
+   the largest step at slow_cold comes from the LO driver at codes 13 to 15
+   (``sweep``, slow_cold and fast_hot, 1.5 GHz).
+
+2.17 Trim range at slow_cold and 0.5 GHz (open)
+   With the stretch at code 3 the range margin at slow_cold over 10 samples
+   is 0.33 to 4.97 points at 1.5 GHz but -0.13 to 0.75 at 0.5 GHz (sample
+   7), where the LO driver no longer narrows code 15. The untrimmed spread
+   is about as wide as the range that 2.14 allows. At 1.5 GHz the code 0
+   widths have a sigma of 1.0 to 1.4 points a phase and span 25.2 to 30.8%.
+   An attempt with the stretch at code 2 cleared 0.5 GHz (worst margin 0.02
+   point), but phase 1 of sample 2 then started at 24.8% and lost its lo
+   pulse at code 15 at 1.5 GHz, so the run gave no figure. The stretch stays
+   at code 3. A lighter LO driver input (2.14) or less spread in the phase
+   generator is needed to close the row.
+
+   The same holds at fast_hot, where the range is only 15 steps of about
+   1.7 ps. In the range bench at fast_hot and 0.5 GHz (samples 1 to 5 of
+   the mismatch set, the rest not run), code 0 gave 25.7 to 26.3% and code
+   15 gave 24.4 to 25.03%, so one phase of sample 4 stayed above 25%.
+
+2.18 No operating point in some mismatch samples
+   Two of twenty range runs at slow_cold (sample 8 at both frequencies)
+   stopped with "timestep too small" before the first time point, while the
+   same sample with the earlier phase generator started. The held-code
+   benches (``sweep``, ``range``) now set rshunt to 1 Tohm, and all twenty
+   runs start. The whole-circuit benches with the search do not carry that
+   option yet.
 
 3. Detector
 -----------

@@ -54,26 +54,36 @@ xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
 xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
 
 * ---------------------------------------------------------------- quadrature taps
-* Equal taps give every ramp the same sharp input edge. The ramps start on
-* falling taps, so each phase edge follows a rising latch node, which a
-* clocked PMOS times from clk (master) or clkb (slave).
-xmta_n  tma    ma     vss  vss  sg13_lv_nmos w=1u    l=0.13u   $ two ramp inputs, light on the latch
-xmta_p  tma    ma     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtb_n  tmb    mb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtb_p  tmb    mb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtc_n  tsa    sa     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtc_p  tsa    sa     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtd_n  tsb    sb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xmtd_p  tsb    sb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+* Each tap buffers the opposite latch node, so the taps keep their order
+* (tsa, tma, tsb, tmb falling) and each phase edge follows a falling latch
+* node, which a clocked NMOS times from clkb (master) or clk (slave). The
+* first inverter stays light on the latch, the second drives two ramp switches.
+xmua_n  uma    mb     vss  vss  sg13_lv_nmos w=1u    l=0.13u   $ latch load as a single tap inverter
+xmua_p  uma    mb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmta_n  tma    uma    vss  vss  sg13_lv_nmos w=3u    l=0.13u   $ two ramp switches, about 15 fF
+xmta_p  tma    uma    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmub_n  umb    ma     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmub_p  umb    ma     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtb_n  tmb    umb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtb_p  tmb    umb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmuc_n  usa    sb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmuc_p  usa    sb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtc_n  tsa    usa    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtc_p  tsa    usa    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmud_n  usb    sa     vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xmud_p  usb    sa     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+xmtd_n  tsb    usb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
+xmtd_p  tsb    usb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ---------------------------------------------------------------- phases
 * The taps fall in the order tsa, tma, tsb, tmb. Phase k starts a delay
-* after the fall of its lead tap and ends after the fall of the next one.
-*    lead   trail
-xph0 tsa    tma   trim0  trim1  trim2  trim3  ph0 vdd vss piestack_phasegen_phase
-xph1 tma    tsb   trim4  trim5  trim6  trim7  ph1 vdd vss piestack_phasegen_phase
-xph2 tsb    tmb   trim8  trim9  trim10 trim11 ph2 vdd vss piestack_phasegen_phase
-xph3 tmb    tsa   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phase
+* after the fall of its lead tap and ends after the fall of the next one,
+* which each phase takes as the rise of the opposite tap.
+*    lead   rising trail
+xph0 tsa    tmb   trim0  trim1  trim2  trim3  ph0 vdd vss piestack_phasegen_phase
+xph1 tma    tsa   trim4  trim5  trim6  trim7  ph1 vdd vss piestack_phasegen_phase
+xph2 tsb    tma   trim8  trim9  trim10 trim11 ph2 vdd vss piestack_phasegen_phase
+xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phase
 .ends
 
 * ============================================================================
@@ -82,44 +92,70 @@ xph3 tmb    tsa   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 .subckt piestack_phasegen_phase lead trail t0 t1 t2 t3 ph vdd vss
 
 * ---------------------------------------------------------------- trim ramp
-* A falling lead starts a fixed current into the ramp node, and each set
-* trim bit grounds the wells of its unit capacitors, so every code adds the
-* same charge and the same delay. Code 0 leaves them floating (fastest
-* ramp, widest pulse).
-xmv_n   va     lead   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ empties the node in a quarter period
-xmv_p   va     lead   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u   $ charging current, sets the step
-xmvc0   vx0    va     vx0  vx0  sg13_lv_pmos w=0.4u  l=0.3u m=1   $ unit capacitor, LSB
-xmvc1   vx1    va     vx1  vx1  sg13_lv_pmos w=0.4u  l=0.3u m=2
-xmvc2   vx2    va     vx2  vx2  sg13_lv_pmos w=0.4u  l=0.3u m=4
-xmvc3   vx3    va     vx3  vx3  sg13_lv_pmos w=0.4u  l=0.3u m=8
-xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=1   $ unit switch, small against the capacitor
-xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=2
-xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=4
-xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=8
+* A falling lead charges va through the resistor. Each set trim bit grounds
+* the source and drain of its NMOS gate capacitors, so every code adds the
+* same load and the same delay. At fast_hot the ramp passes further above
+* the unit threshold before the inverter trips, so the units grow there and
+* offset part of the faster charging.
+* A clear bit ties its units to vdd, where no channel can form. Left
+* floating, they drifted at fast_hot and some stayed partly on.
+xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
+xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u        $ below the resistor at every corner
+xrv     vp     va     vss  rppd w=1u    l=2.4u  b=0 m=1             $ 0.75 kohm at slow_cold, area for matching
+xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1    $ 0.5 point a step at slow_cold
+xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2
+xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.4u m=4
+xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.4u m=8
+xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1    $ settles a unit in a few ps
+xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
+xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
+xmvs3   vx3    t3     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=8
+xmvh0   vx0    t0     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ only holds a level
+xmvh1   vx1    t1     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=2
+xmvh2   vx2    t2     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=4
+xmvh3   vx3    t3     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=8
 
 * ---------------------------------------------------------------- stretch ramp
 * An exact copy of the trim ramp at a fixed code, so the untrimmed widening
-* is a fixed number of trim steps at every corner and frequency.
-xmf_n   vb     trail  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ same as the trim ramp
-xmf_p   vb     trail  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u
-xmfc1   fx1    vb     fx1  fx1  sg13_lv_pmos w=0.4u  l=0.3u m=4   $ fixed code 4, on
-xmfc0   fx0    vb     fx0  fx0  sg13_lv_pmos w=0.4u  l=0.3u m=11  $ remaining units, off
-xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=4
-xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u m=11
-* ---------------------------------------------------------------- restoring inverters
-* Both ramps meet the same inverter. The lead path has one more, so that the
-* pulse gate sees a rising lead and a falling trail.
-xmra_n  ra     va     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ part of the ramp capacitance, as in the stretch ramp
-xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ same as the lead inverter, drives the gate
-xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=2u    l=0.13u  $ drives the gate
-xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+* is a fixed number of trim steps at every corner and frequency. trail is
+* the rising opposite tap, and the inverter ahead of the ramp stands for the
+* third lead stage, so both paths pass five stages.
+xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ drives one ramp switch pair
+xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
+xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xrf     vq     vb     vss  rppd w=1u    l=2.4u  b=0 m=1
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=3    $ fixed code 3, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=12   $ remaining units, off
+xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=3
+xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=12
+xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=3
+xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=12
+
+* ---------------------------------------------------------------- ramp inverters
+* Both ramps see the same light inverter, because a heavy load on a slow
+* ramp makes the delay grow faster than the code. It trips a little below
+* vdd/2. A lower trip point left the units at the edge of inversion at
+* slow_cold, where threshold mismatch changed the step.
+xmra_n  ra     va     vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ trip point near 0.45 vdd
+xmra_p  ra     va     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u        $ resets ra before the next pulse
+xmrb_n  rb     vb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmrb_p  rb     vb     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmrd_n  rd     ra     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ restores the edge
+xmrd_p  rd     ra     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmrc_n  rc     rb     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ same as rd
+xmrc_p  rc     rb     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmre_n  re     rd     vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ same as rd
+xmre_p  re     rd     vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ---------------------------------------------------------------- pulse gate and output
-* ph is low while rd is high and rb is still high.
-xmga_n  ph     rd     gx   vss  sg13_lv_nmos w=6u    l=0.13u  $ LO driver input, about 28 fF, series pair
-xmgb_n  gx     rb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
-xmga_p  ph     rd     vdd  vdd  sg13_lv_pmos w=5u    l=0.13u  $ rising output ends the pulse
-xmgb_p  ph     rb     vdd  vdd  sg13_lv_pmos w=5u    l=0.13u
+* gx is high while re is low and rc is still low. Lead and trail meet only
+* here, because at slow_cold every stage that carries the pulse narrows it.
+* The lead input sits on the PMOS next to gx, because it arrives last.
+xmga_p  gx     re     gm   vdd  sg13_lv_pmos w=14u   l=0.13u        $ series pair, rise near the fall
+xmgb_p  gm     rc     vdd  vdd  sg13_lv_pmos w=14u   l=0.13u
+xmga_n  gx     re     vss  vss  sg13_lv_nmos w=5u    l=0.13u
+xmgb_n  gx     rc     vss  vss  sg13_lv_nmos w=5u    l=0.13u
+xmo_n   ph     gx     vss  vss  sg13_lv_nmos w=6u    l=0.13u        $ LO driver input and wire, about 38 fF
+xmo_p   ph     gx     vdd  vdd  sg13_lv_pmos w=12u   l=0.13u
 .ends
