@@ -8,10 +8,6 @@
 .include $ROOT/spice/piestack_wires.spice
 .include $ROOT/benches/include/held_codes.spice
 
-* Some mismatch samples found no operating point at slow_cold. A 1 Tohm
-* shunt on every node lets them start and draws about 1 pA.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale
