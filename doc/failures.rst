@@ -62,9 +62,13 @@ another bench is given.
    moves the gain by less than 0.01 dB and gives 123 to 177 CPU-seconds
    over two sign-off runs (``signoff run signoff/piestack_core.toml``). In
    the whole circuit the held-code ``sweep`` at tt took 1,046 CPU-seconds
-   with the extracted core against 477 with the schematic. Merging the
-   fingers of the extracted netlist would win most of this back and is not
-   done yet.
+   with the extracted core against 477 with the schematic. The
+   whole-circuit configuration therefore takes the extraction with the
+   fingers of each device merged back into one instance, with their widths
+   and diffusion areas summed and every wiring capacitance kept
+   (tools/merge_fingers.py, ``make extract``). A ``divider_start`` run at tt
+   then took 47 CPU-seconds against 45 on the schematic core. The core's own
+   configuration signs off on Magic's netlist as it is.
 
 2. Phase generator
 ------------------
@@ -239,9 +243,8 @@ another bench is given.
    Two of twenty range runs at slow_cold (sample 8 at both frequencies)
    stopped with "timestep too small" before the first time point, while the
    same sample with the earlier phase generator started. The held-code
-   benches (``sweep``, ``range``) now set rshunt to 1 Tohm, and all twenty
-   runs start. The whole-circuit benches with the search do not carry that
-   option yet.
+   benches first set rshunt to 1 Tohm, and all twenty runs started. The
+   option is now set for every run of the configuration.
 
 3. Detector
 -----------

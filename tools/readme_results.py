@@ -5,8 +5,8 @@
 """Replace the README's results block with the tables of a sign-off run.
 
 The block lies between the two marker comments below. The tables come from
-spec/table.md and spec/values.csv of the run folder, and the run is named in
-the sentence above them.
+spec/table.md and spec/values.csv of each configuration's run folder, and
+the run is named in the sentence above them.
 """
 
 import argparse
@@ -18,33 +18,42 @@ BEGIN = "<!-- results: written by tools/readme_results.py -->"
 END = "<!-- end of results -->"
 
 
-def block(folder, run_name):
+def read_run(folder):
     table = Path(folder, "table.md").read_text().strip()
     with open(Path(folder, "values.csv"), newline="") as stream:
         values = list(csv.DictReader(stream))
     if not table or not values:
         raise SystemExit(f"{folder}: empty table or values")
+    return table, values
 
+
+def block(folders, run_name):
+    runs = [read_run(folder) for folder in folders]
     lines = [BEGIN, "",
-             f"The tables below come from {run_name}. Every figure is from the schematic "
-             "with estimated wire loads (the core is not drawn yet, and there is no model yet). "
-             "The first table gives each row of the specification at its worst point. "
+             f"The tables below come from {run_name}. The Netlist column says whether a "
+             "figure comes from the schematic or the extracted layout. The core is drawn "
+             "and extracted, the other blocks are schematics with estimated wire loads "
+             "between them, and there is no model yet. "
+             "The first tables give each row of the specification at its worst point, "
+             "one table for each configuration. "
              "A row marked not measured has no figure, because some of its runs gave none "
-             "or its bench is not built yet, and signoff/pending says which.", "",
-             table, "",
-             "The next table gives every value of that run by row and point.", "",
-             "| Row | Point | Value | Unit | Netlist |", "|---|---|---|---|---|"]
-    for value in values:
-        lines.append(f"| {value['row']} | {value['where']} | {float(value['value']):.4g} "
-                     f"| {value['unit']} | {value['netlist']} |")
+             "or its bench is not built yet, and signoff/pending says which.", ""]
+    for table, _ in runs:
+        lines += [table, ""]
+    lines += ["The next table gives every value of that run by row and point.", "",
+              "| Row | Point | Value | Unit | Netlist |", "|---|---|---|---|---|"]
+    for _, values in runs:
+        for value in values:
+            lines.append(f"| {value['row']} | {value['where']} | {float(value['value']):.4g} "
+                         f"| {value['unit']} | {value['netlist']} |")
     lines += ["", END]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="spec folder of a sign-off run")
     parser.add_argument("run_name", help="words that name the run")
+    parser.add_argument("folders", nargs="+", help="spec folders of the sign-off run")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args(argv)
 
@@ -55,7 +64,7 @@ def main(argv=None):
         return 1
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    readme.write_text(head + block(arguments.folder, arguments.run_name) + tail)
+    readme.write_text(head + block(arguments.folders, arguments.run_name) + tail)
     return 0
 
 
