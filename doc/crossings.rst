@@ -5,7 +5,68 @@
 Crossings and recorded sweeps
 =============================
 
-1. Trim characteristic at the ends of the corners
+1. Crossings of the ranges
+--------------------------
+
+The shortest bench of each block was run once at four crossings of the
+specification's ranges, with ``make crossings`` on commit dd11fcc (the
+phase generator and detector as schematics, the core extracted). The
+crossings are slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the
+slow_cold corner itself), fast and hot at low supply (ff, 1.08 V, 85 C,
+passives bcs), and passives against transistors at both ends (ss, 1.08 V,
+-40 C with bcs passives, and ff, 1.32 V, 85 C with wcs passives). The
+configurations are benches/crossings/piestack.toml and
+benches/crossings/piestack_core.toml. range and offset ran two mismatch
+samples at each crossing, divider_start ran nominal and the same two
+samples, and core_tone ran nominal, all at fLO 1.5 GHz.
+
+The table gives what each run gave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - core_tone gain (dB)
+     - range margin (points)
+     - offset (mV)
+     - divider_start latch states
+     - divider_start level starts
+   * - ss, 1.08 V, -40 C, wcs
+     - 4.77
+     - 4.21, 2.10
+     - -1.35, 1.35
+     - 4 of 4
+     - 1 of 4
+   * - ff, 1.08 V, 85 C, bcs
+     - 3.72
+     - 2.21, 1.62
+     - 4.05, 8.10
+     - 4 of 4
+     - 2 of 4 (4 in one sample)
+   * - ss, 1.08 V, -40 C, bcs
+     - 4.77
+     - 3.91, 1.74
+     - 1.35, 4.05
+     - 4 of 4
+     - 1 of 4
+   * - ff, 1.32 V, 85 C, wcs
+     - 3.38
+     - 1.57, 1.30
+     - 1.65, 4.95
+     - 4 of 4
+     - 4 of 4
+
+Every block keeps working at every crossing. The core's gain is lowest with
+fast transistors and slow passives (3.38 dB), the same figure as at
+fast_hot, and stays above the 3.0 dB limit. The trim range at 1.5 GHz keeps
+a margin in these samples. The divider leaves its four latch states in order
+everywhere, and the open fault of level starts (doc/failures.rst 5.1) shows
+at every crossing but fast transistors with slow passives. Two offset
+samples give no sigma. The 8.1 mV of one sample at ff and 1.08 V is larger
+than any of the 30 samples suggest at fast_hot, so that crossing is a
+candidate for its own offset row with 30 samples. It is not built yet.
+
+2. Trim characteristic at the ends of the corners
 -------------------------------------------------
 
 The trim of the phase generator was swept over every code at slow_cold and

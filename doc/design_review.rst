@@ -325,3 +325,18 @@ covers it now.
      - To come with the model and the agreement bench, which are not built
        yet.
      - listed as not built (agreement)
+
+The figures below are from the clean-clone sign-off run of commit dd11fcc,
+with the core extracted and the other blocks as schematics. For D1 and D9,
+the trim step at fast_hot is 0.29 point, every code keeps a pulse at every
+corner, and the trim accuracy over the ten slow_cold samples is 0.26 to
+1.25 points against the 2 point limit, while the range still misses in two
+samples (-1.11 points at 1.5 GHz, -0.17 at 0.5 GHz). The bandwidth at
+slow_cold and 1.5 GHz is 18.6 MHz, where the first circuit gave 10.7. For
+D3 and D8, the cost of each bench and the CI wall time are in the README,
+and they are still over the budgets. For D6 the clearance at the switch
+threshold after trim is -0.55 to -1.81 points in the nominal mixer runs,
+where the gain is 4.21 to 4.94 dB, and -1.55 to -3.68 points over the ten
+slow_cold trim samples, where gain was not simulated. For D7, calcheck
+reads 4 of 4 and the detector fault that stops the comparator clock is
+caught by it.

@@ -246,6 +246,20 @@ another bench is given.
    benches first set rshunt to 1 Tohm, and all twenty runs started. The
    option is now set for every run of the configuration.
 
+2.19 Overlap at the switch threshold after trim (open)
+   After the search the 50% widths at slow_cold lie within 1.25 points of
+   25% in every one of ten samples, but neighbouring phases overlap at the
+   switch threshold by 1.55 to 3.68 points (``trim``, slow_cold, 1.5 GHz,
+   ten samples, extracted core). The switches conduct from about 0.50 V of
+   a 1.08 V swing, so each lo pulse is wider at the threshold than at half
+   supply by part of its two edges, and the search, which reads the 50%
+   width, cannot see that. The skew between phases adds to it under
+   mismatch. No repair was tried in this round. The candidates are a
+   detector reference a little below VDD/4, which trims every phase a fixed
+   amount narrower, and steeper lo edges at slow_cold (2.14). The nominal
+   mixer runs keep 4.21 to 4.94 dB of gain with 0.5 to 1.8 points of this
+   overlap (clean-clone sign-off run of commit dd11fcc).
+
 3. Detector
 -----------
 
@@ -386,9 +400,12 @@ another bench is given.
    reverse), and the writers rebuild it every half clock, so the weak
    always-on keepers never get to resolve it. Started there with the clock
    running, lo1 and lo3 stay high together and lo0 and lo2 stay low
-   (``divider_start``, states 0, 3, 12 and 15, schematic, 1.5 GHz). All four
-   level starts fail at tt and slow_cold, and all four pass at fast_hot.
-   The four latch states start in order at every corner. A start with the
+   (``divider_start``, states 0, 3, 12 and 15, schematic, 1.5 GHz). With the
+   first phase generator all four level starts failed at tt and slow_cold
+   and all four passed at fast_hot. With the present one, whose taps are
+   buffers, 0 of 4 start at tt, 1 of 4 at slow_cold and 4 of 4 at fast_hot
+   (clean-clone sign-off run of commit dd11fcc). The four latch states start
+   in order at every corner. A start with the
    clock stopped is not affected, because the slave then holds with its
    keepers alone for as long as it takes.
 

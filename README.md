@@ -42,22 +42,22 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/readme_results.py -->
 
-The tables below come from the sign-off run of commit e91304f (.ci/run on a clean clone, 2026-12-20, SIGNOFF OPEN). Every figure is from the schematic with estimated wire loads (the core is not drawn yet, and there is no model yet). The first table gives each row of the specification at its worst point. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
+The tables below come from the clean-clone sign-off run of commit dd11fcc (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2624 | dB | fast_hot flo=1500000000.0 | 4.2624 | 5.5182 | met on the schematic |
-| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 3.3258 | dB | slow_cold flo=500000000.0 | 3.3258 | 4.7834 | met on the schematic |
-| Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.5557 | dB | tt flo=1000000000.0 | 4.5557 | 4.5557 | met on the schematic |
-| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 10.75 | MHz | slow_cold flo=1500000000.0 | 10.75 | 24.674 | missed on the schematic |
-| Response at 2fLO below the fundamental | at least 25 | 29.651 | dB | tt flo=500000000.0 | 29.651 | 33.133 | met on the schematic |
-| Supply power at fLO 1.5 GHz after calibration | at most 12 | 6.9322 | mW | tt flo=1500000000.0 | 6.9322 | 6.9322 | met on the schematic |
-| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 |  | points |  |  |  | not measured |
-| Untrimmed pulse-width error, worst phase, printed | no limit |  | points |  |  |  | not measured (stretch) |
-| Largest trim step at fLO 1.5 GHz | at most 1 | 0.31341 | points | fast_hot flo=1500000000.0 | 0.31341 | 0.31341 | met on the schematic |
-| Trim range minus untrimmed spread, worst phase | at least 0 |  | points |  |  |  | not measured |
+| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2146 | dB | fast_hot flo=1500000000.0 | 4.2146 | 4.6754 | met on the schematic |
+| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.8466 | dB | fast_hot flo=500000000.0 | 4.8466 | 4.9413 | met on the schematic |
+| Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.6461 | dB | tt flo=1000000000.0 | 4.6461 | 4.6461 | met on the schematic |
+| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 15.642 | MHz | slow_cold flo=500000000.0 | 15.642 | 23.471 | met on the schematic |
+| Response at 2fLO below the fundamental | at least 25 | 29.536 | dB | tt flo=500000000.0 | 29.536 | 33.236 | met on the schematic |
+| Supply power at fLO 1.5 GHz after calibration | at most 12 | 8.8409 | mW | tt flo=1500000000.0 | 8.8409 | 8.8409 | met on the schematic |
+| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.2461 | points | slow_cold flo=1500000000.0 sample 6 | 0.25882 | 1.2461 | met on the schematic |
+| Untrimmed pulse-width error, worst phase, printed | no limit | 3.2322 | points | slow_cold flo=1500000000.0 sample 1 | 3.2322 | 6.5638 | measured on the schematic (stretch) |
+| Largest trim step at fLO 1.5 GHz | at most 1 | 0.2871 | points | fast_hot flo=1500000000.0 | 0.2871 | 0.2871 | met on the schematic |
+| Trim range minus untrimmed spread, worst phase | at least 0 | -1.1065 | points | slow_cold flo=1500000000.0 sample 6 | -1.1065 | 4.2076 | missed on the schematic |
 | Short typical run, one comparator decision per phase, decisions right | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
-| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 2.9362 | mV | slow_cold, sigma of 30 samples | 2.6488 | 2.9362 | met on the schematic |
+| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 2.7389 | mV | slow_cold, sigma of 30 samples | 2.4705 | 2.7389 | met on the schematic |
 | Calibration complete after reset release, worst over the LO range, model | at most 5 |  | us |  |  |  | not measured |
 | Model and transistor gain agree at fLO 1.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
 | Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding | at most 8 |  | dB |  |  |  | not measured (stretch) |
@@ -67,33 +67,98 @@ The tables below come from the sign-off run of commit e91304f (.ci/run on a clea
 | Stock OpenROAD flow, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 |  | points |  |  |  | not measured |
+| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.6784 | points | slow_cold flo=1500000000.0 sample 9 | -3.6784 | -1.5496 | missed on the schematic |
+| Divider started from each of its four latch states, four phases in order | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
+| Divider started with both sides of a latch level, four phases in order | at least 4 | 0 |  | tt flo=1500000000.0 | 0 | 4 | missed on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain per path of the extracted core and baseband, LO phases from the testbench, fLO 1.5 GHz | at least 3 | 3.3812 | dB | fast_hot flo=1500000000.0 | 3.3812 | 4.7745 | met |
 
 The next table gives every value of that run by row and point.
 
 | Row | Point | Value | Unit | Netlist |
 |---|---|---|---|---|
-| gain | tt flo=1500000000.0 | 4.776 | dB | schematic |
-| gain | slow_cold flo=1500000000.0 | 5.518 | dB | schematic |
-| gain | fast_hot flo=1500000000.0 | 4.262 | dB | schematic |
-| gain_lo_range | tt flo=500000000.0 | 4.783 | dB | schematic |
-| gain_lo_range | slow_cold flo=500000000.0 | 3.326 | dB | schematic |
-| gain_lo_range | fast_hot flo=500000000.0 | 4.764 | dB | schematic |
-| function_typical | tt flo=1000000000.0 | 4.556 | dB | schematic |
-| bandwidth | tt flo=500000000.0 | 17.42 | MHz | schematic |
-| bandwidth | tt flo=1500000000.0 | 20.19 | MHz | schematic |
-| bandwidth | slow_cold flo=500000000.0 | 17.89 | MHz | schematic |
-| bandwidth | slow_cold flo=1500000000.0 | 10.75 | MHz | schematic |
-| bandwidth | fast_hot flo=500000000.0 | 18.72 | MHz | schematic |
-| bandwidth | fast_hot flo=1500000000.0 | 24.67 | MHz | schematic |
-| harmonic_2flo | tt flo=500000000.0 | 29.65 | dB | schematic |
-| harmonic_2flo | tt flo=1500000000.0 | 33.13 | dB | schematic |
-| power | tt flo=1500000000.0 | 6.932 | mW | schematic |
-| trim_step | fast_hot flo=1500000000.0 | 0.3134 | points | schematic |
+| gain | tt flo=1500000000.0 | 4.578 | dB | schematic |
+| gain | slow_cold flo=1500000000.0 | 4.675 | dB | schematic |
+| gain | fast_hot flo=1500000000.0 | 4.215 | dB | schematic |
+| gain_lo_range | tt flo=500000000.0 | 4.889 | dB | schematic |
+| gain_lo_range | slow_cold flo=500000000.0 | 4.941 | dB | schematic |
+| gain_lo_range | fast_hot flo=500000000.0 | 4.847 | dB | schematic |
+| function_typical | tt flo=1000000000.0 | 4.646 | dB | schematic |
+| bandwidth | tt flo=500000000.0 | 17.55 | MHz | schematic |
+| bandwidth | tt flo=1500000000.0 | 20.25 | MHz | schematic |
+| bandwidth | slow_cold flo=500000000.0 | 15.64 | MHz | schematic |
+| bandwidth | slow_cold flo=1500000000.0 | 18.58 | MHz | schematic |
+| bandwidth | fast_hot flo=500000000.0 | 18.88 | MHz | schematic |
+| bandwidth | fast_hot flo=1500000000.0 | 23.47 | MHz | schematic |
+| harmonic_2flo | tt flo=500000000.0 | 29.54 | dB | schematic |
+| harmonic_2flo | tt flo=1500000000.0 | 33.24 | dB | schematic |
+| power | tt flo=1500000000.0 | 8.841 | mW | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.3204 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.3926 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.4682 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7197 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 5 | 0.7218 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 6 | 1.246 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.5482 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.2588 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 1.017 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 10 | 0.9715 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 1 | 3.232 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 2 | 4.623 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 3 | 5.668 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 4.32 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 5 | 4.362 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 6 | 6.564 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 7 | 6.255 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 8 | 4.819 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 9 | 4.563 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.654 | points | schematic |
+| trim_step | fast_hot flo=1500000000.0 | 0.2871 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 1 | 0.8374 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 2 | 0.7075 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 3 | 0.02192 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 4 | 0.5394 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 5 | 0.418 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 6 | -0.07194 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 7 | -0.1721 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 8 | 0.4669 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 9 | 0.5277 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 10 | 0.3977 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 1 | 4.208 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 2 | 2.1 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 3 | 0.5269 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 4 | 2.786 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 5 | 1.928 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 6 | -1.107 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 7 | -0.3089 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 8 | 1.65 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 9 | 2.19 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 10 | 2.262 | points | schematic |
 | calcheck | tt flo=1500000000.0 | 4 |  | schematic |
-| comparator_offset | tt, sigma of 30 samples | 2.649 | mV | schematic |
-| comparator_offset | slow_cold, sigma of 30 samples | 2.936 | mV | schematic |
-| comparator_offset | fast_hot, sigma of 30 samples | 2.919 | mV | schematic |
+| comparator_offset | tt, sigma of 30 samples | 2.471 | mV | schematic |
+| comparator_offset | slow_cold, sigma of 30 samples | 2.739 | mV | schematic |
+| comparator_offset | fast_hot, sigma of 30 samples | 2.709 | mV | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.659 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -2.129 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -1.818 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.315 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.55 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 6 | -3.525 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 7 | -1.686 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 8 | -2.858 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.678 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 10 | -2.417 | points | schematic |
+| divider_start | tt flo=1500000000.0 | 4 |  | schematic |
+| divider_start | slow_cold flo=1500000000.0 | 4 |  | schematic |
+| divider_start | fast_hot flo=1500000000.0 | 4 |  | schematic |
+| divider_level_start | tt flo=1500000000.0 | 0 |  | schematic |
+| divider_level_start | slow_cold flo=1500000000.0 | 1 |  | schematic |
+| divider_level_start | fast_hot flo=1500000000.0 | 4 |  | schematic |
+| core_gain | tt flo=1500000000.0 | 4.254 | dB | layout |
+| core_gain | slow_cold flo=1500000000.0 | 4.774 | dB | layout |
+| core_gain | fast_hot flo=1500000000.0 | 3.381 | dB | layout |
 
 <!-- end of results -->
 
@@ -171,39 +236,67 @@ their results, failures too, are kept in doc/crossings.rst:
 
 ## 6. Simulation cost
 
-The whole circuit has 281 PSP transistors (core 32, phase generator 148,
-detector 101), and the benches add 80 more in the 20 kit buffer cells that
-carry the logic's outputs. In the sign-off run of section 2 a mixer run at
-tt and 1.5 GHz took 1,792 s for 635 ns, about 2.8 CPU-seconds per simulated
-ns, with eight single-threaded runs sharing the eight cores. A trim run at
-slow_cold took 1,182 s for 500 ns. The whole-circuit decks run at ngspice's
-default reltol of 1e-3 with gear integration, which halved the cost against
-1e-4. The offset bench keeps 1e-4.
+The whole circuit has 32 PSP transistors in the drawn core (Magic's 324
+fingers merged back into the schematic's devices), 212 in the phase
+generator and 105 in the detector, and the benches add 84 more in the 21 kit
+buffer cells that carry the logic's outputs. The whole-circuit decks run at
+ngspice's default reltol of 1e-3 with gear integration. The offset bench
+keeps 1e-4.
 
-That CI run took 4,014 s of wall time on 8 cores (67 minutes), of which the
-sign-off of the rows took 3,966 s. This is over the 45-minute aim. The windows
-were shortened first: the two mixer tones start together, the offset ramp
-spans 3.2 points from 40 ns, and the range bench holds codes 0 and 15 only.
-The seven whole-circuit mixer runs and the ten trim samples, each of which
-must run the 350 ns search, take most of the time.
+The table gives the cost of one run of each bench, one thread a run, with
+the time limit that signoff/piestack.toml and signoff/piestack_core.toml
+give it. Figures marked CI are the wall time of the runs in the clean-clone
+run of section 2, where eight runs shared the eight cores, so a run's wall
+time is close to its CPU time.
+
+| Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
+|---|---|---|---|---|
+| mixer | 320 ns | 1,400 to 2,390 (CI, mean 1,800) | 7 | 70 min |
+| trim | 190 ns | 900 to 1,130 (CI, mean 1,015) | 10 | 30 min |
+| calcheck | 90 ns | 594 (tt, alone) | 1, and once more for its fault | 30 min |
+| sweep | 16 × 8 ns | 492 (CI) | 1 | 30 min |
+| range | 2 × 8 ns | 40 to 94 (CI, mean 64) | 20 | 30 min |
+| offset | 132 ns | 70 to 150 (CI, mean 104) | 90 | 30 min |
+| divider_start | 8 × 5 ns | 47 (tt, alone) | 3 | 30 min |
+| core_tone | 73 ns | 151 to 177 (extracted) | 3, and the layout fault's LVS | 30 min |
+
+The search costs about 6.6 CPU-seconds per simulated ns at its 500 MHz
+clock (calcheck at tt), against 4.5 at 200 MHz before, and the tones after
+it about 4.2. The mixer, trim and offset budgets of architecture section 6
+(1,200, 850 and 30 CPU-seconds) are missed. The clean-clone run of section
+2 took 5,419 s of wall time on 8 cores (90 minutes), of which the rows of
+piestack took 4,564 s and its fault 618 s. Two cores ran the crossings of
+doc/crossings.rst during its first 20 minutes and six ran the 0.5 GHz trim
+set during its last 15, so a run alone would take somewhat less. Either
+way it is far over the 50-minute goal and near CI's 120-minute limit. The levers
+left are the offset bench (90 runs, doc/failures.rst 3.10), the 21 buffer
+cells, and the events that the active detector and d_cosim add to the
+search.
 
 ## 7. Open items
 
-signoff/pending lists every row that is not met, with its figure and reason,
-and every part of the specification that is not built yet. `.ci/run` prints
-it. The main open fault is the phase generator at slow_cold, where the trim
-step is several points, which costs the bandwidth and trim accuracy rows
-there (doc/failures.rst, item 2.6). The model, the agreement bench, the logic
-bench, its reset test and flow, the core layout and the four planted faults
-are not built yet.
+signoff/pending lists every row that is not met, with its figure and
+reason, and every part of the specification that is not built yet.
+`.ci/run` prints it. Three measured rows are open. The trim range at
+slow_cold misses in two of ten samples, because the LO driver of the core
+needs a wide ph pulse there (doc/failures.rst 2.14 and 2.17). Neighbouring
+phases overlap at the switch threshold after trim (2.19). The divider does
+not leave a start with both sides of a latch level while the clock runs
+(5.1). The model, the agreement bench, the logic bench with its reset test
+and flow, and the circuit fault that moves a figure of the model and the
+logic fault are not built yet.
 
 ## 8. Documents
 
+The documents below complete this page.
+
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
-| doc/failures.rst | Design failures met, with cause and fix |
-| signoff/piestack.limits.toml | Locked corners and rows (copy of the specification's lock) |
+| doc/design_review.rst | Review findings of the plan and of the first circuit, their fixes and the runs that cover them |
+| doc/failures.rst | Design failures met, with cause and fix, and the attempts at rows still open |
+| doc/crossings.rst | Runs beyond the sign-off corners, the trim sweep at slow_cold and the range at fast_hot |
+| layout/README.md | Floorplan, routing and results of the drawn core |
+| signoff/piestack.limits.toml, signoff/piestack_core.limits.toml | Locked corners and rows (copies of the specification's lock) |
 | signoff/pending | Rows not met and parts not built |
 
 The kernel follows E. Zijlma et al., "Analysis and Design of a Low-Loss
