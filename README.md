@@ -251,14 +251,14 @@ time is close to its CPU time.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 320 ns | 1,400 to 2,390 (CI, mean 1,800) | 7 | 70 min |
-| trim | 190 ns | 900 to 1,130 (CI, mean 1,015) | 10 | 30 min |
+| mixer | 320 ns | 1,342 to 2,394 (CI, mean 1,797) | 7 | 80 min |
+| trim | 190 ns | 808 to 1,129 (CI, mean 1,015) | 10 | 40 min |
 | calcheck | 90 ns | 594 (tt, alone) | 1, and once more for its fault | 30 min |
 | sweep | 16 × 8 ns | 492 (CI) | 1 | 30 min |
-| range | 2 × 8 ns | 40 to 94 (CI, mean 64) | 20 | 30 min |
-| offset | 132 ns | 70 to 150 (CI, mean 104) | 90 | 30 min |
+| range | 2 × 8 ns | 44 to 94 (CI, mean 64) | 20 | 30 min |
+| offset | 132 ns | 76 to 150 (CI, mean 117) | 90 | 30 min |
 | divider_start | 8 × 5 ns | 47 (tt, alone) | 3 | 30 min |
-| core_tone | 73 ns | 151 to 177 (extracted) | 3, and the layout fault's LVS | 30 min |
+| core_tone | 73 ns | 151 to 177 (extracted, alone) | 3, and the layout fault's LVS | 30 min |
 
 The search costs about 6.6 CPU-seconds per simulated ns at its 500 MHz
 clock (calcheck at tt), against 4.5 at 200 MHz before, and the tones after
