@@ -27,6 +27,7 @@ vrf    rf_src  0 0
 .tran 10p {tstop} 0 5p
 
 * Windows: codes are 0 under reset, settled after the search and the retune
+.meas tran fcal_hz          param='fcal'
 .meas tran untrimmed_from_s param='treset-20n'
 .meas tran untrimmed_to_s   param='treset'
 .meas tran trimmed_from_s   param='tswitch+3n'

@@ -390,6 +390,14 @@ another bench is given.
    28.4 to 29.2% and a gain of 1.13 dB (mixer, tt, flo 1.0 GHz, schematic).
    The ratiometric stretch of 2.4 fixes the cause.
 
+4.6 Untrimmed widths read at the retuned LO's period
+   Once the trim bench calibrated at 1.5 GHz and retuned to the LO under
+   test, its first 0.5 GHz set printed untrimmed errors near 16 points,
+   because the widths under reset, taken at the 1.5 GHz clock, were read
+   against the 0.5 GHz period (``make trim-0g5``). The deck now prints
+   fcal_hz, and each window is read at its own clock's period, which gives
+   the same untrimmed figures as the 1.5 GHz set for the same samples.
+
 5. Divider start-up
 -------------------
 

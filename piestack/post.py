@@ -132,8 +132,9 @@ def trim(folder):
     if logged(figures, "cal_done") != 1:
         raise MeasureError("calibration did not finish")
 
-    untrimmed = widths_in(table, vdd, period, logged(figures, "untrimmed_from_s"),
-                          logged(figures, "untrimmed_to_s"))
+    # The clock runs at 2fcal until the LO is retuned after the search
+    untrimmed = widths_in(table, vdd, 1.0 / logged(figures, "fcal_hz"),
+                          logged(figures, "untrimmed_from_s"), logged(figures, "untrimmed_to_s"))
     trimmed_from, trimmed_to = logged(figures, "trimmed_from_s"), logged(figures, "trimmed_to_s")
     trimmed = widths_in(table, vdd, period, trimmed_from, trimmed_to)
 

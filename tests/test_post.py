@@ -155,7 +155,8 @@ def trim_folder(tmp_path, monkeypatch):
     write_table(tmp_path / "trim.dat", columns)
     (tmp_path / "run.log").write_text(
         "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
-        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n")
+        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
+        f"fcal_hz = {FLO}\n")
     return tmp_path
 
 
@@ -209,3 +210,32 @@ def test_core_tone_fails_without_table(core_folder):
     folder, _ = core_folder
     (folder / "core_tone.dat").unlink()
     assert post.main(["core_tone", "--folder", str(folder)]) == 1
+
+
+def test_trim_retuned_reads_each_window_at_its_own_clock(tmp_path, monkeypatch, capsys):
+    flo = FLO / 3
+    monkeypatch.setenv("SIGNOFF_FLO", str(flo))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    early = np.arange(30e-9, 101e-9, 0.5e-12)
+    late = np.arange(450e-9, 500e-9, 0.5e-12)
+    columns = {"time": np.concatenate([early, late])}
+    untrimmed = lo_waves(early, [28.0, 27.0, 28.5, 27.5], 1 / FLO)
+    trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / flo)
+    for k in range(4):
+        columns[f"v(xdut.lo{k})"] = np.concatenate([untrimmed[k], trimmed[k]])
+    columns["v(vth)"] = np.full_like(columns["time"], 0.4)
+    write_table(tmp_path / "trim.dat", columns)
+    (tmp_path / "run.log").write_text(
+        "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
+        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
+        f"fcal_hz = {FLO}\n")
+    assert post.main(["trim", "--folder", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["untrimmed_error_pts"] == pytest.approx(3.5, abs=0.05)
+    assert result["width_error_pts"] == pytest.approx(1.8, abs=0.05)
+
+
+def test_trim_fails_without_the_calibration_clock(trim_folder):
+    log = trim_folder / "run.log"
+    log.write_text(log.read_text().replace(f"fcal_hz = {FLO}\n", ""))
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 1
