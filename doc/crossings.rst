@@ -9,7 +9,7 @@ Crossings and recorded sweeps
 --------------------------
 
 The shortest bench of each block was run once at four crossings of the
-specification's ranges, with ``make crossings`` on commit dd11fcc (the
+specification's ranges, with the commands of ``make crossings`` on two cores, on commit 8bde400 (the
 phase generator and detector as schematics, the core extracted). The
 crossings are slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the
 slow_cold corner itself), fast and hot at low supply (ff, 1.08 V, 85 C,
@@ -142,3 +142,42 @@ mismatch spread uses up: in samples 1 to 5 of the range bench's mismatch
 set at that point (the rest were not run) one phase of sample 4 stayed at
 25.03% at code 15. The same row at slow_cold and 0.5 GHz misses by 0.13
 point (doc/failures.rst 2.17).
+
+3. Trim set at 0.5 GHz
+----------------------
+
+``make trim-0g5`` runs the trim bench at slow_cold over the same ten
+mismatch samples as the sign-off row, with the search at 1.5 GHz and the LO
+retuned to 0.5 GHz before the widths are read. It was run once on commit
+8bde400. The bench did not print fcal_hz yet, and the untrimmed window was read
+at the 0.5 GHz period, which gave untrimmed errors near 16 points
+(doc/failures.rst 4.6). The figures below come from the same runs with each
+window read at its own clock's period, after that fix. For samples 7 to 10,
+whose runs finished after the fix, fcal_hz (1.5 GHz) was added to their logs
+before the post was run again.
+
+Every sample found the same codes as in the 1.5 GHz set. The table gives
+the range over the ten samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.5 GHz
+     - 1.5 GHz (sign-off row)
+   * - Widths after trim (%)
+     - 25.06 to 25.68
+     - see trim_accuracy
+   * - Width error after trim, worst phase (points)
+     - 0.43 to 0.68
+     - 0.26 to 1.25
+   * - Clearance at the switch threshold (points)
+     - -0.81 to -1.53
+     - -1.55 to -3.68
+   * - Untrimmed error, worst phase (points)
+     - 3.23 to 6.56
+     - 3.23 to 6.56
+
+The codes found at 1.5 GHz hold at 0.5 GHz within 0.7 point in every
+sample, inside the 2 point limit. The phases still overlap at the switch
+threshold, as at 1.5 GHz (doc/failures.rst 2.19).
