@@ -140,24 +140,28 @@ def test_range_fails_on_missing_code(code_folder):
     assert post.main(["range", "--folder", str(code_folder)]) == 1
 
 
-@pytest.fixture
-def trim_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+def write_trim_folder(folder, trimmed_flo):
     early = np.arange(30e-9, 101e-9, 0.5e-12)
     late = np.arange(450e-9, 500e-9, 0.5e-12)
     columns = {"time": np.concatenate([early, late])}
     untrimmed = lo_waves(early, [28.0, 27.0, 28.5, 27.5], 1 / FLO)
-    trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / FLO)
+    trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / trimmed_flo)
     for k in range(4):
         columns[f"v(xdut.lo{k})"] = np.concatenate([untrimmed[k], trimmed[k]])
     columns["v(vth)"] = np.full_like(columns["time"], 0.4)
-    write_table(tmp_path / "trim.dat", columns)
-    (tmp_path / "run.log").write_text(
+    write_table(folder / "trim.dat", columns)
+    (folder / "run.log").write_text(
         "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
         "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
         f"fcal_hz = {FLO}\n")
-    return tmp_path
+    return folder
+
+
+@pytest.fixture
+def trim_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return write_trim_folder(tmp_path, FLO)
 
 
 def test_trim_errors_are_worst_phase(trim_folder, capsys):
@@ -216,19 +220,7 @@ def test_trim_retuned_reads_each_window_at_its_own_clock(tmp_path, monkeypatch, 
     flo = FLO / 3
     monkeypatch.setenv("SIGNOFF_FLO", str(flo))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    early = np.arange(30e-9, 101e-9, 0.5e-12)
-    late = np.arange(450e-9, 500e-9, 0.5e-12)
-    columns = {"time": np.concatenate([early, late])}
-    untrimmed = lo_waves(early, [28.0, 27.0, 28.5, 27.5], 1 / FLO)
-    trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / flo)
-    for k in range(4):
-        columns[f"v(xdut.lo{k})"] = np.concatenate([untrimmed[k], trimmed[k]])
-    columns["v(vth)"] = np.full_like(columns["time"], 0.4)
-    write_table(tmp_path / "trim.dat", columns)
-    (tmp_path / "run.log").write_text(
-        "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
-        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
-        f"fcal_hz = {FLO}\n")
+    write_trim_folder(tmp_path, flo)
     assert post.main(["trim", "--folder", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
     assert result["untrimmed_error_pts"] == pytest.approx(3.5, abs=0.05)
