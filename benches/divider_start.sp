@@ -14,7 +14,8 @@ piestack divider start-up: four phases in order from every latch state
 * Bits of state: master side a, master side b, slave side a, slave side b.
 * States 5, 6, 9 and 10 are the four latch states. States 0, 3, 12 and 15
 * start both sides of each latch level, as a power-up with the clock running
-* can, which only the unequal keepers resolve.
+* can. Only the unequal keepers can resolve them, and the writers may hold
+* them against the keepers.
 .func bit(s, n) {floor(s/2**n) - 2*floor(s/2**(n+1))}
 .ic v(xdut.ma)={vdd*bit(state, 3)} v(xdut.mb)={vdd*bit(state, 2)}
 +   v(xdut.sa)={vdd*bit(state, 1)} v(xdut.sb)={vdd*bit(state, 0)}
