@@ -258,7 +258,82 @@ another bench is given.
    detector reference a little below VDD/4, which trims every phase a fixed
    amount narrower, and steeper lo edges at slow_cold (2.14). The nominal
    mixer runs keep 4.21 to 4.94 dB of gain with 0.5 to 1.8 points of this
-   overlap (clean-clone sign-off run of commit dd11fcc).
+   overlap (clean-clone sign-off run of commit dd11fcc). 2.20 shows that
+   the skew between the falling edges, not the widening at the threshold,
+   sets most of this overlap.
+
+2.20 Fall-edge skew along the trail path (open)
+   Once every width is trimmed to 25%, the gap from phase k to phase k+1 is
+   the spacing of their falling edges less the width of phase k+1, and the
+   four spacings add up to one period. The ``block_skew`` bench holds code 8
+   on every phase of the whole circuit with the detector idle, follows each
+   falling edge from its clk2x edge through every stage to lo at the switch
+   threshold, and averages four periods. At slow_cold and 1.5 GHz over ten
+   samples (extracted core), the fall spacings are off by 1.97 points rms,
+   from -3.65 to +5.21 points. Sample 9 gives +2.54, -0.63, +1.74 and -3.65
+   points, against +2.30, -1.06, +2.20 and -3.44 points read from the
+   falling edges of the trim run, so the held-code bench reproduces the
+   skew of the search run. The widths at the threshold exceed the 50%
+   widths by only 0.14 to 0.49 point in these samples.
+
+   The share of the spacing-error variance taken by each stage, with its
+   mean delay, is given below (same run).
+
+   ==============  ===============================  =========  =======
+   Stage           Device that times the edge       Delay, ps  Share
+   ==============  ===============================  =========  =======
+   clock           clk driver, rise or fall         108        -1%
+   latch           clocked PMOS writer, 4u          83         9%
+   tap, first      1u NMOS                          93         20%
+   tap, second     6u PMOS                          68         17%
+   ramp driver     tx, 2u NMOS                      48         2%
+   ramp            4u PMOS and rppd into 3 units    54         3%
+   ramp inverter   2u NMOS on the ramp              63         7%
+   restore         rc, 6u PMOS                      57         7%
+   pulse gate      5u NMOS and 14u PMOS             62         14%
+   output          12u PMOS                         47         2%
+   LO driver       core, three stages               147        21%
+   ==============  ===============================  =========  =======
+
+   No single device sets the skew. The kit draws a 2 nm sigma length error
+   on every transistor whatever its width, which moves the drive of a
+   0.13 um device by about 1.5%, and the falling edge takes 830 ps from
+   clk2x to lo at slow_cold, so a few picoseconds of skew per edge come
+   from length alone. The first tap inverter adds the threshold mismatch of
+   its 1u NMOS (about 11 mV), and its slow edge into the 9u of the second
+   inverter carries that mismatch into the next stage as well. The LO
+   driver of the core takes a fifth of the variance.
+
+   Because the spacings add up to one period, the gaps add up to a period
+   less the four widths at the threshold. With every 50% width trimmed to
+   exactly 25% the threshold widths lie above 25%, so the worst gap is
+   negative even without skew. The search trims each phase without knowing
+   which spacing precedes it, so every width at the threshold must stay
+   below 25% plus the worst spacing error. With the widths kept within 2
+   points of 25% by the trim accuracy row, that error must stay above
+   about -1.5 points (a 23% width plus 0.5 point of widening), against
+   -3.65 points today. The skew must therefore come down to about a third,
+   and the search must also end well below 25%. Sizing alone cut the skew
+   only a little (2.21 to 2.23).
+
+2.21 Heavier first tap inverter (attempt, not kept)
+   The first tap inverters were raised from 1u/2u to 1.5u/3u, to cut the
+   threshold mismatch of their NMOS, and the pulse gate NMOS from 5u to 7u.
+   The added latch load broke the divider at slow_cold, as in 2.13. In
+   sample 1 the latch edges came 9 to 102 ps after their clock edges
+   instead of 81 to 84 ps, the fall spacing errors reached 75 points and
+   some widths went negative (``block_skew``, slow_cold, 1.5 GHz, ten
+   samples).
+
+2.22 Lighter second tap inverter with a wider pulse gate (attempt, not kept)
+   The second tap inverters were cut from 3u/6u to 2u/4u, so that the 1u
+   NMOS of the first drives a lighter load, with the 7u pulse gate NMOS of
+   2.21. The tap stages then took 22% of the variance instead of 37%, but
+   every pulse came out about 5 points narrower (50% widths of 14.5 to
+   23.9% at code 8) and the LO driver, which narrows short pulses further
+   at slow_cold (2.14), took 41%. The spacing errors grew to 2.36 points
+   rms, from -4.28 to +6.56 points (``block_skew``, slow_cold, 1.5 GHz, ten
+   samples).
 
 3. Detector
 -----------

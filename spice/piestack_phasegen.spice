@@ -60,20 +60,20 @@ xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
 * first inverter stays light on the latch, the second drives two ramp switches.
 xmua_n  uma    mb     vss  vss  sg13_lv_nmos w=1u    l=0.13u   $ latch load as a single tap inverter
 xmua_p  uma    mb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmta_n  tma    uma    vss  vss  sg13_lv_nmos w=3u    l=0.13u   $ two ramp switches, about 15 fF
-xmta_p  tma    uma    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmta_n  tma    uma    vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ two ramp switches, light on the 1u stage ahead
+xmta_p  tma    uma    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmub_n  umb    ma     vss  vss  sg13_lv_nmos w=1u    l=0.13u
 xmub_p  umb    ma     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtb_n  tmb    umb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
-xmtb_p  tmb    umb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmtb_n  tmb    umb    vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmtb_p  tmb    umb    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmuc_n  usa    sb     vss  vss  sg13_lv_nmos w=1u    l=0.13u
 xmuc_p  usa    sb     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtc_n  tsa    usa    vss  vss  sg13_lv_nmos w=3u    l=0.13u
-xmtc_p  tsa    usa    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmtc_n  tsa    usa    vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmtc_p  tsa    usa    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmud_n  usb    sa     vss  vss  sg13_lv_nmos w=1u    l=0.13u
 xmud_p  usb    sa     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
-xmtd_n  tsb    usb    vss  vss  sg13_lv_nmos w=3u    l=0.13u
-xmtd_p  tsb    usb    vdd  vdd  sg13_lv_pmos w=6u    l=0.13u
+xmtd_n  tsb    usb    vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmtd_p  tsb    usb    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 
 * ---------------------------------------------------------------- phases
 * The taps fall in the order tsa, tma, tsb, tmb. Phase k starts a delay
