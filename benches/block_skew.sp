@@ -52,7 +52,7 @@ set latch = ( ma sb mb sa )
 set tapin = ( umb usa uma usb )
 set tap = ( tmb tsa tma tsb )
 
-* at[4s+k] and rise/fall at the switch threshold, mean of four periods
+* edge times, at[4s+k] for stage s and phase k, means of four periods
 let at = vector(48)*0
 let thrise = vector(4)*0
 let thfall = vector(4)*0

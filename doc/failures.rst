@@ -273,7 +273,7 @@ another bench is given.
    from -3.65 to +5.21 points. Sample 9 gives +2.54, -0.63, +1.74 and -3.65
    points, against +2.30, -1.06, +2.20 and -3.44 points read from the
    falling edges of the trim run, so the held-code bench reproduces the
-   skew of the search run. The widths at the threshold exceed the 50%
+   skew of the search run within 0.5 point. The widths at the threshold exceed the 50%
    widths by only 0.14 to 0.49 point in these samples.
 
    The share of the spacing-error variance taken by each stage, with its
@@ -334,6 +334,52 @@ another bench is given.
    at slow_cold (2.14), took 41%. The spacing errors grew to 2.36 points
    rms, from -4.28 to +6.56 points (``block_skew``, slow_cold, 1.5 GHz, ten
    samples).
+
+2.23 Lighter second tap inverter (attempt, kept)
+   The second tap inverters alone were cut from 3u/6u to 2u/4u, with the
+   pulse gate NMOS back at 5u. The tap stages then take 81 and 65 ps
+   instead of 93 and 68 ps, and the fall spacing errors drop to 1.89 points
+   rms, from -3.26 to +4.81 points (``block_skew``, slow_cold, 1.5 GHz, ten
+   samples, code 8). The worst negative error of a sample improved in four
+   of the ten samples, by up to 0.52 point (sample 9), and worsened by at
+   most 0.15 point in the other six. The 50% widths came out 0.7 point
+   narrower. That is far from the third that 2.20 asks for, so
+   the row stays open.
+
+   Held at code 0 the same samples give 1.56 points rms, from -3.04 to
+   +3.53 points, with the same pattern in each sample. The pulse gate and
+   the LO driver end a narrow pulse earlier, by about 1.4 ps per point of
+   width at code 8 (correlation 0.88 over the forty phases), so at a fixed
+   code the spread of the widths adds to the fall skew. After the search
+   the widths are close to equal and that part shrinks.
+
+   The other properties of the phase generator were run again on this
+   design, with the results below. The earlier figures come from the
+   clean-clone sign-off run of commit dd11fcc, and the code 0 widths from
+   2.17.
+
+   ==================================  =============  ==============  ==============
+   Property                            Bench          Before          After
+   ==================================  =============  ==============  ==============
+   Largest step, fast_hot, 1.5 GHz     sweep          0.287 point     0.301 point
+   Smallest step, fast_hot, 1.5 GHz    sweep          not recorded    0.227 point
+   Code 0 widths, fast_hot             sweep          not recorded    27.5 to 27.6%
+   Code 15 widths, fast_hot            sweep          not recorded    23.7 to 23.8%
+   Range margin, slow_cold, 1.5 GHz    range, 10      -1.11 to 4.21   -0.22 to 4.90
+   Range margin, slow_cold, 0.5 GHz    range, 10      -0.17 to 0.84   -0.06 to 0.94
+   Code 0 widths, slow_cold, 1.5 GHz   range, 10      25.2 to 30.8%   24.8 to 30.7%
+   Latch states in order, 3 corners    divider_start  4, 4, 4         4, 4, 4
+   Level starts, tt, slow, fast        divider_start  0, 1, 4         0, 1, 4
+   ==================================  =============  ==============  ==============
+
+   Every step at fast_hot is positive, so the width stays monotonic, and
+   every code from 0 to 15 gives a pulse there. At slow_cold only codes 0
+   and 15 were run. The range margin rose in every sample, by 0.5 to 1.6
+   points at 1.5 GHz, because code 15 now ends narrower, but the row
+   trim_range is still missed in sample 6 at 1.5 GHz and in samples 6 and
+   7 at 0.5 GHz (2.17). The ph and lo edges and the supply power were not
+   simulated again. The stages that drive ph and lo are unchanged, and the
+   change only removes capacitance.
 
 3. Detector
 -----------
