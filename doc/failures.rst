@@ -273,11 +273,11 @@ another bench is given.
    from -3.65 to +5.21 points. Sample 9 gives +2.54, -0.63, +1.74 and -3.65
    points, against +2.30, -1.06, +2.20 and -3.44 points read from the
    falling edges of the trim run, so the held-code bench reproduces the
-   skew of the search run within 0.5 point. The widths at the threshold exceed the 50%
-   widths by only 0.14 to 0.49 point in these samples.
+   skew of the search run within 0.5 point. The widths at the threshold
+   exceed the 50% widths by only 0.14 to 0.49 point in these samples.
 
    The share of the spacing-error variance taken by each stage, with its
-   mean delay, is given below (same run).
+   mean delay, is given below (same run, sizes before 2.23).
 
    ==============  ===============================  =========  =======
    Stage           Device that times the edge       Delay, ps  Share
