@@ -75,8 +75,21 @@ test: setup all pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The other configurations are short, so they run beside the whole
+# circuit's and print their logs after it
+MAIN_CONFIG := signoff/piestack.toml
+
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; pids=""; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	    cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------- longer sweeps
 # Outside CI. Their results, failures too, are kept in doc/crossings.rst.

@@ -4,7 +4,7 @@
 * ============================================================================
 
 .param flo      = 1.5e9
-.param tstop    = 90n
+.param tstop    = 80n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice

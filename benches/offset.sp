@@ -8,14 +8,16 @@ piestack detector offset: trip point of the comparator against VDD/4
 .param edge   = {37.5p*flo}
 .param lead   = 0.01
 .param tcal   = 2n
-.param tfire  = {4*tcal}
+.param tfire  = {3*tcal}
+.param tfirst = {1.5*tcal}
 .param span   = 0.010
 .param tstart = 4n
-.param tramp  = 64n
+.param tramp  = 48n
 .csparam tstart = {tstart}
 .csparam tramp  = {tramp}
 .csparam span   = {span}
 .csparam tfire  = {tfire}
+.csparam tfirst = {tfirst}
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd 0 {vdd}
@@ -23,7 +25,8 @@ vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
 * The 50% width of lo0 ramps from 24.0% to 26.0% and back, one point every
-* 32 ns. Phases 1 to 3 stay low. The width lags into the average by
+* 24 ns, so a trip is resolved to a quarter point (3 mV) at one decision
+* every 6 ns. Phases 1 to 3 stay low. The width lags into the average by
 * about 5 ns, so the trip point is the mean of the rising and falling trips.
 * The averager of phase 0 starts at the first width, which saves its 20 ns
 * of settling from 0 V.
@@ -39,10 +42,10 @@ rlo2  lo2 0 50
 rlo3  lo3 0 50
 
 * ---------------------------------------------------------------- control
-* The comparator decides at every fourth falling edge of clk_cal, at
-* (k + 3/8) tfire, as in the search. Firing more often leaves the kickback
-* of one decision on the preamplifier outputs at the next, which gave
-* hysteresis and, in one sample, a decision held for 36 ns.
+* The comparator decides at every third falling edge of clk_cal, at
+* tfirst + k tfire, as in the search. Firing at every cycle left the
+* kickback of one decision on the preamplifier outputs at the next, which
+* gave hysteresis and, in one sample, a decision held for 36 ns.
 vclk  clk_src 0 pulse({vdd} 0 {tcal/2} 30p 30p {tcal/2-30p} {tcal})
 rclk  clk_src clk_cal 50
 vstb  stb_src 0 pulse(0 {vdd} {tcal+0.1n} 30p 30p {tcal-30p} {tfire})
@@ -60,7 +63,6 @@ cdec dec 0 5f
 * ---------------------------------------------------------------- measures
 * A trip is placed half a firing period before its deciding edge, in the
 * middle of the interval in which the average crossed.
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(dec) v(vdd)
@@ -71,8 +73,8 @@ let mid = supply/2
 let turn = tstart + tramp
 meas tran t_up when v(dec)=$&mid rise=1 td=$&tstart
 meas tran t_down when v(dec)=$&mid fall=1 td=$&turn
-let edge_up = tfire*(floor(t_up/tfire - 0.375) - 0.125)
-let edge_down = tfire*(floor(t_down/tfire - 0.375) - 0.125)
+let edge_up = tfirst + tfire*(floor((t_up - tfirst)/tfire) - 0.5)
+let edge_down = tfirst + tfire*(floor((t_down - tfirst)/tfire) - 0.5)
 let width_up = 0.25 - span + 2*span*(edge_up - tstart)/tramp
 let width_down = 0.25 + span - 2*span*(edge_down - turn)/tramp
 let lag_mv = 1000*supply*(width_up - width_down)/2

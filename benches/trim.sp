@@ -5,8 +5,8 @@
 
 .param flo      = 1.5e9
 .param fcal     = 1.5e9
-.param tswitch  = 178n
-.param tstop    = 190n
+.param tswitch  = 148n
+.param tstop    = 160n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice

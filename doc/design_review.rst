@@ -269,9 +269,11 @@ covers it now.
    * - D3
      - Whole-circuit runs at their 40-minute limit and CI at 67 minutes.
      - serious
-     - Reset of 30 ns and a search of 146 ns at a 500 MHz clk_cal; the
-       drawn core enters whole-circuit runs with its fingers merged
-       (doc/failures.rst 1.8, 3.6).
+     - Reset of 30 ns and a search of 116 ns at a 500 MHz clk_cal; the
+       drawn core enters whole-circuit runs with its fingers merged, the
+       trim lines lose their buffer cells in the benches, and the offset
+       bench runs at the default reltol (doc/failures.rst 1.8, 3.6, 3.10,
+       3.11, 4.7).
      - CI wall time and the cost table of the README
    * - D4
      - A change of sel shared 8 to 9% of the difference between two phases
@@ -301,9 +303,9 @@ covers it now.
        time constant, so a decision one cycle later can flip.
      - serious
      - The comparator is clocked on decision cycles only, through the
-       logic's strobe, and every decision waits three cycles after sel
+       logic's strobe, and every decision waits two cycles after sel
        moves, with C2 about 18 times the comparator input (doc/failures.rst
-       3.3).
+       3.3, 3.11).
      - calcheck, trim_accuracy
    * - D8
      - The CPU budget was low by 3,000 to 8,000 CPU-s, because the tone

@@ -403,10 +403,10 @@ another bench is given.
    between the two phases at that instant (0.7 point for the 8-point
    difference of calcheck, about 0.1 point between phases of a normal search).
    The comparator is now clocked only in decision cycles, through the logic's
-   strobe output, and every decision follows a counted wait of three cycles
-   after sel moves. With C2 at 0.22 pF the newly selected average first drops
-   by about 5% of the difference (a comparator input near 12 fF, so C2 is
-   about 18 times larger). On ``block_detector`` at tt, after a 4-point step
+   strobe output, and every decision follows a counted wait of three
+   cycles (two since 3.11) after sel moves. With C2 at 0.22 pF the newly
+   selected average first drops by about 5% of the difference (a
+   comparator input near 12 fF, so C2 is about 18 times larger). On ``block_detector`` at tt, after a 4-point step
    between the two phases, the error at the comparator inputs is -0.32 point
    one cycle after the move and -0.13 point at the decision. About half of
    it sits on the reference, which the preamplifier's common tail kicks when
@@ -431,7 +431,8 @@ another bench is given.
    and reset is 30 ns. Each phase takes its next trial bit as soon as it is
    decided, so its averager settles for 29 ns while the other three phases
    are compared, and only the first trial bit has its own wait. The search
-   takes 73 cycles (146 ns) from reset release to done.
+   takes 73 cycles (146 ns) from reset release to done, 58 cycles since
+   3.11.
 
 3.7 First trial bit not settled
    With ten cycles before the first decision, the average of a phase that
@@ -456,10 +457,10 @@ another bench is given.
    dec high for 36 ns while the input fell 10 mV below the trip, and the run
    gave no figure (``offset``, tt, 30 samples, firing every cycle). Firing
    every second cycle, the trips of every sample moved in steps of two
-   firing periods. The search fires once every four cycles (8 ns), where
-   about 5% of the kick is left, and the offset bench now fires at the same
-   rate. A preamplifier with a lower load resistance at a higher current
-   would recover within one cycle and is not built yet.
+   firing periods. The search fires once every three cycles (6 ns, 3.11),
+   where about 8% of the kick is left, and the offset bench fires at the
+   same rate. A preamplifier with a lower load resistance at a higher
+   current would recover within one cycle and is not built yet.
 
 3.10 Offset bench over its CPU budget (open)
    One offset run is budgeted at 30 CPU-seconds. The detector alone costs
@@ -475,6 +476,28 @@ another bench is given.
    - 132 ns (two 64 ns ramps over 2 points, firing every fourth cycle as in
      the search, 3 mV a step): 95 CPU-seconds a run on average over 30
      samples at tt (2,861 CPU-seconds), sigma 2.47 mV.
+   - 100 ns (two 48 ns ramps over 2 points, firing every third cycle as the
+     search now does, 3 mV a step, reltol 1e-3 as in every other deck): 37
+     CPU-seconds a run on average over 10 samples at tt (two runs at a
+     time), sigma 1.58 mV over those ten. The deck's own reltol of 1e-4
+     (4.4) was the larger part of the saving. At 1e-3 on the 132 ns deck
+     the same ten samples moved by at most one 3 mV step and their mean by
+     0.45 mV, and the row reads the sigma.
+
+3.11 Wait after a change of sel cut to two cycles
+   With a wait of three cycles after every change of sel, done came 146 ns
+   after reset release, and each of the 18 whole-circuit runs of a
+   sign-off carried the search (mixer 320 ns, trim 190 ns), which put CI
+   near 90 minutes. The charge that a change of sel shares has fallen to
+   about -0.32 point one cycle after a 4-point step and keeps falling with
+   the slow pole (3.3), and in a normal search neighbouring phases differ
+   by a point or two. The wait is now two cycles, so a decision comes every
+   three cycles and the search takes 58 cycles (116 ns). Each phase still
+   has 22 ns between its trial bit and its next decision. Runs on the new
+   logic: calcheck 4 of 4 (tt, 80 ns, 490 CPU-seconds), and the trim
+   bench at slow_cold on samples 1 and 2 gives width errors of 0.33 and
+   0.39 point (752 CPU-seconds a run, 160 ns). The offset bench fires at
+   the new rate (3.10).
 
 4. Benches
 ----------
@@ -502,8 +525,9 @@ another bench is given.
    20 output buffers of the logic alone take about a quarter of it. The
    whole-circuit decks now run at the default reltol of 1e-3 (about 2.3 s per
    ns), and the two mixer tones start together, which saves 120 ns a run.
-   The offset bench keeps reltol 1e-4, because the default moved its
-   nominal offset by 3 mV.
+   The offset bench kept reltol 1e-4 at first, because the default moved
+   its nominal offset by 3 mV, one step of its ramp. It now runs at the
+   default as well (3.10).
 
 4.5 Codes from 1.5 GHz wrong at 1.0 GHz with the first phase generator
    With the first phase generator, whose widening was not a fixed time, the
@@ -518,6 +542,16 @@ another bench is given.
    against the 0.5 GHz period (``make trim-0g5``). The deck now prints
    fcal_hz, and each window is read at its own clock's period, which gives
    the same untrimmed figures as the 1.5 GHz set for the same samples.
+
+4.7 Trim buffer cells an eighth of every whole-circuit run
+   Every PSP device costs about the same at every time point, and the 16
+   kit buffer cells on the trim lines added 64 devices to about 440. In
+   the benches the trim lines now come from their bridges through 2 kOhm,
+   the on-resistance of the buffer's output stage, while the five control
+   lines keep their buffer cells. The mixer at tt and 1.5 GHz then took
+   1,955 instead of 2,211 CPU-seconds (both runs under the same load), with
+   gain, bandwidth, 2fLO response, power and the four widths equal to the
+   fourth digit.
 
 5. Divider start-up
 -------------------

@@ -19,7 +19,7 @@ module piestack_cal (
     // the first trial bit, and before each later decision, for the charge
     // that a change of sel leaves on the comparator input
     localparam int FIRST_SETTLE_CYCLES = 11;
-    localparam int SELECT_WAIT_CYCLES  = 3;
+    localparam int SELECT_WAIT_CYCLES  = 2;
 
     typedef enum logic [2:0] {
         START,

@@ -2,8 +2,12 @@
 * calibration_logic.spice    Search logic in d_cosim with kit output buffers
 * ============================================================================
 
-* The SAR runs in Verilator through d_cosim. Its outputs reach the analog
-* through sg13g2_buf_1 cells, as the placed logic would drive them.
+* The SAR runs in Verilator through d_cosim. Its control outputs reach the
+* analog through sg13g2_buf_1 cells, as the placed logic would drive them.
+* The trim outputs move at most once per decision and hold still after the
+* search, so each is a bridge behind 2 kohm, the on-resistance of the
+* buffer's output stage. Their buffer cells cost an eighth of every
+* whole-circuit run.
 
 .subckt calibration_logic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
@@ -24,27 +28,27 @@ abridge_out [done_d strobe_d en_d sel1_d sel0_d t15 t14 t13 t12 t11 t10 t9 t8 t7
 + [done_a strobe_a en_a sel1_a sel0_a a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
-* Output buffers
+* Output buffers and trim drives
 xbuf_done   done   done_a   vdd vss sg13g2_buf_1
 xbuf_strobe strobe strobe_a vdd vss sg13g2_buf_1
 xbuf_en     cmp_en en_a     vdd vss sg13g2_buf_1
 xbuf_sel1   sel1   sel1_a   vdd vss sg13g2_buf_1
 xbuf_sel0   sel0   sel0_a   vdd vss sg13g2_buf_1
-xbuf_t0     trim0  a0       vdd vss sg13g2_buf_1
-xbuf_t1     trim1  a1       vdd vss sg13g2_buf_1
-xbuf_t2     trim2  a2       vdd vss sg13g2_buf_1
-xbuf_t3     trim3  a3       vdd vss sg13g2_buf_1
-xbuf_t4     trim4  a4       vdd vss sg13g2_buf_1
-xbuf_t5     trim5  a5       vdd vss sg13g2_buf_1
-xbuf_t6     trim6  a6       vdd vss sg13g2_buf_1
-xbuf_t7     trim7  a7       vdd vss sg13g2_buf_1
-xbuf_t8     trim8  a8       vdd vss sg13g2_buf_1
-xbuf_t9     trim9  a9       vdd vss sg13g2_buf_1
-xbuf_t10    trim10 a10      vdd vss sg13g2_buf_1
-xbuf_t11    trim11 a11      vdd vss sg13g2_buf_1
-xbuf_t12    trim12 a12      vdd vss sg13g2_buf_1
-xbuf_t13    trim13 a13      vdd vss sg13g2_buf_1
-xbuf_t14    trim14 a14      vdd vss sg13g2_buf_1
-xbuf_t15    trim15 a15      vdd vss sg13g2_buf_1
+rdrv_t0   trim0  a0     2k
+rdrv_t1   trim1  a1     2k
+rdrv_t2   trim2  a2     2k
+rdrv_t3   trim3  a3     2k
+rdrv_t4   trim4  a4     2k
+rdrv_t5   trim5  a5     2k
+rdrv_t6   trim6  a6     2k
+rdrv_t7   trim7  a7     2k
+rdrv_t8   trim8  a8     2k
+rdrv_t9   trim9  a9     2k
+rdrv_t10  trim10 a10    2k
+rdrv_t11  trim11 a11    2k
+rdrv_t12  trim12 a12    2k
+rdrv_t13  trim13 a13    2k
+rdrv_t14  trim14 a14    2k
+rdrv_t15  trim15 a15    2k
 
 .ends calibration_logic

@@ -192,13 +192,13 @@ Reset must be held for at least 30 ns.
 The search runs once after reset is released, with the LO at 1.5 GHz. It is
 a successive approximation from bit 3 down to bit 0. Every phase first takes
 trial bit 3, and the averagers settle for eleven cycles of clk_cal. The
-phases are then compared in turn. Each comparison follows a wait of three
-cycles after sel moves, and the comparator fires in that cycle alone. A
+phases are then compared in turn. Each comparison falls in the second cycle
+after sel moves, and the comparator fires in that cycle alone. A
 trial bit is kept while the pulse is still wider than 25%, and the phase
 takes its next trial bit at once, so its averager settles while the other
 three phases are compared. After bit 0 each code is raised by one,
-saturating at 15, so every phase ends at or below 25%. The search takes 73
-cycles of clk_cal (146 ns at 500 MHz) from reset release, after which cmp_en
+saturating at 15, so every phase ends at or below 25%. The search takes 58
+cycles of clk_cal (116 ns at 500 MHz) from reset release, after which cmp_en
 falls and done rises.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
