@@ -238,10 +238,11 @@ their results, failures too, are kept in doc/crossings.rst:
 
 The whole circuit has 32 PSP transistors in the drawn core (Magic's 324
 fingers merged back into the schematic's devices), 212 in the phase
-generator and 105 in the detector, and the benches add 84 more in the 21 kit
-buffer cells that carry the logic's outputs. The whole-circuit decks run at
-ngspice's default reltol of 1e-3 with gear integration. The offset bench
-keeps 1e-4.
+generator and 105 in the detector, and the benches add 20 more in the five
+kit buffer cells that carry the logic's control outputs. The trim lines,
+which hold still after the search, come from their bridges through 2 kOhm
+(doc/failures.rst 4.7). Every deck runs at ngspice's default reltol of
+1e-3 with gear integration.
 
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
