@@ -10,9 +10,9 @@ piestack detector offset: trip point of the comparator against VDD/4
 .param tcal   = 2n
 .param tfire  = {3*tcal}
 .param tfirst = {1.5*tcal}
-.param span   = 0.010
+.param span   = 0.015
 .param tstart = 4n
-.param tramp  = 48n
+.param tramp  = 60n
 .csparam tstart = {tstart}
 .csparam tramp  = {tramp}
 .csparam span   = {span}
@@ -24,9 +24,11 @@ vdd  vdd 0 {vdd}
 vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
-* The 50% width of lo0 ramps from 24.0% to 26.0% and back, one point every
-* 24 ns, so a trip is resolved to a quarter point (3 mV) at one decision
-* every 6 ns. Phases 1 to 3 stay low. The width lags into the average by
+* The 50% width of lo0 ramps from 23.5% to 26.5% and back, one point every
+* 20 ns, so a trip is resolved to 0.3 point (3.6 mV) at one decision every
+* 6 ns. The span also holds the lag of the average and the slicer's own
+* widening at slow_cold, which took the last decision of a ramp 2 points
+* wide past its end in two samples of 90. Phases 1 to 3 stay low. The width lags into the average by
 * about 5 ns, so the trip point is the mean of the rising and falling trips.
 * The averager of phase 0 starts at the first width, which saves its 20 ns
 * of settling from 0 V.

@@ -482,7 +482,16 @@ another bench is given.
      time), sigma 1.58 mV over those ten. The deck's own reltol of 1e-4
      (4.4) was the larger part of the saving. At 1e-3 on the 132 ns deck
      the same ten samples moved by at most one 3 mV step and their mean by
-     0.45 mV, and the row reads the sigma.
+     0.45 mV, and the row reads the sigma. In the sign-off run of commit
+     597aa27, two of the 90 runs gave no figure (tt sample 25, slow_cold
+     sample 19). Their last decision came after the end of the down ramp,
+     because the lag of the average, now 2.5 to 4 mV, and at slow_cold
+     about 4.8 mV of widening in the slicer had used up the 2-point span.
+   - 124 ns (two 60 ns ramps over 3 points, firing every third cycle, 3.6
+     mV a step): every one of the 90 runs gives a figure, with sigma 2.79,
+     2.91 and 2.48 mV at tt, slow_cold and fast_hot, and 40.5 CPU-seconds
+     a run on average (``signoff sim`` of the offset set, eight runs at a
+     time).
 
 3.11 Wait after a change of sel cut to two cycles
    With a wait of three cycles after every change of sel, done came 146 ns

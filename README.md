@@ -278,12 +278,14 @@ search.
 
 signoff/pending lists every row that is not met, with its figure and
 reason, and every part of the specification that is not built yet.
-`.ci/run` prints it. Three measured rows are open. The trim range at
-slow_cold misses in two of ten samples, because the LO driver of the core
-needs a wide ph pulse there (doc/failures.rst 2.14 and 2.17). Neighbouring
-phases overlap at the switch threshold after trim (2.19). The divider does
-not leave a start with both sides of a latch level while the clock runs
-(5.1). The model, the agreement bench, the logic bench with its reset test
+`.ci/run` prints it. Three measured rows are open, each after three
+recorded attempts. The trim range at slow_cold misses in one or two of ten
+samples, because the LO driver of the core needs a wide ph pulse there
+(doc/failures.rst 2.14, 2.17 and 2.23). Neighbouring phases overlap at the
+switch threshold after trim, because mismatch along the trail path skews
+the falling edges of the four phases by about 1.9 points rms (2.19 to
+2.23). The divider does not leave a start with both sides of a latch level
+while the clock runs (5.1). The model, the agreement bench, the logic bench with its reset test
 and flow, and the circuit fault that moves a figure of the model and the
 logic fault are not built yet.
 
