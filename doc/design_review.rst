@@ -311,8 +311,10 @@ covers it now.
      - The CPU budget was low by 3,000 to 8,000 CPU-s, because the tone
        costs more than the plan assumed once the logic stays in the run.
      - moderate
-     - Benches cut to the budgets of architecture section 6, with the cost
-       of each measured again.
+     - Benches cut toward the budgets of architecture section 6, with the
+       cost of each measured again. The trim budget is met, the mixer and
+       offset budgets are missed, and CI takes 66 minutes against the
+       50-minute goal (doc/failures.rst 4.8).
      - the cost table of the README
    * - D9
      - The step row at fast_hot and the range row at slow_cold pass for
@@ -328,17 +330,19 @@ covers it now.
        yet.
      - listed as not built (agreement)
 
-The figures below are from the clean-clone sign-off run of commit dd11fcc,
+The figures below are from the clean-clone sign-off run of commit 1bd877a,
 with the core extracted and the other blocks as schematics. For D1 and D9,
-the trim step at fast_hot is 0.29 point, every code keeps a pulse at every
-corner, and the trim accuracy over the ten slow_cold samples is 0.26 to
-1.25 points against the 2 point limit, while the range still misses in two
-samples (-1.11 points at 1.5 GHz, -0.17 at 0.5 GHz). The bandwidth at
-slow_cold and 1.5 GHz is 18.6 MHz, where the first circuit gave 10.7. For
-D3 and D8, the cost of each bench and the CI wall time are in the README,
-and they are still over the budgets. For D6 the clearance at the switch
-threshold after trim is -0.55 to -1.81 points in the nominal mixer runs,
-where the gain is 4.21 to 4.94 dB, and -1.55 to -3.68 points over the ten
-slow_cold trim samples, where gain was not simulated. For D7, calcheck
-reads 4 of 4 and the detector fault that stops the comparator clock is
-caught by it.
+the trim step at fast_hot is 0.30 point, every code keeps a pulse at every
+corner, and the trim accuracy over the ten slow_cold samples is 0.20 to
+1.20 points against the 2 point limit, while the range still misses in
+sample 6 at 1.5 GHz (-0.22 point) and in samples 6 and 7 at 0.5 GHz (-0.02
+and -0.06 point). The bandwidth at slow_cold and 1.5 GHz is 18.2 MHz, where
+the first circuit gave 10.7. For D3 and D8, the cost of each bench and the
+CI wall time (66 minutes) are in the README, and they are still over the
+budgets. For D6 the clearance at the switch threshold after trim is -0.54
+to -1.84 points in the nominal mixer runs, where the gain is 4.20 to 4.97
+dB, and -1.34 to -3.34 points over the ten slow_cold trim samples, where
+gain was not simulated. Most of it comes from skew between the falling
+edges of the phases (doc/failures.rst 2.20). For D7, calcheck reads 4 of 4
+with the two-cycle wait, and the detector fault that stops the comparator
+clock is caught by it.

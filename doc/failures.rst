@@ -562,6 +562,28 @@ another bench is given.
    gain, bandwidth, 2fLO response, power and the four widths equal to the
    fourth digit.
 
+4.8 CI over its 50-minute goal (open)
+   The clean-clone run of commit 1bd877a took 3,968 s on eight cores: about
+   60 s to build and test, 3,417 s for the rows of piestack, whose runs
+   added up to 26,700 s and kept the cores 98% busy, and 492 s for the
+   fault, whose one calcheck run follows the rows alone. The core's
+   configuration ran beside them. The run of commit 597aa27, with the
+   shorter offset bench of 3.10, took 3,712 s. Fifty minutes leaves about
+   19,500 s for the runs of the rows. The search and the reset before it
+   take 147 ns of every mixer and trim run, so the 17 searches cost about
+   13,300 s, half of the total (the trim runs are about 90% search, the
+   mixer runs about 57%). Cuts taken in this round
+   were the two-cycle wait (3.11), the trim lines without buffer cells
+   (4.7) and the offset bench at the default reltol (3.10), which together
+   took the run time from about 35,800 s in the run of commit dd11fcc to
+   26,700 s. Further cuts within
+   the benches are small: five more buffer cells on the control lines
+   (about 5%), and 20 ns of the mixer's settling before the 2fLO fit
+   (about 2%). The larger lever is the search itself. The two mixer runs of
+   a corner repeat the same search at 1.5 GHz, and a detector whose
+   averagers settle in fewer cycles without more ripple at the decision
+   would shorten all 17. Neither is built yet.
+
 5. Divider start-up
 -------------------
 

@@ -42,22 +42,22 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/readme_results.py -->
 
-The tables below come from the clean-clone sign-off run of commit dd11fcc (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
+The tables below come from the clean-clone sign-off run of commit 1bd877a (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2146 | dB | fast_hot flo=1500000000.0 | 4.2146 | 4.6754 | met on the schematic |
-| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.8466 | dB | fast_hot flo=500000000.0 | 4.8466 | 4.9413 | met on the schematic |
-| Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.6461 | dB | tt flo=1000000000.0 | 4.6461 | 4.6461 | met on the schematic |
-| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 15.642 | MHz | slow_cold flo=500000000.0 | 15.642 | 23.471 | met on the schematic |
-| Response at 2fLO below the fundamental | at least 25 | 29.536 | dB | tt flo=500000000.0 | 29.536 | 33.236 | met on the schematic |
-| Supply power at fLO 1.5 GHz after calibration | at most 12 | 8.8409 | mW | tt flo=1500000000.0 | 8.8409 | 8.8409 | met on the schematic |
-| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.2461 | points | slow_cold flo=1500000000.0 sample 6 | 0.25882 | 1.2461 | met on the schematic |
-| Untrimmed pulse-width error, worst phase, printed | no limit | 3.2322 | points | slow_cold flo=1500000000.0 sample 1 | 3.2322 | 6.5638 | measured on the schematic (stretch) |
-| Largest trim step at fLO 1.5 GHz | at most 1 | 0.2871 | points | fast_hot flo=1500000000.0 | 0.2871 | 0.2871 | met on the schematic |
-| Trim range minus untrimmed spread, worst phase | at least 0 | -1.1065 | points | slow_cold flo=1500000000.0 sample 6 | -1.1065 | 4.2076 | missed on the schematic |
+| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2049 | dB | fast_hot flo=1500000000.0 | 4.2049 | 4.8153 | met on the schematic |
+| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.83 | dB | fast_hot flo=500000000.0 | 4.83 | 4.9749 | met on the schematic |
+| Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.8112 | dB | tt flo=1000000000.0 | 4.8112 | 4.8112 | met on the schematic |
+| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 16.055 | MHz | slow_cold flo=500000000.0 | 16.055 | 23.627 | met on the schematic |
+| Response at 2fLO below the fundamental | at least 25 | 29.488 | dB | tt flo=500000000.0 | 29.488 | 33.301 | met on the schematic |
+| Supply power at fLO 1.5 GHz after calibration | at most 12 | 8.7694 | mW | tt flo=1500000000.0 | 8.7694 | 8.7694 | met on the schematic |
+| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.1992 | points | slow_cold flo=1500000000.0 sample 6 | 0.19714 | 1.1992 | met on the schematic |
+| Untrimmed pulse-width error, worst phase, printed | no limit | 2.7429 | points | slow_cold flo=1500000000.0 sample 1 | 2.7429 | 5.7356 | measured on the schematic (stretch) |
+| Largest trim step at fLO 1.5 GHz | at most 1 | 0.30124 | points | fast_hot flo=1500000000.0 | 0.30124 | 0.30124 | met on the schematic |
+| Trim range minus untrimmed spread, worst phase | at least 0 | -0.22056 | points | slow_cold flo=1500000000.0 sample 6 | -0.22056 | 4.8964 | missed on the schematic |
 | Short typical run, one comparator decision per phase, decisions right | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
-| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 2.7389 | mV | slow_cold, sigma of 30 samples | 2.4705 | 2.7389 | met on the schematic |
+| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 2.9089 | mV | slow_cold, sigma of 30 samples | 2.4765 | 2.9089 | met on the schematic |
 | Calibration complete after reset release, worst over the LO range, model | at most 5 |  | us |  |  |  | not measured |
 | Model and transistor gain agree at fLO 1.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
 | Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding | at most 8 |  | dB |  |  |  | not measured (stretch) |
@@ -67,7 +67,7 @@ The tables below come from the clean-clone sign-off run of commit dd11fcc (.ci/r
 | Stock OpenROAD flow, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.6784 | points | slow_cold flo=1500000000.0 sample 9 | -3.6784 | -1.5496 | missed on the schematic |
+| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.3446 | points | slow_cold flo=1500000000.0 sample 6 | -3.3446 | -1.3415 | missed on the schematic |
 | Divider started from each of its four latch states, four phases in order | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
 | Divider started with both sides of a latch level, four phases in order | at least 4 | 0 |  | tt flo=1500000000.0 | 0 | 4 | missed on the schematic |
 
@@ -79,77 +79,77 @@ The next table gives every value of that run by row and point.
 
 | Row | Point | Value | Unit | Netlist |
 |---|---|---|---|---|
-| gain | tt flo=1500000000.0 | 4.578 | dB | schematic |
-| gain | slow_cold flo=1500000000.0 | 4.675 | dB | schematic |
-| gain | fast_hot flo=1500000000.0 | 4.215 | dB | schematic |
-| gain_lo_range | tt flo=500000000.0 | 4.889 | dB | schematic |
-| gain_lo_range | slow_cold flo=500000000.0 | 4.941 | dB | schematic |
-| gain_lo_range | fast_hot flo=500000000.0 | 4.847 | dB | schematic |
-| function_typical | tt flo=1000000000.0 | 4.646 | dB | schematic |
-| bandwidth | tt flo=500000000.0 | 17.55 | MHz | schematic |
-| bandwidth | tt flo=1500000000.0 | 20.25 | MHz | schematic |
-| bandwidth | slow_cold flo=500000000.0 | 15.64 | MHz | schematic |
-| bandwidth | slow_cold flo=1500000000.0 | 18.58 | MHz | schematic |
-| bandwidth | fast_hot flo=500000000.0 | 18.88 | MHz | schematic |
-| bandwidth | fast_hot flo=1500000000.0 | 23.47 | MHz | schematic |
-| harmonic_2flo | tt flo=500000000.0 | 29.54 | dB | schematic |
-| harmonic_2flo | tt flo=1500000000.0 | 33.24 | dB | schematic |
-| power | tt flo=1500000000.0 | 8.841 | mW | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.3204 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.3926 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.4682 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7197 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 5 | 0.7218 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 6 | 1.246 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.5482 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.2588 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 1.017 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 10 | 0.9715 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 1 | 3.232 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 2 | 4.623 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 3 | 5.668 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 4.32 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 5 | 4.362 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 6 | 6.564 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 7 | 6.255 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 8 | 4.819 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 9 | 4.563 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.654 | points | schematic |
-| trim_step | fast_hot flo=1500000000.0 | 0.2871 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 1 | 0.8374 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 2 | 0.7075 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 3 | 0.02192 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 4 | 0.5394 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 5 | 0.418 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 6 | -0.07194 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 7 | -0.1721 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 8 | 0.4669 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 9 | 0.5277 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 10 | 0.3977 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 1 | 4.208 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 2 | 2.1 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 3 | 0.5269 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 4 | 2.786 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 5 | 1.928 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 6 | -1.107 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 7 | -0.3089 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 8 | 1.65 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 9 | 2.19 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 10 | 2.262 | points | schematic |
+| gain | tt flo=1500000000.0 | 4.666 | dB | schematic |
+| gain | slow_cold flo=1500000000.0 | 4.815 | dB | schematic |
+| gain | fast_hot flo=1500000000.0 | 4.205 | dB | schematic |
+| gain_lo_range | tt flo=500000000.0 | 4.854 | dB | schematic |
+| gain_lo_range | slow_cold flo=500000000.0 | 4.975 | dB | schematic |
+| gain_lo_range | fast_hot flo=500000000.0 | 4.83 | dB | schematic |
+| function_typical | tt flo=1000000000.0 | 4.811 | dB | schematic |
+| bandwidth | tt flo=500000000.0 | 17.58 | MHz | schematic |
+| bandwidth | tt flo=1500000000.0 | 20.24 | MHz | schematic |
+| bandwidth | slow_cold flo=500000000.0 | 16.06 | MHz | schematic |
+| bandwidth | slow_cold flo=1500000000.0 | 18.24 | MHz | schematic |
+| bandwidth | fast_hot flo=500000000.0 | 18.87 | MHz | schematic |
+| bandwidth | fast_hot flo=1500000000.0 | 23.63 | MHz | schematic |
+| harmonic_2flo | tt flo=500000000.0 | 29.49 | dB | schematic |
+| harmonic_2flo | tt flo=1500000000.0 | 33.3 | dB | schematic |
+| power | tt flo=1500000000.0 | 8.769 | mW | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.3935 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.3288 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.5866 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7204 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 5 | 0.8271 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 6 | 1.199 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.655 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.1971 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 0.7783 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 10 | 0.8536 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 1 | 2.743 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 2 | 3.922 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 3 | 4.615 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 3.835 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 5 | 3.576 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 6 | 5.736 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 7 | 5.329 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 8 | 4.018 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 9 | 3.472 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.405 | points | schematic |
+| trim_step | fast_hot flo=1500000000.0 | 0.3012 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 1 | 0.9366 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 2 | 0.7648 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 3 | 0.202 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 4 | 0.5644 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 5 | 0.5499 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 6 | -0.0178 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 7 | -0.0592 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 8 | 0.5406 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 9 | 0.7087 | points | schematic |
+| trim_range | slow_cold flo=500000000.0 sample 10 | 0.3924 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 1 | 4.896 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 2 | 2.959 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 3 | 1.847 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 4 | 3.316 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 5 | 2.935 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 6 | -0.2206 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 7 | 0.8305 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 8 | 2.833 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 9 | 3.786 | points | schematic |
+| trim_range | slow_cold flo=1500000000.0 sample 10 | 2.744 | points | schematic |
 | calcheck | tt flo=1500000000.0 | 4 |  | schematic |
-| comparator_offset | tt, sigma of 30 samples | 2.471 | mV | schematic |
-| comparator_offset | slow_cold, sigma of 30 samples | 2.739 | mV | schematic |
-| comparator_offset | fast_hot, sigma of 30 samples | 2.709 | mV | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.659 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -2.129 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -1.818 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.315 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.55 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 6 | -3.525 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 7 | -1.686 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 8 | -2.858 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.678 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 10 | -2.417 | points | schematic |
+| comparator_offset | tt, sigma of 30 samples | 2.794 | mV | schematic |
+| comparator_offset | slow_cold, sigma of 30 samples | 2.909 | mV | schematic |
+| comparator_offset | fast_hot, sigma of 30 samples | 2.476 | mV | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.666 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -1.974 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -2.274 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.474 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.341 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 6 | -3.345 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 7 | -1.892 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 8 | -2.468 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.228 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 10 | -2.372 | points | schematic |
 | divider_start | tt flo=1500000000.0 | 4 |  | schematic |
 | divider_start | slow_cold flo=1500000000.0 | 4 |  | schematic |
 | divider_start | fast_hot flo=1500000000.0 | 4 |  | schematic |
@@ -246,33 +246,31 @@ which hold still after the search, come from their bridges through 2 kOhm
 
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
-give it. Figures marked CI are the wall time of the runs in the clean-clone
-run of section 2, where eight runs shared the eight cores, so a run's wall
-time is close to its CPU time.
+give it. Figures marked CI are the wall times of the runs in the
+clean-clone run of commit 1bd877a, where eight runs shared the eight cores,
+so a run's wall time is close to its CPU time.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 320 ns | 1,342 to 2,394 (CI, mean 1,797) | 7 | 80 min |
-| trim | 190 ns | 808 to 1,129 (CI, mean 1,015) | 10 | 40 min |
-| calcheck | 90 ns | 594 (tt, alone) | 1, and once more for its fault | 30 min |
-| sweep | 16 × 8 ns | 492 (CI) | 1 | 30 min |
-| range | 2 × 8 ns | 44 to 94 (CI, mean 64) | 20 | 30 min |
-| offset | 132 ns | 76 to 150 (CI, mean 117) | 90 | 30 min |
-| divider_start | 8 × 5 ns | 47 (tt, alone) | 3 | 30 min |
-| core_tone | 73 ns | 151 to 177 (extracted, alone) | 3, and the layout fault's LVS | 30 min |
+| mixer | 290 ns | 1,278 to 2,033 (CI, mean 1,614) | 7 | 80 min |
+| trim | 160 ns | 733 to 807 (CI, mean 764) | 10 | 40 min |
+| calcheck | 80 ns | 564 (CI) | 1, and once more for its fault | 30 min |
+| sweep | 16 × 8 ns | 591 (CI) | 1 | 30 min |
+| range | 2 × 8 ns | 53 to 87 (CI, mean 69) | 20 | 30 min |
+| offset | 124 ns | 45 to 68 (CI, mean 54) | 90 | 30 min |
+| divider_start | 8 × 5 ns | 86 to 118 (CI) | 3 | 30 min |
+| core_tone | 73 ns | 176 to 235 (CI, extracted) | 3, and the layout fault's LVS | 30 min |
 
-The search costs about 6.6 CPU-seconds per simulated ns at its 500 MHz
-clock (calcheck at tt), against 4.5 at 200 MHz before, and the tones after
-it about 4.2. The mixer, trim and offset budgets of architecture section 6
-(1,200, 850 and 30 CPU-seconds) are missed. The clean-clone run of section
-2 took 5,419 s of wall time on 8 cores (90 minutes), of which the rows of
-piestack took 4,564 s and its fault 618 s. Two cores ran the crossings of
-doc/crossings.rst during its first 20 minutes and six ran the 0.5 GHz trim
-set during its last 15, so a run alone would take somewhat less. Either
-way it is far over the 50-minute goal and near CI's 120-minute limit. The levers
-left are the offset bench (90 runs, doc/failures.rst 3.10), the 21 buffer
-cells, and the events that the active detector and d_cosim add to the
-search.
+Every PSP device costs about the same at each time point, and the matrix
+load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
+tt). The search with its reset takes 147 ns of every mixer and trim run.
+The trim budget of architecture section 6 (850 CPU-seconds) is met, while
+the mixer (1,200) and offset (30) budgets are missed. The clean-clone run
+took 3,968 s of wall time on eight cores (66 minutes): 3,417 s for the rows
+of piestack, whose runs add up to 26,700 s, then 492 s for its fault, with
+the core's configuration running beside them. That is within CI's
+120-minute limit and over the 50-minute goal, and doc/failures.rst 4.8
+gives the analysis and the levers left.
 
 ## 7. Open items
 
