@@ -241,8 +241,8 @@ fingers merged back into the schematic's devices), 212 in the phase
 generator and 105 in the detector, and the benches add 20 more in the five
 kit buffer cells that carry the logic's control outputs. The trim lines,
 which hold still after the search, come from their bridges through 2 kOhm
-(doc/failures.rst 4.7). Every deck runs at ngspice's default reltol of
-1e-3 with gear integration.
+(doc/failures.rst 4.7). Every deck that a row reads runs at ngspice's
+default reltol of 1e-3 with gear integration.
 
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
