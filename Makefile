@@ -95,11 +95,17 @@ signoff: all
 # Outside CI. Their results, failures too, are kept in doc/crossings.rst.
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
 
+# A row missed at a crossing is a result too, so both runs go ahead and the
+# target fails after them
 crossings: setup all
+	status=0; \
 	signoff sim benches/crossings/piestack.toml range divider_start offset \
-	    --corner $(CROSSINGS) --samples 2 --at flo=1.5e9 --out $(BUILD)/crossings/piestack
+	    --corner $(CROSSINGS) --samples 2 --at flo=1.5e9 --out $(BUILD)/crossings/piestack \
+	    || status=1; \
 	signoff sim benches/crossings/piestack_core.toml core_tone \
-	    --corner $(CROSSINGS) --at flo=1.5e9 --out $(BUILD)/crossings/piestack_core
+	    --corner $(CROSSINGS) --at flo=1.5e9 --out $(BUILD)/crossings/piestack_core \
+	    || status=1; \
+	exit $$status
 
 # Trim set at slow_cold with the LO retuned to 0.5 GHz after the search
 trim-0g5: setup all

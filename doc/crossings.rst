@@ -9,7 +9,7 @@ Crossings and recorded sweeps
 --------------------------
 
 The shortest bench of each block was run once at four crossings of the
-specification's ranges, with the commands of ``make crossings`` on two cores, on commit 8bde400 (the
+specification's ranges, with ``make crossings``, on commit 18262ea (the
 phase generator and detector as schematics, the core extracted). The
 crossings are slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the
 slow_cold corner itself), fast and hot at low supply (ff, 1.08 V, 85 C,
@@ -18,7 +18,9 @@ passives bcs), and passives against transistors at both ends (ss, 1.08 V,
 configurations are benches/crossings/piestack.toml and
 benches/crossings/piestack_core.toml. range and offset ran two mismatch
 samples at each crossing, divider_start ran nominal and the same two
-samples, and core_tone ran nominal, all at fLO 1.5 GHz.
+samples, and core_tone ran nominal, all at fLO 1.5 GHz. The first run of
+these crossings, on commit 8bde400, gave the same picture before the
+lighter tap inverter (doc/failures.rst 2.23) and the two-cycle wait (3.11).
 
 The table gives what each run gave.
 
@@ -33,26 +35,26 @@ The table gives what each run gave.
      - divider_start level starts
    * - ss, 1.08 V, -40 C, wcs
      - 4.77
-     - 4.21, 2.10
-     - -1.35, 1.35
+     - 4.90, 2.96
+     - -3.24, 1.62
      - 4 of 4
      - 1 of 4
    * - ff, 1.08 V, 85 C, bcs
      - 3.72
-     - 2.21, 1.62
-     - 4.05, 8.10
+     - 2.66, 1.91
+     - 4.86, 8.10
      - 4 of 4
      - 2 of 4 (4 in one sample)
    * - ss, 1.08 V, -40 C, bcs
      - 4.77
-     - 3.91, 1.74
-     - 1.35, 4.05
+     - 4.62, 2.64
+     - 0.00, 3.24
      - 4 of 4
      - 1 of 4
    * - ff, 1.32 V, 85 C, wcs
      - 3.38
-     - 1.57, 1.30
-     - 1.65, 4.95
+     - 1.82, 1.48
+     - 3.96, 7.92
      - 4 of 4
      - 4 of 4
 
@@ -62,9 +64,12 @@ fast_hot, and stays above the 3.0 dB limit. The trim range at 1.5 GHz keeps
 a margin in these samples. The divider leaves its four latch states in order
 everywhere, and the open fault of level starts (doc/failures.rst 5.1) shows
 at every crossing but fast transistors with slow passives. Two offset
-samples give no sigma. The 8.1 mV of one sample at ff and 1.08 V is larger
-than any of the 30 samples suggest at fast_hot, so that crossing is a
-candidate for its own offset row with 30 samples. It is not built yet.
+samples give no sigma. With fast transistors both samples read 4 to 8 mV,
+inside the spread of the 30 samples at fast_hot (-2.0 to 9.9 mV), whose
+mean is +4.4 mV against -0.5 mV at tt and +2.4 mV at slow_cold (sign-off
+run of commit 1bd877a). The row reads the sigma alone, so this shift of
+the trip with the corner, about a third of a point at 1.32 V, shows only
+in the trim accuracy.
 
 2. Trim characteristic at the ends of the corners
 -------------------------------------------------
