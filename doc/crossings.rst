@@ -9,8 +9,11 @@ Crossings and recorded sweeps
 --------------------------
 
 The shortest bench of each block was run once at four crossings of the
-specification's ranges, with ``make crossings``, on commit 18262ea (the
-phase generator and detector as schematics, the core extracted). The
+specification's ranges, with the two commands of ``make crossings``, on
+commit 18262ea (the phase generator and detector as schematics, the core
+extracted). The target then stopped after its first command, whose missed
+row failed it, so core_tone was started by hand with the same command, and
+the target now runs both before it fails. The
 crossings are slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the
 slow_cold corner itself), fast and hot at low supply (ff, 1.08 V, 85 C,
 passives bcs), and passives against transistors at both ends (ss, 1.08 V,
