@@ -157,12 +157,9 @@ point (doc/failures.rst 2.17).
 ``make trim-0g5`` runs the trim bench at slow_cold over the same ten
 mismatch samples as the sign-off row, with the search at 1.5 GHz and the LO
 retuned to 0.5 GHz before the widths are read. It was run once on commit
-8bde400. The bench did not print fcal_hz yet, and the untrimmed window was read
-at the 0.5 GHz period, which gave untrimmed errors near 16 points
-(doc/failures.rst 4.6). The figures below come from the same runs with each
-window read at its own clock's period, after that fix. For samples 7 to 10,
-whose runs finished after the fix, fcal_hz (1.5 GHz) was added to their logs
-before the post was run again.
+18262ea, and the 1.5 GHz column comes from the clean-clone sign-off run of
+commit 1bd877a, whose phase generator, logic and trim bench are the same.
+An earlier run on commit 8bde400 gave the same picture.
 
 Every sample found the same codes as in the 1.5 GHz set. The table gives
 the range over the ten samples.
@@ -174,18 +171,20 @@ the range over the ten samples.
      - 0.5 GHz
      - 1.5 GHz (sign-off row)
    * - Widths after trim (%)
-     - 25.06 to 25.68
+     - 25.24 to 25.80
      - see trim_accuracy
    * - Width error after trim, worst phase (points)
-     - 0.43 to 0.68
-     - 0.26 to 1.25
+     - 0.51 to 0.80
+     - 0.20 to 1.20
    * - Clearance at the switch threshold (points)
-     - -0.81 to -1.53
-     - -1.55 to -3.68
+     - -0.72 to -1.60
+     - -1.34 to -3.34
    * - Untrimmed error, worst phase (points)
-     - 3.23 to 6.56
-     - 3.23 to 6.56
+     - 2.74 to 5.74
+     - 2.74 to 5.74
 
-The codes found at 1.5 GHz hold at 0.5 GHz within 0.7 point in every
+The codes found at 1.5 GHz hold at 0.5 GHz within 0.8 point in every
 sample, inside the 2 point limit. The phases still overlap at the switch
-threshold, as at 1.5 GHz (doc/failures.rst 2.19).
+threshold, as at 1.5 GHz (doc/failures.rst 2.19 and 2.20). The target
+ends with an error, because the clearance row is missed at 0.5 GHz as
+well.
