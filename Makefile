@@ -77,16 +77,17 @@ pytest: setup
 
 # The other configurations are short, so they run beside the whole
 # circuit's and print their logs after it
-MAIN_CONFIG := signoff/piestack.toml
+MAIN_CONFIG   := signoff/piestack.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: all
 	status=0; pids=""; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	for config in $(OTHER_CONFIGS); do \
 	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(MAIN_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	for config in $(OTHER_CONFIGS); do \
 	    cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	done; \
 	exit $$status

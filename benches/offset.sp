@@ -28,8 +28,9 @@ vss  vss 0 0
 * 20 ns, so a trip is resolved to 0.3 point (3.6 mV) at one decision every
 * 6 ns. The span also holds the lag of the average and the slicer's own
 * widening at slow_cold, which took the last decision of a ramp 2 points
-* wide past its end in two samples of 90. Phases 1 to 3 stay low. The width lags into the average by
-* about 5 ns, so the trip point is the mean of the rising and falling trips.
+* wide past its end in two samples of 90. Phases 1 to 3 stay low. The
+* width lags into the average by about 5 ns, so the trip point is the mean
+* of the rising and falling trips.
 * The averager of phase 0 starts at the first width, which saves its 20 ns
 * of settling from 0 V.
 vsaw0 saw0 0 pulse(0 1 0 {tlo-1p} 1p 0 {tlo})
