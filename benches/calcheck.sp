@@ -4,7 +4,11 @@
 * ============================================================================
 
 .param flo      = 1.5e9
-.param tstop    = 80n
+* The held codes drive the phase generator from the start, so the
+* averagers settle from 0 V during a 10 ns reset and the first decision
+* (28 ns) comes six slow time constants after the start.
+.param treset   = 10n
+.param tstop    = 48n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice

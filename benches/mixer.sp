@@ -6,12 +6,14 @@
 .param flo      = 1.5e9
 .param fcal     = 1.5e9
 .param emf      = 20m
-.param tswitch  = 148n
-.param tone1    = 149n
-.param tone2    = 149n
+.param treset   = 30n
+.param tswitch  = 112n
+.param tone1    = 113n
+.param tone2    = 113n
 .param settle   = 40n
 .param window   = 30n
-.param tstop    = 290n
+.param tstop    = 254n
+.csparam tswitch = {tswitch}
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -34,7 +36,7 @@ brf      rf_src 0 v = (time >= tone1 ? emf*sin(2*pi*(flo+1e6)*(time-tone1)) : 0)
 .save v(bb0) v(bb1) v(bb2) v(bb3) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + i(vdd) v(vth) v(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
-.tran 10p {tstop} 146n 5p
+.tran 10p {tstop} 110n 5p
 
 * Timeline for the figures
 .meas tran emf_v    param='emf'

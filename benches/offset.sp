@@ -8,11 +8,11 @@ piestack detector offset: trip point of the comparator against VDD/4
 .param edge   = {37.5p*flo}
 .param lead   = 0.01
 .param tcal   = 2n
-.param tfire  = {3*tcal}
+.param tfire  = {2*tcal}
 .param tfirst = {1.5*tcal}
-.param span   = 0.015
+.param span   = 0.02
 .param tstart = 4n
-.param tramp  = 60n
+.param tramp  = 40n
 .csparam tstart = {tstart}
 .csparam tramp  = {tramp}
 .csparam span   = {span}
@@ -24,9 +24,9 @@ vdd  vdd 0 {vdd}
 vss  vss 0 0
 
 * ---------------------------------------------------------------- LO phase 0
-* The 50% width of lo0 ramps from 23.5% to 26.5% and back, one point every
-* 20 ns, so a trip is resolved to 0.3 point (3.6 mV) at one decision every
-* 6 ns. The span also holds the lag of the average and the slicer's own
+* The 50% width of lo0 ramps from 23% to 27% and back, one point every
+* 10 ns, so a trip is resolved to 0.4 point (4.8 mV) at one decision every
+* 4 ns. The span also holds the lag of the average and the slicer's own
 * widening at slow_cold, which took the last decision of a ramp 2 points
 * wide past its end in two samples of 90. Phases 1 to 3 stay low. The
 * width lags into the average by about 5 ns, so the trip point is the mean
@@ -45,7 +45,7 @@ rlo2  lo2 0 50
 rlo3  lo3 0 50
 
 * ---------------------------------------------------------------- control
-* The comparator decides at every third falling edge of clk_cal, at
+* The comparator decides at every second falling edge of clk_cal, at
 * tfirst + k tfire, as in the search. Firing at every cycle left the
 * kickback of one decision on the preamplifier outputs at the next, which
 * gave hysteresis and, in one sample, a decision held for 36 ns.

@@ -5,8 +5,10 @@
 
 .param flo      = 1.5e9
 .param fcal     = 1.5e9
-.param tswitch  = 148n
-.param tstop    = 160n
+.param treset   = 30n
+.param tswitch  = 112n
+.param tstop    = 124n
+.csparam tswitch = {tswitch}
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice

@@ -432,14 +432,15 @@ another bench is given.
    decided, so its averager settles for 29 ns while the other three phases
    are compared, and only the first trial bit has its own wait. The search
    takes 73 cycles (146 ns) from reset release to done, 58 cycles since
-   3.11.
+   3.11 and 40 since 3.12.
 
 3.7 First trial bit not settled
    With ten cycles before the first decision, the average of a phase that
    had stepped by 4 points was still 0.13 point wide of its final value
    17 ns after the step (``block_detector``, tt). The first trial moves a
    phase by 8 steps, up to 8 points at slow_cold, which would have left
-   about 0.26 point. The first decision now waits eleven cycles (23 ns).
+   about 0.26 point. The first decision now waits eleven cycles (23 ns),
+   eight since 3.12.
 
 3.8 Decision late in the low half of clk_cal
    The comparator evaluates in the low half of clk_cal, so that strobe,
@@ -457,9 +458,10 @@ another bench is given.
    dec high for 36 ns while the input fell 10 mV below the trip, and the run
    gave no figure (``offset``, tt, 30 samples, firing every cycle). Firing
    every second cycle, the trips of every sample moved in steps of two
-   firing periods. The search fires once every three cycles (6 ns, 3.11),
-   where about 8% of the kick is left, and the offset bench fires at the
-   same rate. A preamplifier with a lower load resistance at a higher
+   firing periods. The search fired once every three cycles (6 ns, 3.11),
+   where about 8% of the kick is left, and fires once every two cycles (4
+   ns, 3.12) since, where about 19% is left. The offset bench fires at the
+   same rate as the search. A preamplifier with a lower load resistance at a higher
    current would recover within one cycle and is not built yet.
 
 3.10 Offset bench over its CPU budget (open)
@@ -492,6 +494,15 @@ another bench is given.
      2.91 and 2.48 mV at tt, slow_cold and fast_hot, and 40.5 CPU-seconds
      a run on average (``signoff sim`` of the offset set, eight runs at a
      time).
+   - 84 ns (two 40 ns ramps over 4 points, firing every second cycle as the
+     search does since 3.12, 4.8 mV a step): every one of the 90 runs gives
+     a figure, with sigma 3.05, 2.94 and 2.53 mV at tt, slow_cold and
+     fast_hot. The offsets span -7.2 to +10.6 mV and the lag 6.0 to 10.8
+     mV, which leaves at least 7 mV of the span at each end. The coarser
+     step adds about 1 mV rms to each trip. One run took 30.6 CPU-seconds
+     at tt alone and 34 to 52 s of wall time with ten runs on the eight
+     cores (``signoff sim`` of the offset set on the working tree after
+     commit 525b009). The budget of 30 is still missed.
 
 3.11 Wait after a change of sel cut to two cycles
    With a wait of three cycles after every change of sel, done came 146 ns
@@ -507,6 +518,35 @@ another bench is given.
    bench at slow_cold on samples 1 and 2 gives width errors of 0.33 and
    0.39 point (752 CPU-seconds a run, 160 ns). The offset bench fires at
    the new rate (3.10).
+
+3.12 Wait after a change of sel cut to one cycle, first settle to eight
+   With a decision every three cycles the search still took 116 ns of
+   every mixer and trim run, and the 17 searches of a sign-off cost about
+   half of its run time (4.8). The wait after a change of sel is now one
+   cycle, so a decision comes every second cycle, 3 ns after sel moves,
+   and each phase has 13 ns between its trial bit and its next decision.
+   The averager's step response (two sections of 2 ns, poles at 0.95 and
+   4.4 ns) leaves 6.7% of a trial change after 13 ns, which is 0.27 step
+   at bit 2, whose trial moves the width by four steps. The first decision
+   waits eight cycles (17 ns) after the first trial bit, which leaves 2.7%
+   of its eight steps, 0.22 step, so neither wait sets the error alone. A
+   wrong decision moves the result by no more than the error that caused
+   it, so the search's worst error grows by about a quarter of a step,
+   inside the 0.3 point line of the trim budget. The charge of a change of
+   sel was -0.32 point one cycle after a 4-point step (3.3), so at 1.5
+   cycles it is estimated near -0.25 point, or 0.1 point between
+   neighbouring phases of a normal search; ``block_detector`` was not run
+   at the new timing. The search now
+   takes 40 cycles (80 ns) from reset release to done, at 111 ns from the
+   start of a run (an Icarus run of the logic with dec held low). Runs on
+   the new logic (working tree after commit 525b009, ``signoff sim``):
+   calcheck 4 of 4 at tt; the trim bench at slow_cold over its ten samples
+   gives width errors of 0.20 to 1.28 points (1.20 before) and clearance
+   of -3.34 to -1.34 points (the same as before); the mixer at tt and 1.5
+   GHz gives 4.67 dB, 20.3 MHz, 33.3 dB of 2fLO rejection and 8.77 mW with
+   the codes 12, 10, 11 and 10, the same codes as the trim bench at tt.
+   The benches were shortened to match (mixer 254 ns, trim 124 ns), and
+   cal_done now reads done at tswitch, before the retune.
 
 4. Benches
 ----------
@@ -560,7 +600,7 @@ another bench is given.
    lines keep their buffer cells. The mixer at tt and 1.5 GHz then took
    1,955 instead of 2,211 CPU-seconds (both runs under the same load), with
    gain, bandwidth, 2fLO response, power and the four widths equal to the
-   fourth digit.
+   fourth digit. The five control lines followed in 4.9.
 
 4.8 CI over its 50-minute goal (open)
    The clean-clone run of commit 1bd877a took 3,968 s on eight cores: about
@@ -583,6 +623,20 @@ another bench is given.
    a corner repeat the same search at 1.5 GHz, and a detector whose
    averagers settle in fewer cycles without more ripple at the decision
    would shorten all 17. Neither is built yet.
+
+4.9 Control-line buffer cells
+   The five control lines (done, strobe, cmp_en, sel1 and sel0) kept their
+   kit buffer cells after 4.7, 20 PSP devices in every search run, because
+   they move during the search and strobe gates the comparator clock. The
+   gate moves just after a rising edge of clk_cal and clk_cal stays high
+   for 1 ns, so the 50 ps bridge ramp behind 2 kOhm, in place of the
+   cell's delay of a few tens of ps, leaves the gating as it was. Without
+   the cells the trim bench at tt gives the same codes (12, 10, 11, 10)
+   and the same trimmed widths to the fourth digit as with them (24.698 to
+   24.986%), and calcheck reads 4 of 4 (working tree after commit 525b009).
+   Those two runs were not made under the same load as the runs with the
+   cells, so the saving was not measured on its own; it is expected near
+   the 5% that the device count gives.
 
 5. Divider start-up
 -------------------

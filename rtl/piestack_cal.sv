@@ -16,10 +16,12 @@ module piestack_cal (
 );
 
     // Cycles of clk before the first decision, for the averagers to follow
-    // the first trial bit, and before each later decision, for the charge
-    // that a change of sel leaves on the comparator input
-    localparam int FIRST_SETTLE_CYCLES = 11;
-    localparam int SELECT_WAIT_CYCLES  = 2;
+    // the first trial bit (8 steps, 17 ns to 3% with the 4.4 ns pole), and
+    // before each later decision, for the charge that a change of sel
+    // leaves on the comparator input (decided 3 ns after the change). Each
+    // phase then has 13 ns between its trial bit and its next decision.
+    localparam int FIRST_SETTLE_CYCLES = 8;
+    localparam int SELECT_WAIT_CYCLES  = 1;
 
     typedef enum logic [2:0] {
         START,

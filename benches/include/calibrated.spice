@@ -3,9 +3,7 @@
 * ============================================================================
 
 * The deck that includes this file drives clk_src (clock at 2fLO) and rf_src,
-* and places the search logic.
-
-.param treset = 30n
+* places the search logic and sets treset, the end of reset.
 
 vdd    vdd    0 {vdd}
 vbench bench  0 {vdd}

@@ -191,15 +191,16 @@ Reset must be held for at least 30 ns.
 
 The search runs once after reset is released, with the LO at 1.5 GHz. It is
 a successive approximation from bit 3 down to bit 0. Every phase first takes
-trial bit 3, and the averagers settle for eleven cycles of clk_cal. The
-phases are then compared in turn. Each comparison falls in the second cycle
-after sel moves, and the comparator fires in that cycle alone. A
-trial bit is kept while the pulse is still wider than 25%, and the phase
-takes its next trial bit at once, so its averager settles while the other
-three phases are compared. After bit 0 each code is raised by one,
-saturating at 15, so every phase ends at or below 25%. The search takes 58
-cycles of clk_cal (116 ns at 500 MHz) from reset release, after which cmp_en
-falls and done rises.
+trial bit 3, and the averagers settle for eight cycles of clk_cal. The
+phases are then compared in turn, one every second cycle. Each comparison
+falls in the cycle after sel moves, and the comparator fires in that cycle
+alone. A trial bit is kept while the pulse is still wider than 25%, and the
+phase takes its next trial bit at once, so its averager settles for 13 ns
+while the other three phases are compared. After bit 0 each code is raised
+by one, saturating at 15, so every phase ends at or below 25%. The search
+takes 40 cycles of clk_cal (80 ns at 500 MHz) from reset release, after
+which cmp_en falls and done rises. Hold rst_n low for at least 30 ns with
+the LO running, so that the averagers start from the untrimmed widths.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
 shortest time (6.7 ps), and the codes are kept when the LO is retuned. The
