@@ -24,6 +24,8 @@ samples at each crossing, divider_start ran nominal and the same two
 samples, and core_tone ran nominal, all at fLO 1.5 GHz. The first run of
 these crossings, on commit 8bde400, gave the same picture before the
 lighter tap inverter (doc/failures.rst 2.23) and the two-cycle wait (3.11).
+The offset bench and the search have changed since commit 18262ea (3.10,
+3.12), and offset has not been run at the crossings on the new bench.
 
 The table gives what each run gave.
 
@@ -159,7 +161,9 @@ mismatch samples as the sign-off row, with the search at 1.5 GHz and the LO
 retuned to 0.5 GHz before the widths are read. It was run once on commit
 18262ea, and the 1.5 GHz column comes from the clean-clone sign-off run of
 commit 1bd877a, whose phase generator, logic and trim bench are the same.
-An earlier run on commit 8bde400 gave the same picture.
+An earlier run on commit 8bde400 gave the same picture. The search has
+changed since (doc/failures.rst 3.12), and the set has not been run again
+on it.
 
 Every sample found the same codes as in the 1.5 GHz set. The table gives
 the range over the ten samples.

@@ -269,11 +269,11 @@ covers it now.
    * - D3
      - Whole-circuit runs at their 40-minute limit and CI at 67 minutes.
      - serious
-     - Reset of 30 ns and a search of 116 ns at a 500 MHz clk_cal; the
+     - Reset of 30 ns and a search of 80 ns at a 500 MHz clk_cal. The
        drawn core enters whole-circuit runs with its fingers merged, the
-       trim lines lose their buffer cells in the benches, and the offset
-       bench runs at the default reltol (doc/failures.rst 1.8, 3.6, 3.10,
-       3.11, 4.7).
+       logic's outputs reach the analog without buffer cells in the
+       benches, and the offset bench runs at the default reltol (doc/
+       failures.rst 1.8, 3.6, 3.10, 3.11, 3.12, 4.7, 4.9).
      - CI wall time and the cost table of the README
    * - D4
      - A change of sel shared 8 to 9% of the difference between two phases
@@ -303,18 +303,18 @@ covers it now.
        time constant, so a decision one cycle later can flip.
      - serious
      - The comparator is clocked on decision cycles only, through the
-       logic's strobe, and every decision waits two cycles after sel
+       logic's strobe, and every decision comes 1.5 cycles after sel
        moves, with C2 about 18 times the comparator input (doc/failures.rst
-       3.3, 3.11).
+       3.3, 3.11, 3.12).
      - calcheck, trim_accuracy
    * - D8
      - The CPU budget was low by 3,000 to 8,000 CPU-s, because the tone
        costs more than the plan assumed once the logic stays in the run.
      - moderate
      - Benches cut toward the budgets of architecture section 6, with the
-       cost of each measured again. The trim budget is met, the mixer and
-       offset budgets are missed, and CI takes 66 minutes against the
-       50-minute goal (doc/failures.rst 4.8).
+       cost of each measured again. The trim, calcheck and offset budgets
+       are met and the mixer budget is missed, and CI takes 48 minutes
+       against the 50-minute goal (doc/failures.rst 4.8).
      - the cost table of the README
    * - D9
      - The step row at fast_hot and the range row at slow_cold pass for
@@ -330,19 +330,19 @@ covers it now.
        yet.
      - listed as not built (agreement)
 
-The figures below are from the clean-clone sign-off run of commit 1bd877a,
+The figures below are from the clean-clone sign-off run of commit e1bf560,
 with the core extracted and the other blocks as schematics. For D1 and D9,
 the trim step at fast_hot is 0.30 point, every code keeps a pulse at every
 corner, and the trim accuracy over the ten slow_cold samples is 0.20 to
 1.20 points against the 2 point limit, while the range still misses in
 sample 6 at 1.5 GHz (-0.22 point) and in samples 6 and 7 at 0.5 GHz (-0.02
-and -0.06 point). The bandwidth at slow_cold and 1.5 GHz is 18.2 MHz, where
-the first circuit gave 10.7. For D3 and D8, the cost of each bench and the
-CI wall time (66 minutes) are in the README, and they are still over the
-budgets. For D6 the clearance at the switch threshold after trim is -0.54
-to -1.84 points in the nominal mixer runs, where the gain is 4.20 to 4.97
-dB, and -1.34 to -3.34 points over the ten slow_cold trim samples, where
-gain was not simulated. Most of it comes from skew between the falling
-edges of the phases (doc/failures.rst 2.20). For D7, calcheck reads 4 of 4
-with the two-cycle wait, and the detector fault that stops the comparator
-clock is caught by it.
+and -0.06 point). The bandwidth at slow_cold is 15.9 MHz at 0.5 GHz and
+17.6 MHz at 1.5 GHz, where the first circuit gave 10.7. For D3 and D8, the
+cost of each bench and the CI wall time (48 minutes) are in the README.
+For D6 the clearance at the switch threshold after trim is -1.34 to -3.34
+points over the ten slow_cold trim samples, where gain was not simulated,
+and the nominal mixer runs give 4.20 to 5.02 dB. Most of the overlap comes
+from skew between the falling edges of the phases (doc/failures.rst 2.20).
+For D7, calcheck reads 4 of 4 with the decision 1.5 cycles after sel
+moves, and the detector fault that stops the comparator clock is caught by
+it.

@@ -526,27 +526,34 @@ another bench is given.
    cycle, so a decision comes every second cycle, 3 ns after sel moves,
    and each phase has 13 ns between its trial bit and its next decision.
    The averager's step response (two sections of 2 ns, poles at 0.95 and
-   4.4 ns) leaves 6.7% of a trial change after 13 ns, which is 0.27 step
-   at bit 2, whose trial moves the width by four steps. The first decision
-   waits eight cycles (17 ns) after the first trial bit, which leaves 2.7%
-   of its eight steps, 0.22 step, so neither wait sets the error alone. A
-   wrong decision moves the result by no more than the error that caused
-   it, so the search's worst error grows by about a quarter of a step,
-   inside the 0.3 point line of the trim budget. The charge of a change of
-   sel was -0.32 point one cycle after a 4-point step (3.3), so at 1.5
-   cycles it is estimated near -0.25 point, or 0.1 point between
-   neighbouring phases of a normal search; ``block_detector`` was not run
-   at the new timing. The search now
-   takes 40 cycles (80 ns) from reset release to done, at 111 ns from the
-   start of a run (an Icarus run of the logic with dec held low). Runs on
-   the new logic (working tree after commit 525b009, ``signoff sim``):
-   calcheck 4 of 4 at tt; the trim bench at slow_cold over its ten samples
-   gives width errors of 0.20 to 1.28 points (1.20 before) and clearance
-   of -3.34 to -1.34 points (the same as before); the mixer at tt and 1.5
-   GHz gives 4.67 dB, 20.3 MHz, 33.3 dB of 2fLO rejection and 8.77 mW with
-   the codes 12, 10, 11 and 10, the same codes as the trim bench at tt.
-   The benches were shortened to match (mixer 254 ns, trim 124 ns), and
-   cal_done now reads done at tswitch, before the retune.
+   4.4 ns) leaves 6.7% of a trial change after 13 ns. At bit 2, whose
+   trial moves the width by four steps, that is 0.27 step. The first
+   decision waits eight cycles (17 ns) after the first trial bit, which
+   leaves 2.7% of its eight steps, or 0.22 step, about the same. A wrong
+   decision moves the result by no more than the error that caused it, so
+   the worst error of the search grows by about a quarter of a step, which
+   fits the 0.3 point line of the trim budget with steps of up to 1 point
+   at slow_cold. The charge of a change of sel was -0.32 point one cycle
+   after a 4-point step (3.3). At 1.5 cycles it is estimated near -0.25
+   point, or 0.1 point between neighbouring phases of a normal search.
+   ``block_detector`` was not run at the new timing.
+
+   The search now takes 40 cycles (80 ns) from reset release to done,
+   which comes at 111 ns into a run (Icarus run of the logic with dec held
+   low). The benches were shortened to match (mixer 254 ns, trim 124 ns),
+   and cal_done now reads done at tswitch, before the retune. Runs on the
+   new logic, ``signoff sim`` on the working tree after commit 525b009:
+
+   - calcheck at tt, 4 of 4.
+   - trim at slow_cold over its ten samples, width errors of 0.20 to 1.28
+     points (1.20 before) and clearance of -3.34 to -1.34 points, as
+     before.
+   - mixer at tt and 1.5 GHz, 4.67 dB, 20.3 MHz, 33.3 dB of 2fLO
+     rejection and 8.77 mW, with codes 12, 10, 11 and 10, the codes that
+     the trim bench finds at tt.
+
+   In the clean-clone sign-off run of commit e1bf560 the trim accuracy is
+   0.20 to 1.20 points over the ten samples and calcheck reads 4 of 4.
 
 4. Benches
 ----------
@@ -602,27 +609,39 @@ another bench is given.
    gain, bandwidth, 2fLO response, power and the four widths equal to the
    fourth digit. The five control lines followed in 4.9.
 
-4.8 CI over its 50-minute goal (open)
+4.8 CI over its 50-minute goal
    The clean-clone run of commit 1bd877a took 3,968 s on eight cores: about
    60 s to build and test, 3,417 s for the rows of piestack, whose runs
    added up to 26,700 s and kept the cores 98% busy, and 492 s for the
    fault, whose one calcheck run follows the rows alone. The core's
-   configuration ran beside them. The run of commit 597aa27, with the
-   shorter offset bench of 3.10, took 3,712 s. Fifty minutes leaves about
-   19,500 s for the runs of the rows. The search and the reset before it
-   take 147 ns of every mixer and trim run, so the 17 searches cost about
-   13,300 s, half of the total (the trim runs are about 90% search, the
-   mixer runs about 57%). Cuts taken in this round
-   were the two-cycle wait (3.11), the trim lines without buffer cells
-   (4.7) and the offset bench at the default reltol (3.10), which together
-   took the run time from about 35,800 s in the run of commit dd11fcc to
-   26,700 s. Further cuts within
-   the benches are small: five more buffer cells on the control lines
-   (about 5%), and 20 ns of the mixer's settling before the 2fLO fit
-   (about 2%). The larger lever is the search itself. The two mixer runs of
-   a corner repeat the same search at 1.5 GHz, and a detector whose
-   averagers settle in fewer cycles without more ripple at the decision
-   would shorten all 17. Neither is built yet.
+   configuration ran beside them. Fifty minutes left about 19,500 s for
+   the runs of the rows. The reset and the search took 147 ns of every
+   mixer and trim run, so the 17 searches cost about 13,300 s, half of the
+   total. Cuts taken before that run were the two-cycle wait (3.11), the
+   trim lines without buffer cells (4.7) and the offset bench at the
+   default reltol (3.10), which took the run time from about 35,800 s in
+   the run of commit dd11fcc to 26,700 s.
+
+   The cuts since then are the one-cycle wait with an eight-cycle first
+   settle (3.12), which takes 36 ns from every search, the control lines
+   without buffer cells (4.9), the offset bench firing every second cycle
+   over two 40 ns ramps (3.10), and calcheck after a 10 ns reset, which
+   its held codes allow (48 ns in place of 80). The clean-clone run of
+   commit e1bf560 took 2,870 s (48 minutes): about 90 s to build and
+   test, 2,560 s for the rows, whose runs added up to 19,975 s, and 222 s
+   for the fault. The mixer runs took 10,086 s of it, the trim runs 5,411
+   s and the offset runs 2,456 s.
+
+   Measured and not kept: a larger maximum time step (10 or 20 ps in
+   place of 5 ps on the trim bench at tt gave 48,400 time points either
+   way, because the truncation error sets the step). Earlier trials on a
+   whole-circuit bench, whose runs were not kept, found no gain from
+   stopping the calibration clock after the search or from KLU in place
+   of the sparse solver, 5% fewer iterations with smooth clock edges, and
+   21% fewer with trapezoidal integration, which is not taken because gear
+   is what keeps the kit's MOS runs converging. The mixer's 2fLO fit still needs a
+   whole 10 MHz cycle after 40 ns of settling, so every mixer run carries
+   141 ns after the search although the 2fLO row is read at tt alone.
 
 4.9 Control-line buffer cells
    The five control lines (done, strobe, cmp_en, sel1 and sel0) kept their

@@ -42,22 +42,22 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/readme_results.py -->
 
-The tables below come from the clean-clone sign-off run of commit 1bd877a (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
+The tables below come from the clean-clone sign-off run of commit e1bf560 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2049 | dB | fast_hot flo=1500000000.0 | 4.2049 | 4.8153 | met on the schematic |
-| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.83 | dB | fast_hot flo=500000000.0 | 4.83 | 4.9749 | met on the schematic |
+| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2049 | dB | fast_hot flo=1500000000.0 | 4.2049 | 4.7776 | met on the schematic |
+| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.8303 | dB | fast_hot flo=500000000.0 | 4.8303 | 5.0232 | met on the schematic |
 | Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.8112 | dB | tt flo=1000000000.0 | 4.8112 | 4.8112 | met on the schematic |
-| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 16.055 | MHz | slow_cold flo=500000000.0 | 16.055 | 23.627 | met on the schematic |
+| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 15.851 | MHz | slow_cold flo=500000000.0 | 15.851 | 23.624 | met on the schematic |
 | Response at 2fLO below the fundamental | at least 25 | 29.488 | dB | tt flo=500000000.0 | 29.488 | 33.301 | met on the schematic |
 | Supply power at fLO 1.5 GHz after calibration | at most 12 | 8.7694 | mW | tt flo=1500000000.0 | 8.7694 | 8.7694 | met on the schematic |
-| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.1992 | points | slow_cold flo=1500000000.0 sample 6 | 0.19714 | 1.1992 | met on the schematic |
-| Untrimmed pulse-width error, worst phase, printed | no limit | 2.7429 | points | slow_cold flo=1500000000.0 sample 1 | 2.7429 | 5.7356 | measured on the schematic (stretch) |
+| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.1992 | points | slow_cold flo=1500000000.0 sample 6 | 0.19751 | 1.1992 | met on the schematic |
+| Untrimmed pulse-width error, worst phase, printed | no limit | 2.7426 | points | slow_cold flo=1500000000.0 sample 1 | 2.7426 | 5.7356 | measured on the schematic (stretch) |
 | Largest trim step at fLO 1.5 GHz | at most 1 | 0.30124 | points | fast_hot flo=1500000000.0 | 0.30124 | 0.30124 | met on the schematic |
 | Trim range minus untrimmed spread, worst phase | at least 0 | -0.22056 | points | slow_cold flo=1500000000.0 sample 6 | -0.22056 | 4.8964 | missed on the schematic |
 | Short typical run, one comparator decision per phase, decisions right | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
-| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 2.9089 | mV | slow_cold, sigma of 30 samples | 2.4765 | 2.9089 | met on the schematic |
+| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 3.0488 | mV | tt, sigma of 30 samples | 2.5316 | 3.0488 | met on the schematic |
 | Calibration complete after reset release, worst over the LO range, model | at most 5 |  | us |  |  |  | not measured |
 | Model and transistor gain agree at fLO 1.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
 | Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding | at most 8 |  | dB |  |  |  | not measured (stretch) |
@@ -67,7 +67,7 @@ The tables below come from the clean-clone sign-off run of commit 1bd877a (.ci/r
 | Stock OpenROAD flow, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.3446 | points | slow_cold flo=1500000000.0 sample 6 | -3.3446 | -1.3415 | missed on the schematic |
+| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.3446 | points | slow_cold flo=1500000000.0 sample 6 | -3.3446 | -1.3416 | missed on the schematic |
 | Divider started from each of its four latch states, four phases in order | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
 | Divider started with both sides of a latch level, four phases in order | at least 4 | 0 |  | tt flo=1500000000.0 | 0 | 4 | missed on the schematic |
 
@@ -80,41 +80,41 @@ The next table gives every value of that run by row and point.
 | Row | Point | Value | Unit | Netlist |
 |---|---|---|---|---|
 | gain | tt flo=1500000000.0 | 4.666 | dB | schematic |
-| gain | slow_cold flo=1500000000.0 | 4.815 | dB | schematic |
+| gain | slow_cold flo=1500000000.0 | 4.778 | dB | schematic |
 | gain | fast_hot flo=1500000000.0 | 4.205 | dB | schematic |
 | gain_lo_range | tt flo=500000000.0 | 4.854 | dB | schematic |
-| gain_lo_range | slow_cold flo=500000000.0 | 4.975 | dB | schematic |
+| gain_lo_range | slow_cold flo=500000000.0 | 5.023 | dB | schematic |
 | gain_lo_range | fast_hot flo=500000000.0 | 4.83 | dB | schematic |
 | function_typical | tt flo=1000000000.0 | 4.811 | dB | schematic |
 | bandwidth | tt flo=500000000.0 | 17.58 | MHz | schematic |
-| bandwidth | tt flo=1500000000.0 | 20.24 | MHz | schematic |
-| bandwidth | slow_cold flo=500000000.0 | 16.06 | MHz | schematic |
-| bandwidth | slow_cold flo=1500000000.0 | 18.24 | MHz | schematic |
-| bandwidth | fast_hot flo=500000000.0 | 18.87 | MHz | schematic |
-| bandwidth | fast_hot flo=1500000000.0 | 23.63 | MHz | schematic |
+| bandwidth | tt flo=1500000000.0 | 20.25 | MHz | schematic |
+| bandwidth | slow_cold flo=500000000.0 | 15.85 | MHz | schematic |
+| bandwidth | slow_cold flo=1500000000.0 | 17.58 | MHz | schematic |
+| bandwidth | fast_hot flo=500000000.0 | 18.86 | MHz | schematic |
+| bandwidth | fast_hot flo=1500000000.0 | 23.62 | MHz | schematic |
 | harmonic_2flo | tt flo=500000000.0 | 29.49 | dB | schematic |
 | harmonic_2flo | tt flo=1500000000.0 | 33.3 | dB | schematic |
 | power | tt flo=1500000000.0 | 8.769 | mW | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.3935 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.3288 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.5866 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7204 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.6842 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.8179 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.797 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7274 | points | schematic |
 | trim_accuracy | slow_cold flo=1500000000.0 sample 5 | 0.8271 | points | schematic |
 | trim_accuracy | slow_cold flo=1500000000.0 sample 6 | 1.199 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.655 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.1971 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 0.7783 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.6553 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.1975 | points | schematic |
+| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 0.7771 | points | schematic |
 | trim_accuracy | slow_cold flo=1500000000.0 sample 10 | 0.8536 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 1 | 2.743 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 2 | 3.922 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 3 | 4.615 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 3.835 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 3.836 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 5 | 3.576 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 6 | 5.736 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 7 | 5.329 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 8 | 4.018 | points | schematic |
 | trim_untrimmed | slow_cold flo=1500000000.0 sample 9 | 3.472 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.405 | points | schematic |
+| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.404 | points | schematic |
 | trim_step | fast_hot flo=1500000000.0 | 0.3012 | points | schematic |
 | trim_range | slow_cold flo=500000000.0 sample 1 | 0.9366 | points | schematic |
 | trim_range | slow_cold flo=500000000.0 sample 2 | 0.7648 | points | schematic |
@@ -137,18 +137,18 @@ The next table gives every value of that run by row and point.
 | trim_range | slow_cold flo=1500000000.0 sample 9 | 3.786 | points | schematic |
 | trim_range | slow_cold flo=1500000000.0 sample 10 | 2.744 | points | schematic |
 | calcheck | tt flo=1500000000.0 | 4 |  | schematic |
-| comparator_offset | tt, sigma of 30 samples | 2.794 | mV | schematic |
-| comparator_offset | slow_cold, sigma of 30 samples | 2.909 | mV | schematic |
-| comparator_offset | fast_hot, sigma of 30 samples | 2.476 | mV | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.666 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -1.974 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -2.274 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.474 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.341 | points | schematic |
+| comparator_offset | tt, sigma of 30 samples | 3.049 | mV | schematic |
+| comparator_offset | slow_cold, sigma of 30 samples | 2.944 | mV | schematic |
+| comparator_offset | fast_hot, sigma of 30 samples | 2.532 | mV | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.394 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -2.094 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -2.008 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.47 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.342 | points | schematic |
 | trim_clearance | slow_cold flo=1500000000.0 sample 6 | -3.345 | points | schematic |
 | trim_clearance | slow_cold flo=1500000000.0 sample 7 | -1.892 | points | schematic |
 | trim_clearance | slow_cold flo=1500000000.0 sample 8 | -2.468 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.228 | points | schematic |
+| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.23 | points | schematic |
 | trim_clearance | slow_cold flo=1500000000.0 sample 10 | -2.372 | points | schematic |
 | divider_start | tt flo=1500000000.0 | 4 |  | schematic |
 | divider_start | slow_cold flo=1500000000.0 | 4 |  | schematic |
@@ -239,39 +239,41 @@ their results, failures too, are kept in doc/crossings.rst:
 
 The whole circuit has 32 PSP transistors in the drawn core (Magic's 324
 fingers merged back into the schematic's devices), 212 in the phase
-generator and 105 in the detector, and the benches add 20 more in the five
-kit buffer cells that carry the logic's control outputs. The trim lines,
-which hold still after the search, come from their bridges through 2 kOhm
-(doc/failures.rst 4.7). Every deck that a row reads runs at ngspice's
+generator and 105 in the detector. The benches drive each output of the
+logic from its bridge through 2 kOhm, the output resistance of the kit
+buffer cell that the placed logic would drive it with (doc/failures.rst
+4.7, 4.9). Every deck that a row reads runs at ngspice's
 default reltol of 1e-3 with gear integration.
 
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
-give it. Figures marked CI are the wall times of the runs in the
-clean-clone run of commit 1bd877a, where eight runs shared the eight cores,
-so a run's wall time is close to its CPU time.
+give it. The figures are the wall times of the runs in the clean-clone run
+of commit e1bf560, where eight runs shared the eight cores, so a run's wall
+time is close to its CPU time.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 290 ns | 1,278 to 2,033 (CI, mean 1,614) | 7 | 80 min |
-| trim | 160 ns | 733 to 807 (CI, mean 764) | 10 | 40 min |
-| calcheck | 80 ns | 564 (CI) | 1, and once more for its fault | 30 min |
-| sweep | 16 × 8 ns | 591 (CI) | 1 | 30 min |
-| range | 2 × 8 ns | 53 to 87 (CI, mean 69) | 20 | 30 min |
-| offset | 124 ns | 45 to 68 (CI, mean 54) | 90 | 30 min |
-| divider_start | 8 × 5 ns | 86 to 118 (CI) | 3 | 30 min |
-| core_tone | 73 ns | 176 to 235 (CI, extracted) | 3, and the layout fault's LVS | 30 min |
+| mixer | 254 ns | 1,132 to 1,808 (mean 1,441) | 7 | 80 min |
+| trim | 124 ns | 498 to 690 (mean 541) | 10 | 40 min |
+| calcheck | 48 ns | 224 | 1, and once more for its fault (222) | 30 min |
+| sweep | 16 × 8 ns | 480 | 1 | 30 min |
+| range | 2 × 8 ns | 46 to 66 (mean 55) | 20 | 30 min |
+| offset | 84 ns | 20 to 34 (mean 27) | 90 | 30 min |
+| divider_start | 8 × 5 ns | 64 to 82 | 3 | 30 min |
+| core_tone | 73 ns | 223 to 266 (extracted) | 3, and the layout fault's LVS | 30 min |
 
 Every PSP device costs about the same at each time point, and the matrix
 load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
-tt). The search with its reset takes 147 ns of every mixer and trim run.
-The trim budget of architecture section 6 (850 CPU-seconds) is met, while
-the mixer (1,200) and offset (30) budgets are missed. The clean-clone run
-took 3,968 s of wall time on eight cores (66 minutes): 3,417 s for the rows
-of piestack, whose runs add up to 26,700 s, then 492 s for its fault, with
-the core's configuration running beside them. That is within CI's
-120-minute limit and over the 50-minute goal, and doc/failures.rst 4.8
-gives the analysis and the levers left.
+tt). The reset and the search take 111 ns of every mixer and trim run.
+Against the budgets of architecture section 6, trim (850 CPU-seconds),
+calcheck (450) and the mean offset run (30) are met, while the mixer
+(1,200), sweep (400), range (1,100 in all), divider_start (60 in all) and
+core_tone (150) budgets are missed. The clean-clone run took 2,870 s of
+wall time on eight cores (48 minutes): about 90 s to build and test, 2,560
+s for the rows of piestack, whose runs add up to 19,975 s, then 222 s for
+its fault, with the core's configuration running beside them. That is
+within CI's 120-minute limit and the 50-minute goal, and doc/failures.rst
+4.8 gives the cuts that got it there.
 
 ## 7. Open items
 
