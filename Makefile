@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MERGED  := $(BUILD)/extracted/piestack_core_merged.spice
 
 .PHONY: all setup cosim layout layout-png extract typical test pytest signoff \
-        crossings trim-0g5 clean
+        crossings trim-0g5 datasheet-plots results clean
 
 all: cosim layout extract
 
@@ -112,6 +112,34 @@ crossings: setup all
 trim-0g5: setup all
 	signoff sim signoff/piestack.toml trim --corner slow_cold --samples 10 \
 	    --at flo=0.5e9 --out $(BUILD)/trim-0g5
+
+# ---------------------------------------------------------------- datasheet
+# Curves and results tables from the last sign-off run. The sweep at tt and
+# slow_cold and the trim bench at tt are run here, since sign-off runs the
+# sweep at fast_hot alone and keeps no calibration trace.
+SIGNOFF_RUN := $(BUILD)/signoff/piestack/spec
+CORE_RUN    := $(BUILD)/signoff/piestack_core/spec
+PLOT_RUNS   := $(BUILD)/datasheet
+POINT       := flo_1500000000.0
+
+datasheet-plots: setup all
+	signoff sim signoff/piestack.toml sweep --corner tt,slow_cold --at flo=1.5e9 \
+	    --out $(PLOT_RUNS)/sweep
+	signoff sim signoff/piestack.toml trim --corner tt --samples 0 --at flo=1.5e9 \
+	    --out $(PLOT_RUNS)/trim
+	$(PYTHON) tools/datasheet_plots.py --values $(SIGNOFF_RUN)/values.csv \
+	    --sweep tt=$(PLOT_RUNS)/sweep/spec/sweep/tt_$(POINT) \
+	    --sweep slow_cold=$(PLOT_RUNS)/sweep/spec/sweep/slow_cold_$(POINT) \
+	    --sweep fast_hot=$(SIGNOFF_RUN)/sweep/fast_hot_$(POINT) \
+	    --trim $(PLOT_RUNS)/trim/spec/trim/tt_$(POINT) --out doc/plots
+
+# RUN_NAME names the sign-off run in the tables, for example
+# make results RUN_NAME="the clean-clone sign-off run of commit abc1234"
+results:
+	test -n "$(RUN_NAME)" || { echo "give RUN_NAME"; exit 1; }
+	$(PYTHON) tools/results_tables.py "$(RUN_NAME)" \
+	    --config signoff/piestack.toml --folder $(SIGNOFF_RUN) \
+	    --config signoff/piestack_core.toml --folder $(CORE_RUN)
 
 clean:
 	rm -rf $(BUILD)

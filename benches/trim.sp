@@ -24,6 +24,7 @@ xlogic clk_cal rst_n dec
 vrf    rf_src  0 0
 
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done)
++ v(dec) v(xdut.xdetector.sense) v(xdut.xdetector.ref)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 + v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 .tran 10p {tstop} 0 5p
@@ -40,7 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata trim.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth)
+wrdata trim.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(done) v(dec) v(xdut.xdetector.sense) v(xdut.xdetector.ref)
+wrdata codes.dat v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 .include $ROOT/benches/include/codes.control
 quit
 .endc

@@ -531,9 +531,10 @@ another bench is given.
    decision waits eight cycles (17 ns) after the first trial bit, which
    leaves 2.7% of its eight steps, or 0.22 step, about the same. A wrong
    decision moves the result by no more than the error that caused it, so
-   the worst error of the search grows by about a quarter of a step, which
-   fits the 0.3 point line of the trim budget with steps of up to 1 point
-   at slow_cold. The charge of a change of sel was -0.32 point one cycle
+   the worst error of the search grows by about a quarter of a step. The
+   largest step at slow_cold and 1.5 GHz is 0.53 point (sweep, ``signoff
+   sim`` on commit e1bf560), so that is about 0.14 point, inside the 0.3
+   point line of the trim budget. The charge of a change of sel was -0.32 point one cycle
    after a 4-point step (3.3). At 1.5 cycles it is estimated near -0.25
    point, or 0.1 point between neighbouring phases of a normal search.
    ``block_detector`` was not run at the new timing.

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+# ============================================================================
+# results_tables.py    Results tables of the README and the datasheet
+# ============================================================================
+"""Write the rounded results table of a sign-off run into the README and the datasheet.
+
+Each document holds one block between the two marker comments below. Rows
+and figures come from spec/table.md and spec/values.csv of each
+configuration's run folder, and the rows' benches from the configurations.
+"""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "results: written by tools/results_tables.py"
+END = "end of results"
+DIGITS = {"dB": 2, "MHz": 1, "mW": 2, "points": 2, "mV": 2, "us": 2, "ns": 3, "dBm": 1}
+SCHEMATIC_ONLY = {"offset"}
+SOURCES = {"model": "model", "agreement": "model and transistors", "logic": "logic",
+           "flow": "logic"}
+PLACE = re.compile(r"^(\w+) flo=([0-9.eE+]+)(.*)$")
+
+
+# ---------------------------------------------------------------- inputs
+def specs_of(config):
+    """Every [[spec]] of a configuration and its includes, by name."""
+    data = tomllib.loads(Path(config).read_text())
+    specs, kind = {}, data.get("kind")
+    if "include" in data:
+        specs, kind = specs_of(data["include"])
+        kind = data.get("kind", kind)
+    for spec in data.get("spec", []):
+        specs[spec["name"]] = spec
+    return specs, kind
+
+
+def table_rows(folder):
+    """Rows of spec/table.md as dictionaries keyed by its header."""
+    lines = [line for line in Path(folder, "table.md").read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise SystemExit(f"{folder}: table.md has no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+            for line in lines[2:]]
+
+
+# ---------------------------------------------------------------- formatting
+def rounded(text, unit):
+    if text == "":
+        return ""
+    value = float(text)
+    if unit in DIGITS:
+        return f"{value:.{DIGITS[unit]}f}"
+    if value == int(value):
+        return str(int(value))
+    return f"{value:.3g}"
+
+
+def place(text):
+    match = PLACE.match(text)
+    if not match:
+        return text
+    corner, flo, rest = match.groups()
+    return f"{corner}, {float(flo) / 1e9:g} GHz{rest.replace(' sample', ', sample')}"
+
+
+def source(spec, kind):
+    bench = spec["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if kind == "analog":
+        return "extracted layout"
+    if bench in SCHEMATIC_ONLY:
+        return "schematic"
+    return "schematic, extracted core"
+
+
+def summary(configs, folders):
+    """(name, about, limit, figure, unit, where, source, status) for every row."""
+    rows = []
+    for config, folder in zip(configs, folders):
+        specs, kind = specs_of(config)
+        by_about = {spec.get("about", name): spec | {"name": name} for name, spec in specs.items()}
+        for row in table_rows(folder):
+            spec = by_about.get(row["Row"])
+            if spec is None:
+                raise SystemExit(f"{folder}: row {row['Row']!r} is in no [[spec]] of {config}")
+            rows.append((spec["name"], row["Row"], row["Limit"], rounded(row["Worst"], row["Unit"]),
+                         row["Unit"], place(row["Where"]), source(spec, kind), row["Status"]))
+    return rows
+
+
+# ---------------------------------------------------------------- blocks
+HEADER = ("Row", "Limit", "Figure", "Unit", "Worst at", "Source", "Status")
+
+
+def markdown(rows, run_name):
+    lines = [f"<!-- {BEGIN} -->", "",
+             f"The table gives each row at its worst point in {run_name}.", "",
+             "| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    for name, _, limit, figure, unit, where, origin, status in rows:
+        lines.append(f"| {name} | {limit} | {figure} | {unit} | {where} | {origin} | {status} |")
+    return "\n".join(lines + ["", f"<!-- {END} -->"])
+
+
+def restructured(rows, run_name):
+    lines = [f".. {BEGIN}", "",
+             f"The table gives each row at its worst point in {run_name}.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(HEADER))
+    for name, about, limit, figure, unit, where, origin, status in rows:
+        cells = (f"{name} ({about})", limit, figure, unit, where, origin, status)
+        lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
+    return "\n".join(lines + ["", f".. {END}"])
+
+
+def replace_block(path, start, stop, text):
+    content = Path(path).read_text()
+    if content.count(start) != 1 or content.count(stop) != 1:
+        raise SystemExit(f"{path}: needs one of each results marker")
+    head, rest = content.split(start)
+    _, tail = rest.split(stop)
+    head = head[: head.rfind("\n") + 1]
+    tail = tail[tail.find("\n"):]
+    Path(path).write_text(head + text + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_name", help="words that name the run")
+    parser.add_argument("--config", action="append", required=True,
+                        help="configuration of a run folder, in the order of --folder")
+    parser.add_argument("--folder", action="append", required=True, help="spec folder of a sign-off run")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    arguments = parser.parse_args(argv)
+    if len(arguments.config) != len(arguments.folder):
+        parser.error("give one --config for each --folder")
+
+    rows = summary(arguments.config, arguments.folder)
+    replace_block(arguments.readme, BEGIN, END, markdown(rows, arguments.run_name))
+    replace_block(arguments.datasheet, BEGIN, END, restructured(rows, arguments.run_name))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

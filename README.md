@@ -40,125 +40,37 @@ envelope settling after the tone starts. The 2fLO figure compares the
 per-path fundamental with the per-path even mode ((bb0 + bb2) - (bb1 +
 bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
-<!-- results: written by tools/readme_results.py -->
+<!-- results: written by tools/results_tables.py -->
 
-The tables below come from the clean-clone sign-off run of commit e1bf560 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core). In the piestack configuration every whole-circuit bench simulates the extracted core (with its fingers merged), although its table reads schematic because the other blocks are schematics. The Netlist column says whether a figure comes from the schematic or the extracted layout. The core is drawn and extracted, the other blocks are schematics with estimated wire loads between them, and there is no model yet. The first tables give each row of the specification at its worst point, one table for each configuration. A row marked not measured has no figure, because some of its runs gave none or its bench is not built yet, and signoff/pending says which.
+The table gives each row at its worst point in the clean-clone sign-off run of commit e1bf560 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core | at least 3 | 4.2049 | dB | fast_hot flo=1500000000.0 | 4.2049 | 4.7776 | met on the schematic |
-| Voltage gain per path at the low end of the LO range, fLO 0.5 GHz | at least 3 | 4.8303 | dB | fast_hot flo=500000000.0 | 4.8303 | 5.0232 | met on the schematic |
-| Whole circuit calibrates itself and mixes at fLO 1.0 GHz | at least 3 | 4.8112 | dB | tt flo=1000000000.0 | 4.8112 | 4.8112 | met on the schematic |
-| Baseband -3 dB bandwidth, from the I/Q envelope time constant | at least 14, at most 28 | 15.851 | MHz | slow_cold flo=500000000.0 | 15.851 | 23.624 | met on the schematic |
-| Response at 2fLO below the fundamental | at least 25 | 29.488 | dB | tt flo=500000000.0 | 29.488 | 33.301 | met on the schematic |
-| Supply power at fLO 1.5 GHz after calibration | at most 12 | 8.7694 | mW | tt flo=1500000000.0 | 8.7694 | 8.7694 | met on the schematic |
-| Every LO pulse width within 25% +-2 points after trim, worst phase | at most 2 | 1.1992 | points | slow_cold flo=1500000000.0 sample 6 | 0.19751 | 1.1992 | met on the schematic |
-| Untrimmed pulse-width error, worst phase, printed | no limit | 2.7426 | points | slow_cold flo=1500000000.0 sample 1 | 2.7426 | 5.7356 | measured on the schematic (stretch) |
-| Largest trim step at fLO 1.5 GHz | at most 1 | 0.30124 | points | fast_hot flo=1500000000.0 | 0.30124 | 0.30124 | met on the schematic |
-| Trim range minus untrimmed spread, worst phase | at least 0 | -0.22056 | points | slow_cold flo=1500000000.0 sample 6 | -0.22056 | 4.8964 | missed on the schematic |
-| Short typical run, one comparator decision per phase, decisions right | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
-| Detector comparator input offset sigma, untrimmed, schematic mismatch | at most 4 | 3.0488 | mV | tt, sigma of 30 samples | 2.5316 | 3.0488 | met on the schematic |
-| Calibration complete after reset release, worst over the LO range, model | at most 5 |  | us |  |  |  | not measured |
-| Model and transistor gain agree at fLO 1.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
-| Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding | at most 8 |  | dB |  |  |  | not measured (stretch) |
-| In-band IIP3, model | at least 0 |  | dBm |  |  |  | not measured (stretch) |
-| Self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set | at least 0 | -3.3446 | points | slow_cold flo=1500000000.0 sample 6 | -3.3446 | -1.3416 | missed on the schematic |
-| Divider started from each of its four latch states, four phases in order | at least 4 | 4 |  | tt flo=1500000000.0 | 4 | 4 | met on the schematic |
-| Divider started with both sides of a latch level, four phases in order | at least 4 | 0 |  | tt flo=1500000000.0 | 0 | 4 | missed on the schematic |
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Voltage gain per path of the extracted core and baseband, LO phases from the testbench, fLO 1.5 GHz | at least 3 | 3.3812 | dB | fast_hot flo=1500000000.0 | 3.3812 | 4.7745 | met |
-
-The next table gives every value of that run by row and point.
-
-| Row | Point | Value | Unit | Netlist |
-|---|---|---|---|---|
-| gain | tt flo=1500000000.0 | 4.666 | dB | schematic |
-| gain | slow_cold flo=1500000000.0 | 4.778 | dB | schematic |
-| gain | fast_hot flo=1500000000.0 | 4.205 | dB | schematic |
-| gain_lo_range | tt flo=500000000.0 | 4.854 | dB | schematic |
-| gain_lo_range | slow_cold flo=500000000.0 | 5.023 | dB | schematic |
-| gain_lo_range | fast_hot flo=500000000.0 | 4.83 | dB | schematic |
-| function_typical | tt flo=1000000000.0 | 4.811 | dB | schematic |
-| bandwidth | tt flo=500000000.0 | 17.58 | MHz | schematic |
-| bandwidth | tt flo=1500000000.0 | 20.25 | MHz | schematic |
-| bandwidth | slow_cold flo=500000000.0 | 15.85 | MHz | schematic |
-| bandwidth | slow_cold flo=1500000000.0 | 17.58 | MHz | schematic |
-| bandwidth | fast_hot flo=500000000.0 | 18.86 | MHz | schematic |
-| bandwidth | fast_hot flo=1500000000.0 | 23.62 | MHz | schematic |
-| harmonic_2flo | tt flo=500000000.0 | 29.49 | dB | schematic |
-| harmonic_2flo | tt flo=1500000000.0 | 33.3 | dB | schematic |
-| power | tt flo=1500000000.0 | 8.769 | mW | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 1 | 0.6842 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 2 | 0.8179 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 3 | 0.797 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 4 | 0.7274 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 5 | 0.8271 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 6 | 1.199 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 7 | 0.6553 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 8 | 0.1975 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 9 | 0.7771 | points | schematic |
-| trim_accuracy | slow_cold flo=1500000000.0 sample 10 | 0.8536 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 1 | 2.743 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 2 | 3.922 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 3 | 4.615 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 4 | 3.836 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 5 | 3.576 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 6 | 5.736 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 7 | 5.329 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 8 | 4.018 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 9 | 3.472 | points | schematic |
-| trim_untrimmed | slow_cold flo=1500000000.0 sample 10 | 4.404 | points | schematic |
-| trim_step | fast_hot flo=1500000000.0 | 0.3012 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 1 | 0.9366 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 2 | 0.7648 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 3 | 0.202 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 4 | 0.5644 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 5 | 0.5499 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 6 | -0.0178 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 7 | -0.0592 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 8 | 0.5406 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 9 | 0.7087 | points | schematic |
-| trim_range | slow_cold flo=500000000.0 sample 10 | 0.3924 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 1 | 4.896 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 2 | 2.959 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 3 | 1.847 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 4 | 3.316 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 5 | 2.935 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 6 | -0.2206 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 7 | 0.8305 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 8 | 2.833 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 9 | 3.786 | points | schematic |
-| trim_range | slow_cold flo=1500000000.0 sample 10 | 2.744 | points | schematic |
-| calcheck | tt flo=1500000000.0 | 4 |  | schematic |
-| comparator_offset | tt, sigma of 30 samples | 3.049 | mV | schematic |
-| comparator_offset | slow_cold, sigma of 30 samples | 2.944 | mV | schematic |
-| comparator_offset | fast_hot, sigma of 30 samples | 2.532 | mV | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 1 | -1.394 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 2 | -2.094 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 3 | -2.008 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 4 | -2.47 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 5 | -1.342 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 6 | -3.345 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 7 | -1.892 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 8 | -2.468 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 9 | -3.23 | points | schematic |
-| trim_clearance | slow_cold flo=1500000000.0 sample 10 | -2.372 | points | schematic |
-| divider_start | tt flo=1500000000.0 | 4 |  | schematic |
-| divider_start | slow_cold flo=1500000000.0 | 4 |  | schematic |
-| divider_start | fast_hot flo=1500000000.0 | 4 |  | schematic |
-| divider_level_start | tt flo=1500000000.0 | 0 |  | schematic |
-| divider_level_start | slow_cold flo=1500000000.0 | 1 |  | schematic |
-| divider_level_start | fast_hot flo=1500000000.0 | 4 |  | schematic |
-| core_gain | tt flo=1500000000.0 | 4.254 | dB | layout |
-| core_gain | slow_cold flo=1500000000.0 | 4.774 | dB | layout |
-| core_gain | fast_hot flo=1500000000.0 | 3.381 | dB | layout |
+| Row | Limit | Figure | Unit | Worst at | Source | Status |
+|---|---|---|---|---|---|---|
+| gain | at least 3 | 4.20 | dB | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
+| gain_lo_range | at least 3 | 4.83 | dB | fast_hot, 0.5 GHz | schematic, extracted core | met on the schematic |
+| function_typical | at least 3 | 4.81 | dB | tt, 1 GHz | schematic, extracted core | met on the schematic |
+| bandwidth | at least 14, at most 28 | 15.9 | MHz | slow_cold, 0.5 GHz | schematic, extracted core | met on the schematic |
+| harmonic_2flo | at least 25 | 29.49 | dB | tt, 0.5 GHz | schematic, extracted core | met on the schematic |
+| power | at most 12 | 8.77 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_accuracy | at most 2 | 1.20 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
+| trim_untrimmed | no limit | 2.74 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
+| trim_step | at most 1 | 0.30 | points | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_range | at least 0 | -0.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
+| calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| comparator_offset | at most 4 | 3.05 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
+| cal_time | at most 5 |  | us |  | model | not measured |
+| model_agreement | at most 0.5 |  | dB |  | model and transistors | not measured |
+| noise_figure | at most 8 |  | dB |  | model | not measured (stretch) |
+| iip3 | at least 0 |  | dBm |  | model | not measured (stretch) |
+| logic_bench | at most 0 |  |  |  | logic | not measured |
+| logic_reset | at most 0 |  |  |  | logic | not measured |
+| flow_violations | at most 0 |  |  |  | logic | not measured |
+| flow_slack_slow | at least 0 |  | ns |  | logic | not measured |
+| flow_slack_fast | at least 0 |  | ns |  | logic | not measured |
+| trim_clearance | at least 0 | -3.34 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
+| divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, extracted core | missed on the schematic |
+| core_gain | at least 3 | 3.38 | dB | fast_hot, 1.5 GHz | extracted layout | met |
 
 <!-- end of results -->
 
@@ -166,7 +78,8 @@ The next table gives every value of that run by row and point.
 
 The top level `piestack` (spice/piestack.spice) has the ports below. In the
 benches the search logic drives the trim, select, enable and strobe ports
-through sg13g2_buf_1 cells, as the placed logic would.
+through 2 kOhm, the output resistance of the sg13g2_buf_1 cells that the
+placed logic would drive them with.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -228,12 +141,15 @@ sign-off configuration in signoff/, whole:
 
 `.ci/run` builds from source and runs `make test`, then prints
 signoff/pending and the wall time. Two longer sweeps stay outside CI, and
-their results, failures too, are kept in doc/crossings.rst:
+their results, failures too, are kept in doc/crossings.rst. The last two
+targets below write the datasheet's curves and tables:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | range, divider_start, offset and core_tone once at slow and cold, fast and hot at 1.08 V, and passives against transistors (ss with bcs, ff with wcs) |
 | `make trim-0g5` | the trim set at slow_cold, ten samples, with the LO retuned to 0.5 GHz after the search at 1.5 GHz |
+| `make datasheet-plots` | the datasheet's curves from the last sign-off run, with the sweep at tt and slow_cold and the trim bench at tt run again |
+| `make results RUN_NAME=...` | the results tables of the README and the datasheet from the last sign-off run |
 
 ## 6. Simulation cost
 
@@ -296,6 +212,7 @@ The documents below complete this page.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | Datasheet: design, ports, trim procedure, characteristics, curves and layout |
 | doc/design_review.rst | Review findings of the plan and of the first circuit, their fixes and the runs that cover them |
 | doc/failures.rst | Design failures met, with cause and fix, and the attempts at rows still open |
 | doc/crossings.rst | Runs beyond the sign-off corners, the trim sweep at slow_cold and the range at fast_hot |
