@@ -330,9 +330,11 @@ against fLO are the mixer rows of the sign-off run named in section 4 (0.5
 and 1.5 GHz at every corner and 1.0 GHz at tt, no mismatch, extracted
 core). The widths against code come from the sweep bench at each corner at
 1.5 GHz, with every phase held at each code (fast_hot from the sign-off run,
-tt and slow_cold from ``signoff sim`` of the same bench on commit e1bf560).
-The calibration sequence is the trim bench at tt and 1.5 GHz, run with
-``signoff sim`` on the same commit.
+tt and slow_cold from ``signoff sim`` of the same bench on commit 73b4da6,
+whose sweep bench and circuits are those of the sign-off run). The
+calibration sequence is the trim bench at tt and 1.5 GHz, run with
+``signoff sim`` on commit 73b4da6, which adds the trace outputs to the
+bench. It finds codes 12, 10, 11 and 10, and done rises at 111 ns.
 
 .. image:: plots/gain_bandwidth.png
 
