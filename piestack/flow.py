@@ -18,7 +18,7 @@ SDC         = DESIGN / "constraint.sdc"
 SLACK_TCL   = DESIGN / "slack.tcl"
 PLATFORM    = "ihp-sg13g2"
 NUM_CORES   = 2
-FLOW_S      = 1200
+FLOW_S      = 900
 STA_S       = 120
 # A slack beyond this means that no path was timed
 SLACK_BOUND_NS = 100.0
