@@ -126,7 +126,8 @@ CPU-seconds include the Verilator build (about 20 s of the logic bench).
 The slow corner's setup slack is thin. Its path runs from pending_phase
 through the select of the code being decided and the saturating increment
 into trim. The routed block holds 3,856 um2 of cells in a 100 um core. A
-placement density of 0.75 in place of 0.55 left 0.0129 ns, so 0.55 stays.
+placement density of 0.75 in place of 0.55 left 0.0129 ns (the same flow with
+PLACE_DENSITY=0.75 on the files of commit 56bc487), so 0.55 stays.
 
 4. Planted fault
 ----------------
