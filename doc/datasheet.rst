@@ -110,8 +110,9 @@ one point of duty is the shortest time (6.7 ps).
    bit 3 down to bit 0. A trial bit is kept while the pulse is still wider
    than 25%. After bit 0 each code is raised by one, saturating at 15, so
    every phase ends at or below 25%.
-3. done rises and cmp_en falls 40 cycles (80 ns) after reset release. The
-   comparator and slicers are then idle and draw no current.
+3. done rises and cmp_en falls at the 41st rising edge of clk_cal after
+   reset release (82 ns). The comparator and slicers are then idle and draw
+   no current.
 4. Retune clk2x to the wanted LO. The codes are kept, because the trim and
    the untrimmed widening act on time and hold over the LO range.
 5. Calibrate again, by pulsing rst_n, after a change of supply or

@@ -269,7 +269,7 @@ covers it now.
    * - D3
      - Whole-circuit runs at their 40-minute limit and CI at 67 minutes.
      - serious
-     - Reset of 30 ns and a search of 80 ns at a 500 MHz clk_cal. The
+     - Reset of 30 ns and a search of 82 ns at a 500 MHz clk_cal. The
        drawn core enters whole-circuit runs with its fingers merged, the
        logic's outputs reach the analog without buffer cells in the
        benches, and the offset bench runs at the default reltol (doc/

@@ -539,9 +539,9 @@ another bench is given.
    point, or 0.1 point between neighbouring phases of a normal search.
    ``block_detector`` was not run at the new timing.
 
-   The search now takes 40 cycles (80 ns) from reset release to done,
-   which comes at 111 ns into a run (Icarus run of the logic with dec held
-   low). The benches were shortened to match (mixer 254 ns, trim 124 ns),
+   The search now ends at the 41st rising edge of clk_cal after reset
+   release (82 ns), which comes at 111 ns into a run (Icarus run of the
+   logic with dec held low). The benches were shortened to match (mixer 254 ns, trim 124 ns),
    and cal_done now reads done at tswitch, before the retune. Runs on the
    new logic, ``signoff sim`` on the working tree after commit 525b009:
 

@@ -111,8 +111,8 @@ alone. A trial bit is kept while the pulse is still wider than 25%, and the
 phase takes its next trial bit at once, so its averager settles for 13 ns
 while the other three phases are compared. After bit 0 each code is raised
 by one, saturating at 15, so every phase ends at or below 25%. The search
-takes 40 cycles of clk_cal (80 ns at 500 MHz) from reset release, after
-which cmp_en falls and done rises. Hold rst_n low for at least 30 ns with
+ends at the 41st rising edge of clk_cal after reset release (82 ns at 500
+MHz), where cmp_en falls and done rises. Hold rst_n low for at least 30 ns with
 the LO running, so that the averagers start from the untrimmed widths.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
@@ -202,9 +202,8 @@ samples, because the LO driver of the core needs a wide ph pulse there
 switch threshold after trim, because mismatch along the trail path skews
 the falling edges of the four phases by about 1.9 points rms (2.19 to
 2.23). The divider does not leave a start with both sides of a latch level
-while the clock runs (5.1). The model, the agreement bench, the logic bench with its reset test
-and flow, and the circuit fault that moves a figure of the model and the
-logic fault are not built yet.
+while the clock runs (5.1). The model, the agreement bench and the
+circuit fault that moves a figure of the model are not built yet.
 
 ## 8. Documents
 
@@ -213,6 +212,7 @@ The documents below complete this page.
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | Datasheet: design, ports, trim procedure, characteristics, curves and layout |
+| doc/logic.rst | Search logic: its timing, its model, the self-checking bench, the reset test and the flow |
 | doc/design_review.rst | Review findings of the plan and of the first circuit, their fixes and the runs that cover them |
 | doc/failures.rst | Design failures met, with cause and fix, and the attempts at rows still open |
 | doc/crossings.rst | Runs beyond the sign-off corners, the trim sweep at slow_cold and the range at fast_hot |
