@@ -1,0 +1,102 @@
+# ============================================================================
+# calibration.py    Search timing and gain over the trim mismatch
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .wavefile import MeasureError
+
+CAL_CLOCK_HZ = 500e6
+CAL_FLO_HZ = 1.5e9
+CODES = 16
+BITS = 4
+DECISIONS = 4 * BITS
+
+
+# ---------------------------------------------------------------------------
+# Search time from the logic
+# ---------------------------------------------------------------------------
+
+def logic_constants(source):
+    """Wait counts of the search, read from the SystemVerilog."""
+    source = Path(source)
+    if not source.is_file():
+        raise MeasureError(f"{source}: no such file")
+    text = source.read_text()
+    values = {}
+    for name in ("FIRST_SETTLE_CYCLES", "SELECT_WAIT_CYCLES"):
+        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise MeasureError(f"{source}: no localparam {name}")
+        values[name] = int(match.group(1))
+    return values
+
+
+def search_cycles(first_settle, select_wait):
+    """clk_cal edges from the first edge after reset release to done.
+
+    One edge sets the trial bits, the first decision fires after the first
+    settle, every later one after the select wait, and done follows the last.
+    """
+    if first_settle < 1 or select_wait < 1:
+        raise MeasureError("wait counts must be at least one cycle")
+    return 1 + first_settle + 1 + (DECISIONS - 1) * (select_wait + 1) + 1
+
+
+def calibration_time(cycles, clock=CAL_CLOCK_HZ):
+    """Worst time from reset release to done, with release just after an edge."""
+    return (cycles + 1) / clock
+
+
+# ---------------------------------------------------------------------------
+# Width tables
+# ---------------------------------------------------------------------------
+
+def code_widths_ps(untrimmed_ps, weights_ps):
+    """widths[phase][code] in ps from the untrimmed width and the four bit weights."""
+    weights = np.asarray(weights_ps, float)
+    if weights.shape != (BITS, len(untrimmed_ps)):
+        raise MeasureError("bit weights must be given for every bit of every phase")
+    table = []
+    for phase, width in enumerate(untrimmed_ps):
+        row = []
+        for code in range(CODES):
+            row.append(width - sum(weights[bit, phase] for bit in range(BITS) if code >> bit & 1))
+        table.append(row)
+    return np.array(table)
+
+
+def percent(widths_ps, flo):
+    return np.asarray(widths_ps) * 1e-12 * flo * 100
+
+
+# ---------------------------------------------------------------------------
+# Mismatch draws
+# ---------------------------------------------------------------------------
+
+def draw_tables(untrimmed_ps, weights_ps, untrimmed_sigma_ps, weight_sigma, count, seed):
+    """Width tables with the untrimmed width and each bit weight drawn per phase.
+
+    weight_sigma is relative to the bit weight.
+    """
+    generator = np.random.default_rng(seed)
+    untrimmed = np.asarray(untrimmed_ps, float)
+    weights = np.asarray(weights_ps, float)
+    for _ in range(count):
+        width = untrimmed + generator.normal(0, untrimmed_sigma_ps, untrimmed.shape)
+        bits = weights * (1 + generator.normal(0, weight_sigma, weights.shape))
+        yield code_widths_ps(width, bits)
+
+
+def worst(values):
+    """Smallest value and its index."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    index = int(np.argmin(values))
+    return values[index], index
