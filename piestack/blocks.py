@@ -19,6 +19,7 @@ TRIM_CODES = (0, 1, 2, 4, 8)
 MISMATCH_CODES = (0, 8)
 MISMATCH_SECTIONS = ("mos_", "res_", "cap_")
 TEST_FREQUENCY = 10e6
+DRIVER_NOISE_FREQUENCY = 1e9
 SPICE_FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.e]+)", re.IGNORECASE)
 
 
@@ -155,7 +156,7 @@ def needed(figures, name, deck):
 
 def switch_deck(parameters, vdd):
     return f"""
-vg  g 0 {vdd}
+vg  g 0 dc {vdd} ac 1
 vd  d 0 10m
 iin dn 0 dc 0 ac 1
 vgn gn 0 {vdd}
@@ -175,6 +176,9 @@ let onoise_v = onoise_spectrum
 let inoise_a = inoise_spectrum
 echo onoise_v = $&onoise_v
 echo inoise_a = $&inoise_a
+ac lin 1 {TEST_FREQUENCY} {TEST_FREQUENCY}
+let c_gate_f = -imag(i(vg))/(2*pi*{TEST_FREQUENCY})
+echo c_gate_f = $&c_gate_f
 dc vg 0 {vdd} 0.01
 let gds = -i(vd)/0.01
 wrdata switch_gate.dat gds
@@ -212,6 +216,7 @@ def fit_switch(corner, report):
     if len(above) == 0:
         raise MeasureError("switch never conducts")
     return {"r_on_ohm": 1 / on_conductance,
+            "c_gate_ff": needed(figures, "c_gate_f", "switch") * 1e15,
             "r_on_noise_ohm": r_on,
             "switch_gamma": gamma,
             "switch_vth_v": float(gate[above[0]]),
@@ -265,6 +270,10 @@ ac lin 1 {TEST_FREQUENCY} {TEST_FREQUENCY}
 let w = 2*pi*{TEST_FREQUENCY}
 let c_rf_on_f = -imag(i(vrf))/w
 echo c_rf_on_f = $&c_rf_on_f
+alter vp0 ac = 1
+noise v(lo0) vp0 lin 11 {DRIVER_NOISE_FREQUENCY} {2 * DRIVER_NOISE_FREQUENCY}
+let lo_noise_v = onoise_total/sqrt({DRIVER_NOISE_FREQUENCY})
+echo lo_noise_v = $&lo_noise_v
 quit
 .endc
 """
@@ -292,7 +301,8 @@ def fit_capacitors(corner, report):
     if not (c_rf > 0 and 0 < series < c_r):
         raise MeasureError(f"node capacitances do not fit (rf {c_rf:g} F, series {series:g} F)")
     c_bottom = series * c_r / (c_r - series)
-    return {"c_r_pf": c_r * 1e12, "c_b_pf": (c_b + 0.5e-12 + 20e-15) * 1e12,
+    return {"lo_noise_nv": needed(figures, "lo_noise_v", "capacitors") * 1e9,
+            "c_r_pf": c_r * 1e12, "c_b_pf": (c_b + 0.5e-12 + 20e-15) * 1e12,
             "c_rf_ff": c_rf * 1e15, "c_bottom_ff": c_bottom * 1e15}
 
 
@@ -432,6 +442,122 @@ def fit_phasegen(corner, report):
 
 
 # ---------------------------------------------------------------------------
+# Detector: comparator offset over seeds, input noise, averager settling
+# ---------------------------------------------------------------------------
+
+OFFSET_SEEDS = 10
+OFFSET_SPAN = 12e-3
+DECISIONS = 30
+CAL_PERIOD = 2e-9
+
+
+def offset_deck(vdd):
+    stop = (DECISIONS + 1) * CAL_PERIOD
+    return f"""
+vdd   vdd 0 {vdd}
+ven   en  0 {vdd}
+vdiff d   0 pwl(0 {-OFFSET_SPAN} {stop} {OFFSET_SPAN})
+binp  inp 0 v = {vdd / 4} + v(d)/2
+binn  inn 0 v = {vdd / 4} - v(d)/2
+xpre  inp inn en amp_p amp_n vdd 0 piestack_detector_preamp
+xcmp  amp_p amp_n clkb up down vdd 0 piestack_detector_strongarm
+vclk  clkb 0 pulse({vdd} 0 {CAL_PERIOD / 2} 30p 30p {CAL_PERIOD / 2 - 60e-12} {CAL_PERIOD})
+cup   up   0 5f
+cdown down 0 5f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(up) v(down) v(d)
+tran 10p {stop}
+wrdata offset.dat v(up) v(down) v(d)
+quit
+.endc
+"""
+
+
+def trip_voltage(path, vdd):
+    """Differential input at the first decision that goes up, between it and the one before."""
+    table = read_table(path)
+    time = column(table, "time")
+    up, down, difference = column(table, "v(up)"), column(table, "v(down)"), column(table, "v(d)")
+    instants = CAL_PERIOD * (np.arange(DECISIONS) + 0.9)
+    decisions = np.interp(instants, time, up - down)
+    if np.any(np.abs(decisions) < 0.5 * vdd):
+        raise MeasureError(f"{path}: a decision did not resolve")
+    rising = np.nonzero((decisions[1:] > 0) & (decisions[:-1] < 0))[0]
+    if decisions[0] > 0 or len(rising) != 1:
+        raise MeasureError(f"{path}: the decisions do not trip once inside the ramp")
+    before, after = instants[rising[0]], instants[rising[0] + 1]
+    return float(np.interp((before + after) / 2, time, difference))
+
+
+def seeded_header(header, seed, folder):
+    text = header.read_text()
+    if not re.search(r"seed=\d+", text):
+        raise MeasureError(f"{header}: no seed option")
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(re.sub(r"seed=\d+", f"seed={seed}", text))
+    return path
+
+
+def detector_deck(vdd):
+    return f"""
+vdd  vdd 0 {vdd}
+ven  en  0 {vdd}
+vinp inp 0 dc {vdd / 4} ac 1
+vinn inn 0 dc {vdd / 4}
+xpre inp inn en amp_p amp_n vdd 0 piestack_detector_preamp
+vstep in 0 pwl(0 0 1n 0 1.01n {vdd})
+xav  in out 0 piestack_detector_averager
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(amp_p, amp_n) vinp dec 20 1e5 1e9
+setplot noise2
+let input_noise_v = inoise_total
+echo input_noise_v = $&input_noise_v
+tran 10p 41n
+wrdata averager.dat v(out)
+quit
+.endc
+"""
+
+
+def averager_tau(path, vdd):
+    """Slowest time constant of the averager from the tail of its step response."""
+    table = read_table(path)
+    time, out = column(table, "time"), column(table, "v(out)")
+    error = vdd - out
+    window = (time > 11e-9) & (error > 1e-4 * vdd)
+    if np.count_nonzero(window) < 10 or abs(out[-1] - vdd) > 0.05 * vdd:
+        raise MeasureError(f"{path}: the averager does not settle")
+    slope, _ = np.polyfit(time[window], np.log(error[window]), 1)
+    return -1 / slope
+
+
+def fit_detector(corner, report):
+    mismatch = mismatch_header(corner)
+    trips = []
+    seconds = 0.0
+    for seed in range(1, OFFSET_SEEDS + 1):
+        header = seeded_header(mismatch, seed, corner.folder)
+        _, cost = run_deck(corner, f"offset_seed{seed}", offset_deck(corner.vdd), header)
+        seconds += cost
+        trips.append(trip_voltage(corner.folder / "offset.dat", corner.vdd))
+    report["offset"] = seconds
+    figures, cost = run_deck(corner, "detector", detector_deck(corner.vdd))
+    report["detector"] = cost
+    tau = averager_tau(corner.folder / "averager.dat", corner.vdd)
+    trips = np.array(trips)
+    return {"offset_sigma_mv": float(np.std(trips, ddof=1)) * 1e3,
+            "offset_mean_mv": float(np.mean(trips)) * 1e3,
+            "comparator_noise_uv": needed(figures, "input_noise_v", "detector") * 1e6,
+            "averager_tau_ns": tau * 1e9}
+
+
+# ---------------------------------------------------------------------------
 # All block runs of one corner
 # ---------------------------------------------------------------------------
 
@@ -441,4 +567,5 @@ def fit_all(corner):
     parameters.update(fit_switch(corner, report))
     parameters.update(fit_capacitors(corner, report))
     parameters.update(fit_phasegen(corner, report))
+    parameters.update(fit_detector(corner, report))
     return parameters, report

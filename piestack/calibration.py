@@ -77,10 +77,12 @@ def percent(widths_ps, flo):
 # Mismatch draws
 # ---------------------------------------------------------------------------
 
-def draw_tables(untrimmed_ps, weights_ps, untrimmed_sigma_ps, weight_sigma, count, seed):
-    """Width tables with the untrimmed width and each bit weight drawn per phase.
+def draw_tables(untrimmed_ps, weights_ps, untrimmed_sigma_ps, weight_sigma, offset_sigma_pts,
+                count, seed):
+    """Width tables and comparator offsets, drawn per phase and per draw.
 
-    weight_sigma is relative to the bit weight.
+    weight_sigma is relative to the bit weight. The four phases share one
+    comparator, so a draw has one offset.
     """
     generator = np.random.default_rng(seed)
     untrimmed = np.asarray(untrimmed_ps, float)
@@ -88,7 +90,29 @@ def draw_tables(untrimmed_ps, weights_ps, untrimmed_sigma_ps, weight_sigma, coun
     for _ in range(count):
         width = untrimmed + generator.normal(0, untrimmed_sigma_ps, untrimmed.shape)
         bits = weights * (1 + generator.normal(0, weight_sigma, weights.shape))
-        yield code_widths_ps(width, bits)
+        yield code_widths_ps(width, bits), float(generator.normal(0, offset_sigma_pts))
+
+
+def offset_points(offset_v, vdd):
+    """Comparator offset in points of width, the average moving VDD/100 per point."""
+    return offset_v / (vdd / 100)
+
+
+def settling_error_pts(weights_pts, tau, first_settle, select_wait, clock=CAL_CLOCK_HZ):
+    """Largest error left by the averager when a phase is next compared after a trial bit.
+
+    The first trial bit has the first settle. Each later one is set when the
+    previous decision of its phase is applied and waits for the other three
+    phases to be compared.
+    """
+    if tau <= 0:
+        raise MeasureError("averager time constant must be positive")
+    first = first_settle / clock
+    later = (4 * (select_wait + 1) - 1) / clock
+    weights = np.asarray(weights_pts, float)
+    errors = [np.max(weights[BITS - 1]) * np.exp(-first / tau)]
+    errors += [np.max(weights[bit]) * np.exp(-later / tau) for bit in range(BITS - 1)]
+    return float(max(errors))
 
 
 def worst(values):

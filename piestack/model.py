@@ -72,9 +72,10 @@ def run():
     started = time.process_time()
 
     parameters, cpu = blocks.fit_all(corner)
-    for name in ("r_on_ohm", "switch_gamma", "switch_vth_v", "c_r_pf", "c_b_pf", "c_rf_ff",
+    for name in ("r_on_ohm", "switch_gamma", "c_gate_ff", "lo_noise_nv", "switch_vth_v", "c_r_pf", "c_b_pf", "c_rf_ff",
                  "c_bottom_ff", "lo_rise_ps", "lo_fall_ps", "untrimmed_pct", "step_mean_pts",
-                 "lsb_step_pts", "untrimmed_sigma_ps", "weight_sigma"):
+                 "lsb_step_pts", "untrimmed_sigma_ps", "weight_sigma", "offset_sigma_mv",
+                 "offset_mean_mv", "comparator_noise_uv", "averager_tau_ns"):
         show(name, parameters[name])
 
     # search at the calibration frequency, gain at the run's
@@ -106,13 +107,20 @@ def run():
                                        constants["SELECT_WAIT_CYCLES"])
     show("cal_cycles", cycles)
     show("cal_time_us", calibration.calibration_time(cycles) * 1e6)
+    weights_pts = calibration.percent(parameters["weights_ps"], calibration.CAL_FLO_HZ)
+    show("averager_error_pts", calibration.settling_error_pts(
+        weights_pts, parameters["averager_tau_ns"] * 1e-9,
+        constants["FIRST_SETTLE_CYCLES"], constants["SELECT_WAIT_CYCLES"]))
+    offset_sigma = calibration.offset_points(parameters["offset_sigma_mv"] * 1e-3, corner.vdd)
+    show("offset_sigma_pts", offset_sigma)
 
     gains = []
     draws = calibration.draw_tables(parameters["untrimmed_ps"], parameters["weights_ps"],
                                     parameters["untrimmed_sigma_ps"], parameters["weight_sigma"],
-                                    DRAWS, DRAW_SEED)
-    for table in draws:
-        found = searched_codes(expected_codes, calibration.percent(table, calibration.CAL_FLO_HZ), 0.0)
+                                    offset_sigma, DRAWS, DRAW_SEED)
+    for table, offset in draws:
+        found = searched_codes(expected_codes, calibration.percent(table, calibration.CAL_FLO_HZ),
+                               offset)
         model = build_kernel(parameters, corner.vdd, corner.flo, widths_at(table, found, corner.flo))
         gains.append(model.gain_db())
     lowest, _ = calibration.worst(gains)
@@ -121,7 +129,11 @@ def run():
 
     # noise
     show("ktc_noise_uv", noise.ktc_noise_v(kernel.c_b, corner.kelvin) * 1e6)
-    show("nf_db", noise.noise_figure_db(kernel, parameters["switch_gamma"], corner.kelvin))
+    print("nf_db is an estimate from the on-state .noise of the switches and LO drivers with "
+          "harmonic folding, because ngspice has no periodic noise analysis")
+    show("nf_db", noise.noise_figure_db(kernel, parameters["switch_gamma"], corner.kelvin,
+                                        gate_c=parameters["c_gate_ff"] * 1e-15,
+                                        lo_noise=parameters["lo_noise_nv"] * 1e-9))
 
     # linearity
     levels = linearity.gain_against_level(kernel, LEVELS)

@@ -148,6 +148,15 @@ def test_switch_noise_raises_the_noise_figure():
     assert 0.0 < quiet < loud
 
 
+def test_driver_noise_raises_the_noise_figure():
+    model_kernel = ideal()
+    model_kernel.switch = kernel.Switch(r_on=10.0, vdd=1.2)
+    quiet = noise.noise_figure_db(model_kernel, 1.0, 300.0, harmonics=3)
+    loud = noise.noise_figure_db(model_kernel, 1.0, 300.0, harmonics=3, gate_c=30e-15,
+                                 lo_noise=100e-9)
+    assert loud > quiet + 0.01
+
+
 def test_iip3_of_a_known_cubic():
     gain, curvature = 1.7, 2.0
     levels = np.linspace(-0.3, 0.3, 601)
