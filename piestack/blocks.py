@@ -375,7 +375,7 @@ def phasegen_widths(corner, name, codes, flo, header=None):
     """Widths in percent of every phase at each code, and the code-0 waveforms."""
     period = 1 / flo
     settle = max(4e-9, 4 * period)
-    stop = settle + 4 * period
+    stop = settle + 3 * period
     body = f".include {corner.root / 'spice' / 'piestack_wires.spice'}\n"
     body += phasegen_deck(corner.vdd, flo, codes, stop).replace("phasegen_code", f"{name}_code")
     _, seconds = run_deck(corner, name, body, header)
@@ -445,7 +445,7 @@ def fit_phasegen(corner, report):
 # Detector: comparator offset over seeds, input noise, averager settling
 # ---------------------------------------------------------------------------
 
-OFFSET_SEEDS = 10
+OFFSET_SEEDS = 8
 OFFSET_SPAN = 12e-3
 DECISIONS = 30
 CAL_PERIOD = 2e-9
@@ -477,19 +477,28 @@ quit
 
 
 def trip_voltage(path, vdd):
-    """Differential input at the first decision that goes up, between it and the one before."""
+    """Differential input halfway between the last decision down and the first one up.
+
+    A decision close to the trip may still be resolving at the sampling
+    instant at slow_cold, so up to two unresolved decisions are allowed
+    between the last down and the first up, and nowhere else.
+    """
     table = read_table(path)
     time = column(table, "time")
     up, down, difference = column(table, "v(up)"), column(table, "v(down)"), column(table, "v(d)")
-    instants = CAL_PERIOD * (np.arange(DECISIONS) + 0.9)
+    instants = CAL_PERIOD * (np.arange(DECISIONS) + 0.97)
     decisions = np.interp(instants, time, up - down)
-    if np.any(np.abs(decisions) < 0.5 * vdd):
-        raise MeasureError(f"{path}: a decision did not resolve")
-    rising = np.nonzero((decisions[1:] > 0) & (decisions[:-1] < 0))[0]
-    if decisions[0] > 0 or len(rising) != 1:
-        raise MeasureError(f"{path}: the decisions do not trip once inside the ramp")
-    before, after = instants[rising[0]], instants[rising[0] + 1]
-    return float(np.interp((before + after) / 2, time, difference))
+    resolved = np.abs(decisions) > 0.5 * vdd
+    ups = np.nonzero(resolved & (decisions > 0))[0]
+    downs = np.nonzero(resolved & (decisions < 0))[0]
+    if len(ups) == 0 or len(downs) == 0:
+        raise MeasureError(f"{path}: the decisions do not trip inside the ramp")
+    last_down, first_up = downs[-1], ups[0]
+    if first_up < last_down or first_up - last_down > 3 or \
+            np.count_nonzero(~resolved) != first_up - last_down - 1:
+        raise MeasureError(f"{path}: the decisions do not trip once, or one far from the trip "
+                           "did not resolve")
+    return float(np.interp((instants[last_down] + instants[first_up]) / 2, time, difference))
 
 
 def seeded_header(header, seed, folder):

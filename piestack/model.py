@@ -99,7 +99,7 @@ def run():
     # duty and skew
     rise, fall = kernel.phases[0].rise, kernel.phases[0].fall
     show("gain_per_width_db_pt", duty.slope(duty.sweep_width(kernel, (24.0, 25.0), rise, fall)))
-    show("gain_per_skew_db_pt", duty.slope(duty.sweep_skew(kernel, (-0.5, 0.5), rise, fall)))
+    show("gain_per_skew_db_pt", duty.slope(duty.sweep_skew(kernel, (0.0, 1.0), rise, fall)))
 
     # search time and mismatch
     constants = calibration.logic_constants(corner.root / "rtl" / "piestack_cal.sv")

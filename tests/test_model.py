@@ -185,6 +185,41 @@ def test_sweep_table_missing_or_garbled_fails(tmp_path):
         blocks.sweep_table(wrong, "gds")
 
 
+def offset_table(path, trip_index, unresolved=()):
+    stop = (blocks.DECISIONS + 1) * blocks.CAL_PERIOD
+    time = np.linspace(0, stop, 20 * (blocks.DECISIONS + 1) + 1)
+    index = np.floor(time / blocks.CAL_PERIOD - 0.5).astype(int)
+    up = np.where(index >= trip_index, 1.2, 0.0)
+    for position in unresolved:
+        up[index == position] = 0.6
+    down = 1.2 - up
+    ramp = np.interp(time, [0, stop], [-blocks.OFFSET_SPAN, blocks.OFFSET_SPAN])
+    rows = ["time v(up) v(down) v(d)"] + [f"{a:.6e} {b} {c} {d:.6e}"
+                                          for a, b, c, d in zip(time, up, down, ramp)]
+    path.write_text("\n".join(rows) + "\n")
+    return np.interp(blocks.CAL_PERIOD * (trip_index + 0.47), time, ramp)
+
+
+def test_trip_voltage_between_the_last_down_and_first_up(tmp_path):
+    path = tmp_path / "offset.dat"
+    expected = offset_table(path, 12)
+    assert blocks.trip_voltage(path, 1.2) == pytest.approx(expected, abs=1e-5)
+    expected = offset_table(path, 12, unresolved=[12])
+    assert blocks.trip_voltage(path, 1.2) == pytest.approx(
+        expected + blocks.CAL_PERIOD / 2 * 2 * blocks.OFFSET_SPAN
+        / ((blocks.DECISIONS + 1) * blocks.CAL_PERIOD), abs=1e-5)
+
+
+def test_trip_voltage_fails_without_a_single_trip(tmp_path):
+    path = tmp_path / "offset.dat"
+    offset_table(path, 0)
+    with pytest.raises(MeasureError):
+        blocks.trip_voltage(path, 1.2)
+    offset_table(path, 12, unresolved=[3])
+    with pytest.raises(MeasureError):
+        blocks.trip_voltage(path, 1.2)
+
+
 def test_netlist_without_the_core_fails():
     with pytest.raises(MeasureError):
         blocks.subcircuit(".subckt other a b\nr1 a b 1\n.ends\n", "piestack_core")

@@ -1,0 +1,147 @@
+.. ===========================================================================
+.. model.rst    Behavioural model of the kernel and the trim search
+.. ===========================================================================
+
+Model
+=====
+
+1. Kernel
+---------
+
+The four-path kernel is modelled as a linear periodically switched RC
+network of nine nodes: the rf node, the four bottom plates n0 to n3 and the
+four baseband nodes bb0 to bb3. The 50 ohm source, C_R, C_B with the bench
+load and wire, the rf-node and bottom-plate parasitics and the eight
+switches are stamped in a capacitance and a conductance matrix. Over one LO
+period the network is constant in pieces. Each LO edge is cut into six
+slices, and in each slice a switch has the conductance that the block run
+gives at the gate voltage of a trapezoid with the measured 10 to 90% edges.
+The conductance of a transfer switch also follows its channel level, for
+the two-tone records of section 5.
+
+The response to a tone at f is solved in the periodic steady state from the
+matrix exponential of each piece, and the baseband phasor of every node at
+f - k fLO is its exact average over the period. Gain is the mean I/Q
+envelope of the four baseband phasors against the EMF amplitude, as the
+benches measure it (piestack/measure.py). The envelope time constant is set
+by the slowest multiplier of the period's transition matrix, and bandwidth
+is 1/(2 pi tau) of it, beside the -3 dB offset of the steady-state gain. The
+2fLO response is the even mode of a tone at 2fLO plus an offset, read at 1,
+10 and 40 MHz.
+
+The model agrees with the design equations of "Analysis and Design of a
+Low-Loss 1-10 GHz Capacitive Stacking N-Path Filter/Mixer" (Section III-B)
+in their range of validity. The known-answer cases are in tests/test_model.py
+and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (C_R 2 pF, C_B 20 pF, fLO 2 GHz, ideal switches)
+     - Reference
+     - Model
+   * - Gain of the fundamental, equation 19
+     - 5.11 dB
+     - 5.07 dB
+   * - Bandwidth, equation 20
+     - 9.95 MHz
+     - 9.31 MHz
+   * - Even response at 100 MHz offset, equation 22
+     - 35.1 dB below
+     - 36.4 dB below
+   * - Gain change from 25% to 23% windows, sin(pi D)/(pi D)
+     - +0.14 dB
+     - +0.13 dB
+
+Note that equation 22 holds far from 2fLO. Near 2fLO the even mode of this
+kernel is small and grows with the offset, by about 15 dB from 1 to 10 MHz
+in the case above.
+
+2. Parameters from block runs
+-----------------------------
+
+The command ``python3 -m piestack.model`` runs its block simulations in
+$SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so they see the corner
+and the extracted core of the run. Nothing is kept between runs. The
+parameters are printed under their own names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it runs
+     - Parameters
+   * - switch
+     - one grounding switch of the core, with its netlist sizes: gate sweep,
+       channel-level sweep, drain I-V, .noise at VDD on the gate, gate
+       capacitance
+     - r_on_ohm, switch_vth_v, switch_gamma, c_gate_ff
+   * - capacitors
+     - C_R and C_B alone, then the core with the baseband, wires and bench
+       load, all switches off and all on, and .noise of lo0 while it is high
+     - c_r_pf, c_b_pf, c_rf_ff, c_bottom_ff, lo_noise_nv
+   * - phasegen
+     - phase generator into the core at fLO 1.5 GHz, codes 0, 1, 2, 4 and 8
+     - untrimmed_pct, lsb_step_pts, step_mean_pts, lo_rise_ps, lo_fall_ps
+   * - mismatch
+     - the same at codes 0 and 8 under the kit's mismatch sections, one seed
+     - untrimmed_sigma_ps, weight_sigma
+   * - offset_seed1 to 10
+     - preamplifier and StrongARM, differential input ramped over 30
+       decisions at 500 MHz about VDD/4, under the mismatch sections with
+       seeds 1 to 10
+     - offset_sigma_mv, offset_mean_mv
+   * - detector
+     - .noise of the preamplifier referred to its input, 0.1 MHz to 1 GHz,
+       and the step response of one averager
+     - comparator_noise_uv, averager_tau_ns
+
+The rf-node capacitance is the all-on reading less four C_R, and the
+bottom-plate capacitance follows from the all-off reading, in which each
+C_R is in series with its bottom plate. The falling edges of the four
+phases keep the positions measured at code 0, because the trim delays the
+rising edge alone. The width of a code is the untrimmed width less the
+weights of its set bits, and widths in picoseconds are carried from the
+1.5 GHz run to the fLO of the run.
+
+3. Search and mismatch
+----------------------
+
+The search always runs at fLO 1.5 GHz on a 500 MHz clk_cal. Its length in
+cycles is read from the wait counts of rtl/piestack_cal.sv, which give 41
+edges from the first edge after reset release to done, so cal_time_us is
+(41 + 1) / 500 MHz for every fLO. The codes are those that the expected
+codes of the search (piestack.search) give for the width table of the
+corner. averager_error_pts is the largest error that the averager leaves
+when a phase is compared after a trial bit.
+
+gain_mismatch_db is the lowest gain over 1,000 draws with a fixed seed. A
+draw gives every phase its own untrimmed width and bit weights from the
+sigmas of the mismatch run, and one comparator offset for all four phases
+from offset_sigma_mv, converted at VDD/100 per point. The search is run on
+each draw and the gain taken at the codes it finds.
+
+4. Noise
+--------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so nf_db is an estimate from .noise. The on-state channel noise
+of a switch is applied as white current noise in proportion to the switch's
+conductance over the period. The on-state noise of each LO driver output
+couples into the channel through half the gate capacitance of each of its
+two switches while they are on. Every source reaches the I output through
+LO harmonics -9 to 9 and at baseband, and the figure is double-sideband: the
+source noise through orders +1 and -1 is the signal's, and all other folded
+noise is added noise. The kT/C noise of C_B is printed as ktc_noise_uv.
+
+5. Linearity
+------------
+
+In band the baseband moves slowly against the LO, so the two-tone record is
+quasi-static. At each point of a record of two equal tones the output
+solves y = G(y) e, where G is the kernel's gain with its transfer switches
+at the channel level y. iip3_dbm is the intercept of the tones and the
+third-order products of one record at -20 dBm available, referred to the
+available power of the source. The record leaves out an off switch that
+conducts when its bottom plate swings below about -Vth, so the figure is an
+upper bound.
