@@ -477,28 +477,26 @@ quit
 
 
 def trip_voltage(path, vdd):
-    """Differential input halfway between the last decision down and the first one up.
+    """Differential input at which the decision, read at the end of evaluation, changes sign.
 
-    A decision close to the trip may still be resolving at the sampling
-    instant at slow_cold, so up to two unresolved decisions are allowed
-    between the last down and the first up, and nowhere else.
+    Near the trip the comparator may still be resolving at the end of the
+    evaluation at slow_cold, so the input is interpolated between the two
+    decisions on either side of zero, each at the start of its evaluation.
     """
     table = read_table(path)
     time = column(table, "time")
     up, down, difference = column(table, "v(up)"), column(table, "v(down)"), column(table, "v(d)")
-    instants = CAL_PERIOD * (np.arange(DECISIONS) + 0.97)
-    decisions = np.interp(instants, time, up - down)
-    resolved = np.abs(decisions) > 0.5 * vdd
-    ups = np.nonzero(resolved & (decisions > 0))[0]
-    downs = np.nonzero(resolved & (decisions < 0))[0]
-    if len(ups) == 0 or len(downs) == 0:
+    decisions = np.interp(CAL_PERIOD * (np.arange(DECISIONS) + 0.97), time, up - down)
+    inputs = np.interp(CAL_PERIOD * (np.arange(DECISIONS) + 0.5), time, difference)
+    if not (decisions[0] < -0.5 * vdd and decisions[-1] > 0.5 * vdd):
         raise MeasureError(f"{path}: the decisions do not trip inside the ramp")
-    last_down, first_up = downs[-1], ups[0]
-    if first_up < last_down or first_up - last_down > 3 or \
-            np.count_nonzero(~resolved) != first_up - last_down - 1:
-        raise MeasureError(f"{path}: the decisions do not trip once, or one far from the trip "
-                           "did not resolve")
-    return float(np.interp((instants[last_down] + instants[first_up]) / 2, time, difference))
+    changes = np.nonzero((decisions[1:] > 0) != (decisions[:-1] > 0))[0]
+    if len(changes) != 1:
+        raise MeasureError(f"{path}: the decisions change sign {len(changes)} times")
+    index = changes[0]
+    below, above = decisions[index], decisions[index + 1]
+    share = -below / (above - below)
+    return float(inputs[index] + share * (inputs[index + 1] - inputs[index]))
 
 
 def seeded_header(header, seed, folder):

@@ -52,7 +52,9 @@ def build_kernel(parameters, vdd, flo, widths_pct):
                     gate=parameters["gate"], conductance=parameters["conductance"],
                     source=parameters["level"], source_conductance=parameters["level_conductance"])
     rise, fall = parameters["lo_rise_ps"] * 1e-12, parameters["lo_fall_ps"] * 1e-12
-    pulses = duty.phases(flo, widths_pct, rise, fall, ends_pct=parameters["ends_pct"])
+    # falling edges were placed at the calibration frequency, and hold in time
+    ends = [25.0 + (end - 25.0) * flo / calibration.CAL_FLO_HZ for end in parameters["ends_pct"]]
+    pulses = duty.phases(flo, widths_pct, rise, fall, ends_pct=ends)
     return Kernel(flo=flo, c_r=parameters["c_r_pf"] * 1e-12, c_b=parameters["c_b_pf"] * 1e-12,
                   switch=switch, phases=pulses, c_rf=parameters["c_rf_ff"] * 1e-15,
                   c_bottom=parameters["c_bottom_ff"] * 1e-15)

@@ -185,37 +185,38 @@ def test_sweep_table_missing_or_garbled_fails(tmp_path):
         blocks.sweep_table(wrong, "gds")
 
 
-def offset_table(path, trip_index, unresolved=()):
+def offset_table(path, trip, gain=400.0):
+    """Decisions that grow with the input at the start of each evaluation, clipped at VDD."""
     stop = (blocks.DECISIONS + 1) * blocks.CAL_PERIOD
     time = np.linspace(0, stop, 20 * (blocks.DECISIONS + 1) + 1)
-    index = np.floor(time / blocks.CAL_PERIOD - 0.5).astype(int)
-    up = np.where(index >= trip_index, 1.2, 0.0)
-    for position in unresolved:
-        up[index == position] = 0.6
-    down = 1.2 - up
     ramp = np.interp(time, [0, stop], [-blocks.OFFSET_SPAN, blocks.OFFSET_SPAN])
-    rows = ["time v(up) v(down) v(d)"] + [f"{a:.6e} {b} {c} {d:.6e}"
-                                          for a, b, c, d in zip(time, up, down, ramp)]
+    index = np.floor(time / blocks.CAL_PERIOD - 0.5).astype(int)
+    start = np.interp(blocks.CAL_PERIOD * (index + 0.5), [0, stop],
+                      [-blocks.OFFSET_SPAN, blocks.OFFSET_SPAN])
+    difference = np.clip(gain * (start - trip), -1.2, 1.2)
+    rows = ["time v(up) v(down) v(d)"] + [f"{a:.9e} {0.6 + b / 2:.9e} {0.6 - b / 2:.9e} {c:.9e}"
+                                          for a, b, c in zip(time, difference, ramp)]
     path.write_text("\n".join(rows) + "\n")
-    return np.interp(blocks.CAL_PERIOD * (trip_index + 0.47), time, ramp)
 
 
-def test_trip_voltage_between_the_last_down_and_first_up(tmp_path):
+def test_trip_voltage_known_in_both_signs(tmp_path):
     path = tmp_path / "offset.dat"
-    expected = offset_table(path, 12)
-    assert blocks.trip_voltage(path, 1.2) == pytest.approx(expected, abs=1e-5)
-    expected = offset_table(path, 12, unresolved=[12])
-    assert blocks.trip_voltage(path, 1.2) == pytest.approx(
-        expected + blocks.CAL_PERIOD / 2 * 2 * blocks.OFFSET_SPAN
-        / ((blocks.DECISIONS + 1) * blocks.CAL_PERIOD), abs=1e-5)
+    for trip in (2.3e-3, -4.1e-3):
+        offset_table(path, trip)
+        assert blocks.trip_voltage(path, 1.2) == pytest.approx(trip, abs=2e-5)
 
 
-def test_trip_voltage_fails_without_a_single_trip(tmp_path):
+def test_trip_voltage_fails_outside_the_ramp_or_twice(tmp_path):
     path = tmp_path / "offset.dat"
-    offset_table(path, 0)
+    offset_table(path, 2 * blocks.OFFSET_SPAN)
     with pytest.raises(MeasureError):
         blocks.trip_voltage(path, 1.2)
-    offset_table(path, 12, unresolved=[3])
+    offset_table(path, 0.0)
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2 + 60
+    lines[middle:middle + 20] = [line.replace(line.split()[1], "0.0", 1) for line in
+                                 lines[middle:middle + 20]]
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         blocks.trip_voltage(path, 1.2)
 
