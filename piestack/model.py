@@ -61,7 +61,14 @@ def build_kernel(parameters, vdd, flo, widths_pct):
 
 
 def widths_at(table_ps, codes, flo):
-    return [float(calibration.percent(table_ps[phase][code], flo)) for phase, code in enumerate(codes)]
+    """Widths at fLO of the pulses found at the calibration frequency.
+
+    A pulse is a quarter of the period from the divider plus a widening and
+    less a trim that are fixed in time, so only the quarter scales with fLO.
+    """
+    quarter = 25.0 / calibration.CAL_FLO_HZ / 100 * 1e12
+    return [25.0 + float(calibration.percent(table_ps[phase][code] - quarter, flo))
+            for phase, code in enumerate(codes)]
 
 
 # ---------------------------------------------------------------------------

@@ -123,6 +123,12 @@ def test_worst_picks_the_lowest_in_both_orders():
         calibration.worst([3.0, float("nan")])
 
 
+def test_widths_keep_the_quarter_period_across_flo():
+    table = np.full((4, 16), 1e12 / 1.5e9 / 4 + 10.0)
+    assert model.widths_at(table, [0] * 4, 1.5e9) == pytest.approx([26.5] * 4)
+    assert model.widths_at(table, [0] * 4, 0.5e9) == pytest.approx([25.5] * 4)
+
+
 def test_search_codes_out_of_range_fail():
     with pytest.raises(MeasureError):
         model.searched_codes(lambda widths, offset: [0, 1, 16, 3], [[25.0] * 16] * 4, 0.0)
