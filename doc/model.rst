@@ -86,15 +86,19 @@ parameters are printed under their own names.
    * - mismatch
      - the same at codes 0 and 8 under the kit's mismatch sections, one seed
      - untrimmed_sigma_ps, weight_sigma
-   * - offset_seed1 to 10
+   * - offset_seed1 to 8
      - preamplifier and StrongARM, differential input ramped over 30
        decisions at 500 MHz about VDD/4, under the mismatch sections with
-       seeds 1 to 10
+       seeds 1 to 8
      - offset_sigma_mv, offset_mean_mv
    * - detector
      - .noise of the preamplifier referred to its input, 0.1 MHz to 1 GHz,
        and the step response of one averager
      - comparator_noise_uv, averager_tau_ns
+
+The trip of each seed is the input at which the decision at the end of the
+evaluation changes sign, interpolated between the two decisions around it,
+because near the trip the comparator is still resolving at slow_cold.
 
 The rf-node capacitance is the all-on reading less four C_R, and the
 bottom-plate capacitance follows from the all-off reading, in which each
@@ -145,3 +149,80 @@ third-order products of one record at -20 dBm available, referred to the
 available power of the source. The record leaves out an off switch that
 conducts when its bottom plate swings below about -Vth, so the figure is an
 upper bound.
+
+6. Results
+----------
+
+The figures below are from ``signoff sim`` of the model bench alone on a
+copy of signoff/piestack.toml with the bench added, one corner a run, the
+phase generator and detector as schematics and the core extracted. The
+runs at fLO 1.5 GHz were made on commit d808fc5 and the run at 1.0 GHz on
+commit 056bda3, whose change moves only figures away from 1.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.5 GHz
+     - slow_cold, 1.5 GHz
+     - fast_hot, 1.5 GHz
+     - tt, 1.0 GHz
+   * - gain_db (dB)
+     - 4.62
+     - 4.86
+     - 4.38
+     - 4.78
+   * - gain_mismatch_db, lowest of 1,000 draws (dB)
+     - 4.41
+     - 4.73
+     - 3.97
+     - 4.65
+   * - bw_mhz, envelope time constant (MHz)
+     - 20.3
+     - 17.0
+     - 23.2
+     - 19.7
+   * - bw_3db_mhz (MHz)
+     - 19.8
+     - 16.7
+     - 22.7
+     - 19.4
+   * - h2_rejection_10mhz_db (dB)
+     - 33.1
+     - 32.8
+     - 32.9
+     - 31.2
+   * - cal_time_us (us)
+     - 0.084
+     - 0.084
+     - 0.084
+     - 0.084
+   * - nf_db, estimate from .noise (dB)
+     - 2.04
+     - 2.26
+     - 2.12
+     - 2.00
+   * - iip3_dbm, quasi-static upper bound (dBm)
+     - 21.1
+     - 23.1
+     - 20.0
+     - 24.3
+   * - codes found, phases 0 to 3
+     - 11, 10, 11, 10
+     - 7, 6, 7, 7
+     - 10, 10, 10, 10
+     - 11, 10, 11, 10
+   * - offset_sigma_mv, 8 seeds (mV)
+     - 2.19
+     - 2.25
+     - 2.38
+     - 2.19
+   * - CPU-seconds of the command's block runs and fits
+     - 204
+     - 191
+     - 209
+     - 194
+
+Each run took 3.3 to 3.7 minutes on one core. The phase generator runs take
+about two thirds of the CPU time and the fits and 1,000 draws about 28
+CPU-seconds.
