@@ -157,7 +157,12 @@ The figures below are from ``signoff sim`` of the model bench alone on a
 copy of signoff/piestack.toml with the bench added, one corner a run, the
 phase generator and detector as schematics and the core extracted. The
 runs at fLO 1.5 GHz were made on commit d808fc5 and the run at 1.0 GHz on
-commit 056bda3, whose change moves only figures away from 1.5 GHz.
+commit 6b39127, whose change moves only figures away from 1.5 GHz. The
+module piestack.search is not in the project yet, so these runs took their
+codes from a stand-in outside it that follows the bit-major search of
+rtl/piestack_cal.sv (a trial bit is kept while the width is above 25% plus
+the offset, and each code is then incremented, saturating at 15). The
+figures must be made again once the module is in place.
 
 .. list-table::
    :header-rows: 1
