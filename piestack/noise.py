@@ -11,7 +11,7 @@
 
 import numpy as np
 
-from .kernel import PATHS, RF, NODES, baseband
+from .kernel import PATHS, baseband
 from .wavefile import MeasureError
 
 BOLTZMANN = 1.380649e-23
