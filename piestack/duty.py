@@ -2,8 +2,6 @@
 # duty.py    Duty and skew errors of the four LO phases
 # ============================================================================
 
-import numpy as np
-
 from .kernel import PATHS, Kernel, Phase
 from .wavefile import MeasureError
 
