@@ -704,3 +704,19 @@ another bench is given.
    slow_cold, or a clock held off while reset is asserted so that the slave
    resolves on its keepers. The row divider_level_start stays open until
    then.
+
+6. Model
+--------
+
+6.1 C_B slip not seen by a row of the model (open)
+   The circuit fault that the model must catch was first a slip in the
+   baseband, with one side of each C_B square written as 6.7 um instead of
+   67 um (0.67 pF in place of 6.7 pF). The model's block run read C_B as 1.2
+   pF, and its gain at tt and 1.5 GHz stayed at 4.65 dB (4.62 without the
+   slip), because the stacked gain hardly depends on C_B once the kernel
+   has settled, while the bandwidth that the slip moves is read from the
+   transistors alone. gain_mismatch gave 4.45 dB against its 3.0 dB limit,
+   so the fault was not caught and was not kept (``signoff sim`` of the
+   model at tt on a patched copy of commit 5f5670a). A slip
+   that widens the spread of the widths or of the comparator's offset
+   would move gain_mismatch, and is still to be built.

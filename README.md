@@ -202,8 +202,8 @@ samples, because the LO driver of the core needs a wide ph pulse there
 switch threshold after trim, because mismatch along the trail path skews
 the falling edges of the four phases by about 1.9 points rms (2.19 to
 2.23). The divider does not leave a start with both sides of a latch level
-while the clock runs (5.1). The model, the agreement bench and the
-circuit fault that moves a figure of the model are not built yet.
+while the clock runs (5.1). The agreement bench, which compares the model
+with a transistor tone run, is not built yet.
 
 ## 8. Documents
 
@@ -212,6 +212,7 @@ The documents below complete this page.
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | Datasheet: design, ports, trim procedure, characteristics, curves and layout |
+| doc/model.rst | Model of the kernel, the duty and skew errors, noise, linearity and the search, with its block runs |
 | doc/logic.rst | Search logic: its timing, its model, the self-checking bench, the reset test and the flow |
 | doc/design_review.rst | Review findings of the plan and of the first circuit, their fixes and the runs that cover them |
 | doc/failures.rst | Design failures met, with cause and fix, and the attempts at rows still open |
