@@ -133,7 +133,7 @@ signoff/pending with their reasons.
 
 .. results: written by tools/results_tables.py
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit e1bf560 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 61678f3 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 .. list-table::
    :header-rows: 1
@@ -231,11 +231,11 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met on the schematic
    * - cal_time (Calibration complete after reset release, worst over the LO range, model)
      - at most 5
-     -  
+     - 0.084
      - us
-     -  
+     - tt, 1.5 GHz
      - model
-     - not measured
+     - met on the schematic
    * - model_agreement (Model and transistor gain agree at fLO 1.5 GHz)
      - at most 0.5
      -  
@@ -245,53 +245,60 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - not measured
    * - noise_figure (Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding)
      - at most 8
-     -  
+     - 2.17
      - dB
-     -  
+     - slow_cold, 1 GHz
      - model
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - iip3 (In-band IIP3, model)
      - at least 0
-     -  
+     - 20.0
      - dBm
-     -  
+     - fast_hot, 1.5 GHz
      - model
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - logic_bench (Self-checking bench around the model, failures)
      - at most 0
+     - 0
      -  
-     -  
-     -  
+     - tt
      - logic
-     - not measured
+     - met
    * - logic_reset (Reset test in Icarus, unknown outputs after reset)
      - at most 0
+     - 0
      -  
-     -  
-     -  
+     - tt
      - logic
-     - not measured
+     - met
    * - flow_violations (Stock OpenROAD flow, DRC and routing violations)
      - at most 0
+     - 0
      -  
-     -  
-     -  
+     - tt
      - logic
-     - not measured
+     - met
    * - flow_slack_slow (Worst setup or hold slack at the slow corner, 5% derate)
      - at least 0
-     -  
+     - 0.033
      - ns
-     -  
+     - tt
      - logic
-     - not measured
+     - met
    * - flow_slack_fast (Worst setup or hold slack at the fast corner, 5% derate)
      - at least 0
-     -  
+     - 0.138
      - ns
-     -  
+     - tt
      - logic
-     - not measured
+     - met
+   * - gain_mismatch (Gain per path over 1,000 draws of trim and comparator mismatch after the search, worst draw, model)
+     - at least 3
+     - 3.95
+     - dB
+     - fast_hot, 1.5 GHz
+     - model
+     - met on the schematic
    * - trim_clearance (Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set)
      - at least 0
      - -3.34

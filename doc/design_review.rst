@@ -295,9 +295,10 @@ covers it now.
        points at fast_hot, so clearance there overstates the cost of
        overlap.
      - minor
-     - The gain over the trim's mismatch is to come from the model, which
-       is not built yet.
-     - trim clearance_pts at slow_cold; the model is listed as not built
+     - The model draws the trim's and the comparator's mismatch 1,000
+       times at each corner after its own search (own row gain_mismatch,
+       3.95 dB worst, at fast_hot, in the run of commit 61678f3).
+     - trim clearance_pts at slow_cold, and gain_mismatch
    * - D7
      - After a change of sel the shared charge decays with the averager's
        time constant, so a decision one cycle later can flip.

@@ -644,6 +644,15 @@ another bench is given.
    whole 10 MHz cycle after 40 ns of settling, so every mixer run carries
    141 ns after the search although the 2fLO row is read at tt alone.
 
+   With the model, logic and flow benches and the logic fault added, the
+   clean-clone run of commit 61678f3 took 3,669 s (61 minutes): about 94 s
+   to build and test, 3,264 s for the rows and 311 s for the two faults.
+   The model's six runs took 233 to 254 s each and the flow 274 s. The
+   benches that both runs share took about 20% longer than in the run of
+   commit e1bf560 (trim 648 s a run in place of 541, mixer 1,559 in place
+   of 1,441), with nothing else running on the machine, so the speed of the
+   machine moves CI's wall time by as much as the model and flow add.
+
 4.9 Control-line buffer cells
    The five control lines (done, strobe, cmp_en, sel1 and sel0) kept their
    kit buffer cells after 4.7, 20 PSP devices in every search run, because

@@ -153,16 +153,10 @@ upper bound.
 6. Results
 ----------
 
-The figures below are from ``signoff sim`` of the model bench alone on a
-copy of signoff/piestack.toml with the bench added, one corner a run, the
-phase generator and detector as schematics and the core extracted. The
-runs at fLO 1.5 GHz were made on commit d808fc5 and the run at 1.0 GHz on
-commit 6b39127, whose change moves only figures away from 1.5 GHz. The
-module piestack.search is not in the project yet, so these runs took their
-codes from a stand-in outside it that follows the bit-major search of
-rtl/piestack_cal.sv (a trial bit is kept while the width is above 25% plus
-the offset, and each code is then incremented, saturating at 15). The
-figures must be made again once the module is in place.
+The figures below are from the model bench in the clean-clone sign-off run
+of commit 61678f3, one corner and fLO a run, with the phase generator and
+detector as schematics and the core extracted. The search of
+piestack.search picks the codes from the widths of the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -172,32 +166,46 @@ figures must be made again once the module is in place.
      - slow_cold, 1.5 GHz
      - fast_hot, 1.5 GHz
      - tt, 1.0 GHz
+     - slow_cold, 1.0 GHz
+     - fast_hot, 1.0 GHz
    * - gain_db (dB)
      - 4.62
      - 4.86
      - 4.38
      - 4.78
+     - 4.93
+     - 4.62
    * - gain_mismatch_db, lowest of 1,000 draws (dB)
-     - 4.41
-     - 4.73
-     - 3.97
+     - 4.42
+     - 4.76
+     - 3.95
      - 4.65
+     - 4.87
+     - 4.33
    * - bw_mhz, envelope time constant (MHz)
      - 20.3
      - 17.0
      - 23.2
      - 19.7
+     - 16.9
+     - 21.8
    * - bw_3db_mhz (MHz)
      - 19.8
      - 16.7
      - 22.7
      - 19.4
+     - 16.8
+     - 21.9
    * - h2_rejection_10mhz_db (dB)
      - 33.1
      - 32.8
      - 32.9
      - 31.2
+     - 30.9
+     - 31.2
    * - cal_time_us (us)
+     - 0.084
+     - 0.084
      - 0.084
      - 0.084
      - 0.084
@@ -207,27 +215,39 @@ figures must be made again once the module is in place.
      - 2.26
      - 2.12
      - 2.00
+     - 2.17
+     - 2.08
    * - iip3_dbm, quasi-static upper bound (dBm)
      - 21.1
      - 23.1
      - 20.0
      - 24.3
+     - 39.8
+     - 22.0
    * - codes found, phases 0 to 3
      - 11, 10, 11, 10
      - 7, 6, 7, 7
      - 10, 10, 10, 10
      - 11, 10, 11, 10
+     - 7, 6, 7, 7
+     - 10, 10, 10, 10
    * - offset_sigma_mv, 8 seeds (mV)
      - 2.19
      - 2.25
      - 2.38
      - 2.19
-   * - CPU-seconds of the command's block runs and fits
-     - 204
-     - 191
-     - 209
-     - 194
+     - 2.25
+     - 2.38
+   * - Wall time of the command, one core (s)
+     - 242
+     - 233
+     - 254
+     - 248
+     - 233
+     - 248
 
-Each run took 3.3 to 3.7 minutes on one core. The phase generator runs take
-about two thirds of the CPU time and the fits and 1,000 draws about 28
-CPU-seconds.
+The phase generator runs take about two thirds of the time and the fits
+and 1,000 draws about 28 CPU-seconds. The quasi-static IIP3 leaves out the
+conduction of an off switch below -Vth (section 5), so it is an upper
+bound. Why it reads 39.8 dBm at slow_cold and 1.0 GHz, against 23.1 at
+1.5 GHz, has not been looked into.

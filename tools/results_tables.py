@@ -17,7 +17,7 @@ from pathlib import Path
 
 BEGIN = "results: written by tools/results_tables.py"
 END = "end of results"
-DIGITS = {"dB": 2, "MHz": 1, "mW": 2, "points": 2, "mV": 2, "us": 2, "ns": 3, "dBm": 1}
+DIGITS = {"dB": 2, "MHz": 1, "mW": 2, "points": 2, "mV": 2, "us": 3, "ns": 3, "dBm": 1}
 SCHEMATIC_ONLY = {"offset"}
 SOURCES = {"model": "model", "agreement": "model and transistors", "logic": "logic",
            "flow": "logic"}

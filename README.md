@@ -42,7 +42,7 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/results_tables.py -->
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit e1bf560 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 61678f3 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 | Row | Limit | Figure | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -58,15 +58,16 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
 | trim_range | at least 0 | -0.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
 | calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | comparator_offset | at most 4 | 3.05 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
-| cal_time | at most 5 |  | us |  | model | not measured |
+| cal_time | at most 5 | 0.084 | us | tt, 1.5 GHz | model | met on the schematic |
 | model_agreement | at most 0.5 |  | dB |  | model and transistors | not measured |
-| noise_figure | at most 8 |  | dB |  | model | not measured (stretch) |
-| iip3 | at least 0 |  | dBm |  | model | not measured (stretch) |
-| logic_bench | at most 0 |  |  |  | logic | not measured |
-| logic_reset | at most 0 |  |  |  | logic | not measured |
-| flow_violations | at most 0 |  |  |  | logic | not measured |
-| flow_slack_slow | at least 0 |  | ns |  | logic | not measured |
-| flow_slack_fast | at least 0 |  | ns |  | logic | not measured |
+| noise_figure | at most 8 | 2.17 | dB | slow_cold, 1 GHz | model | met on the schematic (stretch) |
+| iip3 | at least 0 | 20.0 | dBm | fast_hot, 1.5 GHz | model | met on the schematic (stretch) |
+| logic_bench | at most 0 | 0 |  | tt | logic | met |
+| logic_reset | at most 0 | 0 |  | tt | logic | met |
+| flow_violations | at most 0 | 0 |  | tt | logic | met |
+| flow_slack_slow | at least 0 | 0.033 | ns | tt | logic | met |
+| flow_slack_fast | at least 0 | 0.138 | ns | tt | logic | met |
+| gain_mismatch | at least 3 | 3.95 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
 | trim_clearance | at least 0 | -3.34 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
 | divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, extracted core | missed on the schematic |
@@ -164,32 +165,40 @@ default reltol of 1e-3 with gear integration.
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
 give it. The figures are the wall times of the runs in the clean-clone run
-of commit e1bf560, where eight runs shared the eight cores, so a run's wall
-time is close to its CPU time.
+of commit 61678f3, where eight runs shared the eight cores, so a run's wall
+time is close to its CPU time. The flow runs on two cores.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 254 ns | 1,132 to 1,808 (mean 1,441) | 7 | 80 min |
-| trim | 124 ns | 498 to 690 (mean 541) | 10 | 40 min |
-| calcheck | 48 ns | 224 | 1, and once more for its fault (222) | 30 min |
-| sweep | 16 × 8 ns | 480 | 1 | 30 min |
-| range | 2 × 8 ns | 46 to 66 (mean 55) | 20 | 30 min |
-| offset | 84 ns | 20 to 34 (mean 27) | 90 | 30 min |
-| divider_start | 8 × 5 ns | 64 to 82 | 3 | 30 min |
-| core_tone | 73 ns | 223 to 266 (extracted) | 3, and the layout fault's LVS | 30 min |
+| mixer | 254 ns | 1,200 to 2,012 (mean 1,559) | 7 | 80 min |
+| trim | 124 ns | 612 to 693 (mean 648) | 10 | 40 min |
+| calcheck | 48 ns | 322 | 1, and once more for its fault | 30 min |
+| sweep | 16 × 8 ns | 641 | 1 | 30 min |
+| range | 2 × 8 ns | 62 to 84 (mean 70) | 20 | 30 min |
+| offset | 84 ns | 28 to 45 (mean 38) | 90 | 30 min |
+| divider_start | 8 × 5 ns | 97 to 129 | 3 | 30 min |
+| model | block runs | 233 to 254 | 6 (3 corners × 1.0 and 1.5 GHz) | 20 min |
+| logic | Verilator and Icarus | 18 | 1, and once more for its fault | 30 min |
+| flow | stock OpenROAD flow | 274 (wall, two cores) | 1 | 20 min |
+| core_tone | 73 ns | 190 to 257 (extracted) | 3, and the layout fault's LVS | 30 min |
 
 Every PSP device costs about the same at each time point, and the matrix
 load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
 tt). The reset and the search take 111 ns of every mixer and trim run.
-Against the budgets of architecture section 6, trim (850 CPU-seconds),
-calcheck (450) and the mean offset run (30) are met, while the mixer
-(1,200), sweep (400), range (1,100 in all), divider_start (60 in all) and
-core_tone (150) budgets are missed. The clean-clone run took 2,870 s of
-wall time on eight cores (48 minutes): about 90 s to build and test, 2,560
-s for the rows of piestack, whose runs add up to 19,975 s, then 222 s for
-its fault, with the core's configuration running beside them. That is
-within CI's 120-minute limit and the 50-minute goal, and doc/failures.rst
-4.8 gives the cuts that got it there.
+The clean-clone run took 3,669 s of wall time on eight cores (61 minutes):
+about 94 s to build and test, 3,264 s for the rows of piestack, whose runs
+add up to about 25,300 s, then 311 s for its two faults, with the core's
+configuration running beside them. The run of commit e1bf560, before the
+model, logic and flow benches, took 2,870 s, and the benches that both runs
+share took about 20% longer in this one (the trim bench 648 s a run in
+place of 541), on the same machine with nothing else running. Against the
+budgets of architecture section 6, the trim (850 CPU-seconds), calcheck
+(450), logic with flow (600) and the model's 300 a run are met, though the
+model runs at two fLO values, six runs in place of three, while the
+mixer (1,200), offset (30), sweep (400), range (1,100 in all),
+divider_start (60 in all) and core_tone (150) budgets are missed. The run
+is within CI's 120-minute limit and twice its 30-minute aim, and
+doc/failures.rst 4.8 gives the cuts made so far.
 
 ## 7. Open items
 
