@@ -59,7 +59,7 @@ The findings are listed in this table.
      - moderate
      - The bench holds codes 0, 15, 0, 15, and the first round must keep bit 3
        exactly on the two wide phases.
-     - calcheck (planted detector fault not built yet, listed)
+     - calcheck, and the detector fault that it catches
    * - R6
      - The CI budget counted 230 CPU-minutes where the rows need 300 to 380.
      - moderate
@@ -84,21 +84,23 @@ The findings are listed in this table.
      - minor
      - Impedance-scaled second section, and the row is held at 1.5 GHz, where
        ripple is smallest.
-     - trim (0.5 GHz set as a make target, not built yet, listed)
+     - trim, and ``make trim-0g5`` for the 0.5 GHz set (doc/crossings.rst)
    * - R10
      - Off switches conduct under negative swing at about -17 dBm at
        fast_hot, so a linear IIP3 model means nothing.
      - minor
-     - Gain tones stay at -30 dBm available. The switch I-V goes into the
-       model when it is built.
-     - mixer; model not built yet, listed
+     - Gain tones stay at -30 dBm available. The model takes the switch
+       I-V from its block runs, but its quasi-static record leaves out the
+       off switch's conduction, so its IIP3 is an upper bound.
+     - mixer, and the model's iip3 (stretch)
    * - R11
      - The rise fit reads the pole, 19.7 MHz, where the steady-state -3 dB
        point is 17.7 MHz.
      - minor
      - The figure is the envelope time constant, as the specification
-       defines it. The model will print the -3 dB point beside it.
-     - mixer bw_mhz; model not built yet, listed
+       defines it. The model prints the -3 dB point beside it (19.8 against
+       20.3 MHz at tt and 1.5 GHz, run of commit 61678f3).
+     - mixer bw_mhz, and the model's bw_3db_mhz
    * - C1
      - Comparator offset of 2.5 sigma aims the search at 25.6%, so every
        phase can end overlapping its neighbour, and gain is never simulated
