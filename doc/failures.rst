@@ -726,6 +726,13 @@ another bench is given.
    has settled, while the bandwidth that the slip moves is read from the
    transistors alone. gain_mismatch gave 4.45 dB against its 3.0 dB limit,
    so the fault was not caught and was not kept (``signoff sim`` of the
-   model at tt on a patched copy of commit 5f5670a). A slip
-   that widens the spread of the widths or of the comparator's offset
-   would move gain_mismatch, and is still to be built.
+   model at tt on a patched copy of commit 5f5670a).
+
+   The model's search corrects most slips in the phase generator, because
+   its block runs measure the widths at each code and the search then aims
+   at 25%. Its detector block runs hold the comparator alone, so a slip in
+   the slicers or the divider, which would move the width that the search
+   aims at, does not reach the model either. A block run of the whole
+   detector trip point (slicer, averager, divider and comparator) would let
+   such a slip move the model's codes and gain_mismatch. Neither that block
+   run nor the fault is built yet.
