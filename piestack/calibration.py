@@ -2,18 +2,17 @@
 # calibration.py    Search timing and gain over the trim mismatch
 # ============================================================================
 
-import re
 from pathlib import Path
 
 import numpy as np
 
+from . import search
 from .wavefile import MeasureError
 
 CAL_CLOCK_HZ = 500e6
 CAL_FLO_HZ = 1.5e9
 CODES = 16
 BITS = 4
-DECISIONS = 4 * BITS
 
 
 # ---------------------------------------------------------------------------
@@ -25,25 +24,18 @@ def logic_constants(source):
     source = Path(source)
     if not source.is_file():
         raise MeasureError(f"{source}: no such file")
-    text = source.read_text()
-    values = {}
-    for name in ("FIRST_SETTLE_CYCLES", "SELECT_WAIT_CYCLES"):
-        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-        if not match:
-            raise MeasureError(f"{source}: no localparam {name}")
-        values[name] = int(match.group(1))
-    return values
+    try:
+        return search.rtl_constants(source)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def search_cycles(first_settle, select_wait):
-    """clk_cal edges from the first edge after reset release to done.
-
-    One edge sets the trial bits, the first decision fires after the first
-    settle, every later one after the select wait, and done follows the last.
-    """
-    if first_settle < 1 or select_wait < 1:
-        raise MeasureError("wait counts must be at least one cycle")
-    return 1 + first_settle + 1 + (DECISIONS - 1) * (select_wait + 1) + 1
+    """clk_cal edges from the first edge after reset release to done."""
+    try:
+        return search.cycles_for(first_settle, select_wait)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def calibration_time(cycles, clock=CAL_CLOCK_HZ):

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import blocks, calibration, duty, linearity, noise
 from .kernel import Kernel, Switch
+from .search import expected_codes
 from .wavefile import MeasureError
 
 DRAWS = 1000
@@ -26,14 +27,6 @@ def show(name, value):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def search_function():
-    try:
-        from .search import expected_codes
-    except ImportError as error:
-        raise MeasureError(f"the expected codes of the search are not available ({error})") from None
-    return expected_codes
 
 
 def searched_codes(expected_codes, widths_pct, offset_pts):
@@ -77,7 +70,6 @@ def widths_at(table_ps, codes, flo):
 
 def run():
     corner = blocks.corner_from_environment()
-    expected_codes = search_function()
     started = time.process_time()
 
     parameters, cpu = blocks.fit_all(corner)

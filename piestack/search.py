@@ -75,18 +75,23 @@ def rtl_constants(path=RTL):
     return values
 
 
-def search_cycles(path=RTL):
-    """Rising clock edges from reset release to done.
+def cycles_for(first_settle, select_wait):
+    """Rising clock edges from reset release to done for the given wait counts.
 
     One edge sets the first trial bits, the first decision waits for the
     first settle and every later one for the select wait, each decision
     takes one more edge to fire, and a last edge raises done.
     """
-    constants = rtl_constants(path)
+    if first_settle < 1 or select_wait < 1:
+        raise ValueError("wait counts must be at least one cycle")
     decisions = PHASES * BITS
-    first = constants["FIRST_SETTLE_CYCLES"] + 1
-    later = constants["SELECT_WAIT_CYCLES"] + 1
-    return 1 + first + (decisions - 1) * later + 1
+    return 1 + (first_settle + 1) + (decisions - 1) * (select_wait + 1) + 1
+
+
+def search_cycles(path=RTL):
+    """Rising clock edges from reset release to done, from the RTL's constants."""
+    constants = rtl_constants(path)
+    return cycles_for(constants["FIRST_SETTLE_CYCLES"], constants["SELECT_WAIT_CYCLES"])
 
 
 def cal_time_s(f_cal, path=RTL):
