@@ -63,7 +63,7 @@ def plot_gain_bandwidth(values_csv, output):
     bandwidth = mixer_points(values_csv, ("bandwidth",))
     figure, (left, right) = plt.subplots(1, 2, figsize=(2 * SIZE[0], SIZE[1]))
     for corner in CORNERS:
-        flo, value = zip(*sorted(set(gain[corner])))
+        flo, value = zip(*gain[corner])
         left.plot(np.array(flo) / 1e9, value, "o-", color=COLOURS[corner], label=corner)
         flo, value = zip(*bandwidth[corner])
         right.plot(np.array(flo) / 1e9, value, "o-", color=COLOURS[corner], label=corner)

@@ -1,12 +1,13 @@
 * ============================================================================
-* calibration_logic.spice    Search logic in d_cosim with kit output buffers
+* calibration_logic.spice    Search logic in d_cosim with its output drives
 * ============================================================================
 
 * The SAR runs in Verilator through d_cosim. Each output reaches the analog
 * as a bridge behind 2 kohm, the on-resistance of the output stage of the
 * sg13g2_buf_1 cell that the placed logic drives it with, and the bridge's
-* 50 ps ramp stands for the cell's edge. The 21 cells as transistors cost a
-* sixth of every whole-circuit run.
+* 50 ps ramp stands for the cell's edge. As transistors, the 16 cells of the
+* trim lines cost an eighth of a whole-circuit run, and the five of the
+* control lines add 20 more devices.
 
 .subckt calibration_logic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
