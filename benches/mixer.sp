@@ -12,7 +12,11 @@
 .param tone2    = 113n
 .param settle   = 40n
 .param window   = 30n
-.param tstop    = 254n
+* The 2fLO row is read at the typical corner alone, the only one at 1.2 V,
+* at 0.5 and 1.5 GHz. Those runs fit the even mode over one whole 10 MHz
+* cycle, and the others stop after the gain window, 70 ns sooner.
+.param evenfit  = {abs(vdd - 1.2) < 1m && abs(flo - 1e9) > 1 ? 1 : 0}
+.param tstop    = {evenfit ? tone2 + settle + 101n : tone1 + settle + window + 1n}
 .csparam tswitch = {tswitch}
 
 .include $ROOT/spice/piestack.spice
@@ -44,6 +48,7 @@ brf      rf_src 0 v = (time >= tone1 ? emf*sin(2*pi*(flo+1e6)*(time-tone1)) : 0)
 .meas tran tone2_s  param='tone2'
 .meas tran settle_s param='settle'
 .meas tran window_s param='window'
+.meas tran evenfit  param='evenfit'
 
 .control
 set num_threads=1

@@ -183,3 +183,59 @@ def neighbour_overlaps(time, lo, threshold, period, start, stop):
 def code_from_bits(levels, threshold):
     """Integer code from bit levels, least significant first."""
     return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
+
+
+# ---------------------------------------------------------------------------
+# Phase positions
+# ---------------------------------------------------------------------------
+
+def _mean_position(instants, period, reference):
+    """Mean of instants in the window as a position after reference, in points."""
+    position = np.mod((np.asarray(instants) - reference) / period * POINTS_PER_PERIOD,
+                      POINTS_PER_PERIOD)
+    # a position that wraps across the period boundary between pulses would
+    # average to the middle, so it is unwrapped around its first value
+    position = position[0] + np.mod(position - position[0] + 50.0, 100.0) - 50.0
+    return float(np.mean(position))
+
+
+def fall_spacing_pts(time, lo, threshold, period, start, stop):
+    """Spacing error of each phase's falling edge after its predecessor's, in points.
+
+    Entry k is the spacing from the fall of phase k-1 to the fall of phase k
+    less a quarter period, so the four entries add up to zero.
+    """
+    falls = []
+    for phase, wave in enumerate(lo):
+        _, instants = crossings(time, wave, threshold)
+        instants = instants[(instants >= start) & (instants <= stop)]
+        if len(instants) < 2:
+            raise MeasureError(f"phase {phase} has fewer than two falling edges in the window")
+        falls.append(_mean_position(instants, period, start))
+    spacing = []
+    for phase in range(len(falls)):
+        step = falls[phase] - falls[phase - 1]
+        quarter = POINTS_PER_PERIOD / len(falls)
+        spacing.append(np.mod(step - quarter + 50.0, 100.0) - 50.0)
+    return np.array(spacing)
+
+
+def iq_phase_error_deg(time, lo, threshold, period, start, stop):
+    """I/Q phase error from the centres of the four conduction windows, in degrees.
+
+    I is taken from phases 0 and 2 and Q from phases 1 and 3, each at the
+    mean centre of its pair. Positive means Q lags I by more than 90 degrees.
+    """
+    if len(lo) != 4:
+        raise MeasureError("the I/Q phase error needs four phases")
+    centres = []
+    for phase, wave in enumerate(lo):
+        pairs = pulses(time, wave, threshold, start, stop)
+        if len(pairs) < 2:
+            raise MeasureError(f"phase {phase} has fewer than two complete pulses in the window")
+        centres.append(_mean_position([(rise + fall) / 2 for rise, fall in pairs],
+                                      period, start))
+    degrees = [360.0 / POINTS_PER_PERIOD * centre for centre in centres]
+    relative = [np.mod(degrees[phase] - degrees[0] - 90.0 * phase + 180.0, 360.0) - 180.0
+                + 90.0 * phase for phase in range(4)]
+    return float((relative[1] + relative[3] - relative[2]) / 2.0 - 90.0)

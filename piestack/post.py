@@ -75,6 +75,20 @@ def print_overlap(table, period, start, stop):
     print_figure("gap_pts", float(-overlaps.min()))
 
 
+def print_spacing(table, vdd, period, start, stop):
+    """Fall spacing at mid supply and I/Q phase error at the switch threshold."""
+    time = column(table, "time")
+    waves = phase_waves(table)
+    spacing = measure.fall_spacing_pts(time, waves, vdd / 2, period, start, stop)
+    for phase, error in enumerate(spacing):
+        print_figure(f"fall_spacing{phase}_pts", error)
+    print_figure("fall_spacing_rms_pts", float(np.sqrt(np.mean(spacing ** 2))))
+    print_figure("fall_spacing_min_pts", float(spacing.min()))
+    threshold = float(np.median(column(table, "v(vth)")))
+    print_figure("iq_phase_error_deg",
+                 measure.iq_phase_error_deg(time, waves, threshold, period, start, stop))
+
+
 def widths_in(table, vdd, period, start, stop):
     time = column(table, "time")
     return [measure.width_percent(time, wave, vdd / 2, period, start, stop)
@@ -111,10 +125,12 @@ def mixer(folder):
     tau = measure.rise_time_constant(time, level, tone1, gain_stop, STEP, SKIP)
     print_figure("bw_mhz", measure.bandwidth_hz(tau) / 1e6)
 
-    fundamental = measure.mean_over(time, level, gain_start, gain_stop, STEP)
-    even = measure.even_mode(*paths)
-    harmonic = measure.tone_amplitude(time, even, 10e6, tone2 + settle, 1, STEP)
-    print_figure("h2_rejection_db", measure.rejection_db(fundamental, harmonic))
+    # Only runs that hold a whole cycle of the even mode give the 2fLO figure
+    if logged(figures, "evenfit") == 1:
+        fundamental = measure.mean_over(time, level, gain_start, gain_stop, STEP)
+        even = measure.even_mode(*paths)
+        harmonic = measure.tone_amplitude(time, even, 10e6, tone2 + settle, 1, STEP)
+        print_figure("h2_rejection_db", measure.rejection_db(fundamental, harmonic))
 
     supply = measure.mean_over(time, column(table, "i(vdd)"), gain_start, gain_stop, STEP)
     print_figure("power_mw", -supply * vdd * 1e3)
@@ -143,6 +159,14 @@ def trim(folder):
     print_figure("untrimmed_error_pts", measure.worst_error(untrimmed))
     print_figure("width_error_pts", measure.worst_error(trimmed))
     print_overlap(table, period, trimmed_from, trimmed_to)
+    print_spacing(table, vdd, period, trimmed_from, trimmed_to)
+
+    time = column(table, "time")
+    paths = [column(table, f"v(bb{path})") for path in range(4)]
+    gain = measure.gain_db(time, paths, logged(figures, "emf_v"), logged(figures, "gain_from_s"),
+                           logged(figures, "gain_to_s"), STEP)
+    print_figure("gain_db", gain)
+    print_figure("gain_iq_db", gain + 20 * np.log10(2))
 
 
 def code_widths(folder, codes, vdd, period):
@@ -177,7 +201,13 @@ def trim_range(folder):
     print_widths("code15_width", widths[15])
     span = [widths[0][phase] - widths[15][phase] for phase in range(4)]
     print_figure("range_min_pts", min(span))
-    print_figure("range_margin_pts", min(25.0 - width for width in widths[15]))
+
+    # Code 0 must leave every phase above 25% and code 15 below it
+    wide_end = min(width - 25.0 for width in widths[0])
+    narrow_end = min(25.0 - width for width in widths[15])
+    print_figure("code0_margin_pts", wide_end)
+    print_figure("code15_margin_pts", narrow_end)
+    print_figure("range_margin_pts", min(wide_end, narrow_end))
 
 
 def core_tone(folder):

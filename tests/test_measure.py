@@ -202,3 +202,56 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.dat")
+
+
+# ---------------------------------------------------------------------------
+# Phase positions
+# ---------------------------------------------------------------------------
+
+def pulse_train(time, starts_pts, widths_pts, period, vdd=1.2, edge=15e-12):
+    waves = []
+    for start, width in zip(starts_pts, widths_pts):
+        position = np.mod(time - start / 100 * period, period)
+        up = np.clip(position / edge, 0, 1)
+        down = np.clip((position - width / 100 * period) / edge, 0, 1)
+        waves.append(vdd * (up - down))
+    return waves
+
+
+def test_fall_spacing_of_a_late_fall_in_both_orders():
+    period = 1 / 1.5e9
+    time = np.arange(0, 12e-9, 0.5e-12)
+    late = pulse_train(time, [0, 25, 50, 75], [26.0, 25.0, 25.0, 25.0], period)
+    spacing = measure.fall_spacing_pts(time, late, 0.6, period, 1e-9, 11e-9)
+    assert spacing == pytest.approx([1.0, -1.0, 0.0, 0.0], abs=0.02)
+
+    early = pulse_train(time, [0, 25, 50, 75], [25.0, 25.0, 25.0, 23.5], period)
+    spacing = measure.fall_spacing_pts(time, early, 0.6, period, 1e-9, 11e-9)
+    assert spacing == pytest.approx([1.5, 0.0, 0.0, -1.5], abs=0.02)
+    assert spacing.sum() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_iq_phase_error_sign_and_size():
+    period = 1 / 1.5e9
+    time = np.arange(0, 12e-9, 0.5e-12)
+    # Q one point late: 3.6 degrees more than a quarter
+    late_q = pulse_train(time, [0, 26, 50, 76], [25.0] * 4, period)
+    assert measure.iq_phase_error_deg(time, late_q, 0.6, period, 1e-9, 11e-9) == \
+        pytest.approx(3.6, abs=0.02)
+    # I one point late on one phase of its pair: half of that, the other way
+    late_i = pulse_train(time, [1, 25, 50, 75], [25.0] * 4, period)
+    assert measure.iq_phase_error_deg(time, late_i, 0.6, period, 1e-9, 11e-9) == \
+        pytest.approx(-1.8, abs=0.02)
+
+
+def test_phase_positions_fail_without_edges():
+    period = 1 / 1.5e9
+    time = np.arange(0, 12e-9, 0.5e-12)
+    waves = pulse_train(time, [0, 25, 50, 75], [25.0] * 4, period)
+    waves[2] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        measure.fall_spacing_pts(time, waves, 0.6, period, 1e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        measure.iq_phase_error_deg(time, waves, 0.6, period, 1e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        measure.iq_phase_error_deg(time, waves[:3], 0.6, period, 1e-9, 11e-9)

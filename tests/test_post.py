@@ -60,7 +60,8 @@ def mixer_folder(tmp_path, monkeypatch):
     write_table(tmp_path / "mixer.dat", columns)
     (tmp_path / "run.log").write_text(
         "emf_v               =  2.000000e-02\n"
-        f"tone1_s = {TONE1}\ntone2_s = {TONE2}\nsettle_s = {SETTLE}\nwindow_s = 30e-9\ncal_done = 1\n")
+        f"tone1_s = {TONE1}\ntone2_s = {TONE2}\nsettle_s = {SETTLE}\nwindow_s = 30e-9\ncal_done = 1\n"
+        "evenfit = 1\n")
     return tmp_path, dict(tau=tau, amplitude=amplitude, even=even)
 
 
@@ -89,6 +90,23 @@ def test_mixer_fails_without_calibration(mixer_folder, capsys):
     log.write_text(log.read_text().replace("cal_done = 1", "cal_done = 0"))
     assert post.main(["mixer", "--folder", str(folder)]) == 1
     assert "calibration" in capsys.readouterr().err
+
+
+def test_mixer_without_even_fit_leaves_out_the_2flo_figure(mixer_folder, capsys):
+    folder, _ = mixer_folder
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("evenfit = 1", "evenfit = 0"))
+    assert post.main(["mixer", "--folder", str(folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert "h2_rejection_db" not in result
+    assert result["gain_db"] == pytest.approx(20 * np.log10(0.03 / EMF), abs=0.02)
+
+
+def test_mixer_fails_without_the_even_fit_flag(mixer_folder):
+    folder, _ = mixer_folder
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("evenfit = 1\n", ""))
+    assert post.main(["mixer", "--folder", str(folder)]) == 1
 
 
 def test_mixer_fails_on_missing_timeline(mixer_folder, capsys):
@@ -131,8 +149,28 @@ def test_range_margin_is_worst_phase(code_folder, capsys):
     assert post.main(["range", "--folder", str(code_folder)]) == 0
     result = figures(capsys.readouterr().out)
     # code 15: 22.0, 22.0, 21.1, 21.5 percent
-    assert result["range_margin_pts"] == pytest.approx(3.0, abs=0.05)
+    assert result["code15_margin_pts"] == pytest.approx(3.0, abs=0.05)
     assert result["range_min_pts"] == pytest.approx(6.0, abs=0.05)
+    # code 0: 28.0, 28.0, 28.0, 27.5 percent
+    assert result["code0_margin_pts"] == pytest.approx(2.5, abs=0.05)
+    assert result["range_margin_pts"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_range_margin_takes_the_nearer_end(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time = np.arange(0, 10e-9, 0.5e-12)
+    # phase 1 starts below 25% at code 0, phase 3 stays above it at code 15
+    for code, widths in ((0, [27.0, 24.6, 28.0, 29.0]), (15, [20.0, 18.0, 21.0, 25.3])):
+        columns = {"time": time}
+        columns.update({f"v(xdut.lo{k})": wave
+                        for k, wave in enumerate(lo_waves(time, widths, 1 / FLO))})
+        write_table(tmp_path / f"code{code}", columns)
+    assert post.main(["range", "--folder", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["code0_margin_pts"] == pytest.approx(-0.4, abs=0.05)
+    assert result["code15_margin_pts"] == pytest.approx(-0.3, abs=0.05)
+    assert result["range_margin_pts"] == pytest.approx(-0.4, abs=0.05)
 
 
 def test_range_fails_on_missing_code(code_folder):
@@ -140,20 +178,25 @@ def test_range_fails_on_missing_code(code_folder):
     assert post.main(["range", "--folder", str(code_folder)]) == 1
 
 
+TRIM_AMPLITUDE = 0.031
+
+
 def write_trim_folder(folder, trimmed_flo):
     early = np.arange(30e-9, 101e-9, 0.5e-12)
     late = np.arange(450e-9, 500e-9, 0.5e-12)
-    columns = {"time": np.concatenate([early, late])}
+    time = np.concatenate([early, late])
+    columns = {"time": time}
     untrimmed = lo_waves(early, [28.0, 27.0, 28.5, 27.5], 1 / FLO)
     trimmed = lo_waves(late, [24.5, 24.0, 25.5, 23.2], 1 / trimmed_flo)
     for k in range(4):
         columns[f"v(xdut.lo{k})"] = np.concatenate([untrimmed[k], trimmed[k]])
-    columns["v(vth)"] = np.full_like(columns["time"], 0.4)
+        columns[f"v(bb{k})"] = TRIM_AMPLITUDE * np.cos(2 * np.pi * 1e6 * time - k * np.pi / 2)
+    columns["v(vth)"] = np.full_like(time, 0.4)
     write_table(folder / "trim.dat", columns)
     (folder / "run.log").write_text(
         "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
         "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
-        f"fcal_hz = {FLO}\n")
+        f"fcal_hz = {FLO}\nemf_v = 0.02\ngain_from_s = 4.6e-07\ngain_to_s = 4.9e-07\n")
     return folder
 
 
@@ -170,6 +213,30 @@ def test_trim_errors_are_worst_phase(trim_folder, capsys):
     assert result["untrimmed_error_pts"] == pytest.approx(3.5, abs=0.05)
     assert result["width_error_pts"] == pytest.approx(1.8, abs=0.05)
     assert result["trimmed2_pct"] == pytest.approx(25.5, abs=0.05)
+
+
+def test_trim_gain_and_phase_positions(trim_folder, capsys):
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(TRIM_AMPLITUDE / EMF), abs=0.01)
+    # every pulse starts on its quarter, so the falls sit at 24.5, 49.0,
+    # 75.5 and 98.2 points of the period
+    expected = [24.5 - (98.2 - 100.0) - 25.0, 49.0 - 24.5 - 25.0, 75.5 - 49.0 - 25.0,
+                98.2 - 75.5 - 25.0]
+    for phase in range(4):
+        assert result[f"fall_spacing{phase}_pts"] == pytest.approx(expected[phase], abs=0.05)
+    assert result["fall_spacing_min_pts"] == pytest.approx(-2.3, abs=0.05)
+    assert result["fall_spacing_rms_pts"] == pytest.approx(
+        np.sqrt(np.mean(np.square(expected))), abs=0.05)
+    # centres at 12.25, 37.0, 62.75 and 86.6 points put I at 12.5 and Q at
+    # 36.8, which is 0.7 point short of a quarter period
+    assert result["iq_phase_error_deg"] == pytest.approx(-0.7 * 3.6, abs=0.05)
+
+
+def test_trim_fails_without_the_tone_window(trim_folder):
+    log = trim_folder / "run.log"
+    log.write_text(log.read_text().replace("gain_to_s", "other"))
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 1
 
 
 def test_trim_fails_when_search_did_not_end(trim_folder):
