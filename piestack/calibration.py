@@ -39,7 +39,11 @@ def search_cycles(first_settle, select_wait):
 
 
 def calibration_time(cycles, clock=CAL_CLOCK_HZ):
-    """Worst time from reset release to done, with release just after an edge."""
+    """Worst time from reset release to done.
+
+    A release inside the synchroniser's setup and hold window can be taken
+    one edge late, so one more period is allowed.
+    """
     return (cycles + 1) / clock
 
 
@@ -93,14 +97,16 @@ def offset_points(offset_v, vdd):
 def settling_error_pts(weights_pts, tau, first_settle, select_wait, clock=CAL_CLOCK_HZ):
     """Largest error left by the averager when a phase is next compared after a trial bit.
 
-    The first trial bit has the first settle. Each later one is set when the
-    previous decision of its phase is applied and waits for the other three
-    phases to be compared.
+    Trial bit 3 is set as the phase's code-0 comparison fires, and waits
+    for the other code-0 comparisons and the first settle. Each later bit
+    is set when the previous decision of its phase is read and waits for
+    the other three phases. The comparator samples half a cycle after the
+    strobe edge.
     """
     if tau <= 0:
         raise MeasureError("averager time constant must be positive")
-    first = first_settle / clock
-    later = (4 * (select_wait + 1) - 1) / clock
+    first = (3 * (select_wait + 1) + first_settle + 0.5) / clock
+    later = (4 * (select_wait + 1) - 1.5) / clock
     weights = np.asarray(weights_pts, float)
     errors = [np.max(weights[BITS - 1]) * np.exp(-first / tau)]
     errors += [np.max(weights[bit]) * np.exp(-later / tau) for bit in range(BITS - 1)]

@@ -29,7 +29,7 @@ def search_failures(work, rtl, cases):
     build = work / "verilator"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir()
-    run(["verilator", "--binary", "-j", "2", "--top-module", "piestack_cal_tb",
+    run(["verilator", "--binary", "-j", "2", "--no-sched-zero-delay", "--top-module", "piestack_cal_tb",
          "-Mdir", str(build / "obj"), str(rtl), str(SEARCH_TB)],
         build, build / "build.log", BUILD_S)
     text = run([str(build / "obj" / "Vpiestack_cal_tb"), f"+cases={cases}"],

@@ -19,16 +19,18 @@ module piestack_cal_reset_tb;
     logic        cmp_en;
     logic        strobe;
     logic        done;
+    logic        cal_error;
 
     piestack_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dec    (dec),
-        .trim   (trim),
-        .sel    (sel),
-        .cmp_en (cmp_en),
-        .strobe (strobe),
-        .done   (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .dec       (dec),
+        .trim      (trim),
+        .sel       (sel),
+        .cmp_en    (cmp_en),
+        .strobe    (strobe),
+        .done      (done),
+        .cal_error (cal_error)
     );
 
     // ------------------------------------------------------------ stimulus
@@ -51,21 +53,29 @@ module piestack_cal_reset_tb;
         end
     endtask
 
+    // Release lead_ps before a rising edge, 0 for the same instant
+    task automatic release_before_edge(int lead_ps);
+        #(PERIOD_PS / 2 - lead_ps) rst_n = 1'b1;
+        #(lead_ps) clk = 1'b1;
+        #(PERIOD_PS / 2) clk = 1'b0;
+        dec = 1'($random(seed));
+    endtask
+
     // ------------------------------------------------------------ checker
     // Outputs are sampled on a grid of their own from the moment reset is
     // first asserted, so an unknown between clock edges is counted too.
     int unknowns = 0;
     int samples  = 0;
     bit checking = 1'b0;
-    int done_seen = 0;
+    int ended     = 0;
 
     always #(SAMPLE_PS) begin
         if (checking) begin
             samples++;
-            if ((^{trim, sel, cmp_en, strobe, done}) === 1'bx) begin
+            if ((^{trim, sel, cmp_en, strobe, done, cal_error}) === 1'bx) begin
                 if (unknowns < 10)
-                    $display("unknown output at %0t ps: trim %b sel %b cmp_en %b strobe %b done %b",
-                             $time, trim, sel, cmp_en, strobe, done);
+                    $display("unknown output at %0t ps: trim %b sel %b cmp_en %b strobe %b done %b cal_error %b",
+                             $time, trim, sel, cmp_en, strobe, done, cal_error);
                 unknowns++;
             end
         end
@@ -96,7 +106,7 @@ module piestack_cal_reset_tb;
         // Release, then a whole search with dec at known levels
         rst_n = 1'b1;
         clock_edges(SEARCH_EDGES, 1'b0);
-        if (done === 1'b1) done_seen++;
+        if ((done | cal_error) === 1'b1) ended++;
 
         // Reset again in the middle of a search
         rst_n = 1'b0;
@@ -107,11 +117,20 @@ module piestack_cal_reset_tb;
         clock_edges(4, 1'b1);
         rst_n = 1'b1;
         clock_edges(SEARCH_EDGES, 1'b0);
-        if (done === 1'b1) done_seen++;
+        if ((done | cal_error) === 1'b1) ended++;
+
+        // Released 1 ps before a rising edge, then at the edge itself
+        for (int lead_ps = 1; lead_ps >= 0; lead_ps--) begin
+            rst_n = 1'b0;
+            clock_edges(4, 1'b1);
+            release_before_edge(lead_ps);
+            clock_edges(SEARCH_EDGES, 1'b0);
+            if ((done | cal_error) === 1'b1) ended++;
+        end
 
         checking = 1'b0;
         if (samples == 0) $fatal(1, "no output was sampled");
-        $display("reset test: %0d samples, done after %0d of 2 releases", samples, done_seen);
+        $display("reset test: %0d samples, search ended after %0d of 4 releases", samples, ended);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

@@ -10,9 +10,14 @@ module piestack_cal_tb;
     localparam int CODES       = 16;
     localparam int TARGET      = 25 * 1024;
     localparam int PERIOD_PS   = 2000;
-    localparam int RESET_EDGES = 4;
+    localparam int RESET_EDGES = 16;
     localparam int CYCLE_LIMIT = 400;
     localparam int HOLD_EDGES  = 20;
+    localparam int FIRINGS     = PHASES * 5;
+
+    // A phase is compared no sooner than 13 ns after its code last moved,
+    // the settling that the averager's 4.4 ns pole needs
+    localparam longint SETTLE_PS = 13000;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
@@ -22,16 +27,18 @@ module piestack_cal_tb;
     logic        cmp_en;
     logic        strobe;
     logic        done;
+    logic        cal_error;
 
     piestack_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dec    (dec),
-        .trim   (trim),
-        .sel    (sel),
-        .cmp_en (cmp_en),
-        .strobe (strobe),
-        .done   (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .dec       (dec),
+        .trim      (trim),
+        .sel       (sel),
+        .cmp_en    (cmp_en),
+        .strobe    (strobe),
+        .done      (done),
+        .cal_error (cal_error)
     );
 
     always #(PERIOD_PS / 2) clk = ~clk;
@@ -41,15 +48,33 @@ module piestack_cal_tb;
     // low half of the strobe cycle and its latch changes only at the next
     // rising edge, so logic that reads dec a cycle early sees the previous
     // decision.
-    int   width [PHASES][CODES];
-    int   offset;
-    logic resolved;
-    logic fired = 1'b0;
+    int     width [PHASES][CODES];
+    int     offset;
+    logic   resolved;
+    logic   fired = 1'b0;
+    int     firings;
+    int     early;
+    logic [15:0] trim_seen = '0;
+    longint moved_at [PHASES] = '{default: 0};
+
+    always @(trim) begin
+        for (int phase = 0; phase < PHASES; phase++)
+            if (trim[4*phase +: 4] !== trim_seen[4*phase +: 4]) moved_at[phase] = $time;
+        trim_seen = trim;
+    end
 
     always @(negedge clk) begin
         fired <= strobe && cmp_en;
-        if (strobe && cmp_en)
+        if (strobe && cmp_en) begin
             resolved <= (width[sel][trim[4*sel +: 4]] + offset > TARGET);
+            firings++;
+            if ($time - moved_at[sel] < SETTLE_PS) begin
+                if (early == 0)
+                    $display("case %s: phase %0d decided %0d ps after its code moved",
+                             token, sel, $time - moved_at[sel]);
+                early++;
+            end
+        end
     end
 
     always @(posedge clk)
@@ -58,7 +83,9 @@ module piestack_cal_tb;
     // ------------------------------------------------------------ case file
     int    file;
     int    expected [PHASES];
+    int    expected_error;
     int    expected_cycles = -1;
+    int    release_ps;
     string token;
     string rest;
 
@@ -79,21 +106,38 @@ module piestack_cal_tb;
         rst_n  = 1'b0;
         dec    = 1'b0;
         repeat (RESET_EDGES) @(posedge clk);
-        @(negedge clk) rst_n = 1'b1;
 
-        while (!done && cycles < CYCLE_LIMIT) begin
+        // Release at release_ps from a rising edge. At 0 ps the release and
+        // the edge fall in one time step, so the synchroniser may take it at
+        // that edge and done may come one edge sooner.
+        if (release_ps < 0) #(PERIOD_PS + release_ps);
+        else if (release_ps > 0) #(release_ps);
+        if (trim !== '0 || sel !== 2'd0 || cmp_en !== 1'b1 || strobe !== 1'b0 ||
+            done !== 1'b0 || cal_error !== 1'b0) begin
+            $display("case %s: outputs not at their reset levels", token);
+            failed = 1'b1;
+        end
+        firings = 0;
+        early   = 0;
+        rst_n   = 1'b1;
+
+        while (!(done || cal_error) && cycles < CYCLE_LIMIT) begin
             @(posedge clk);
             #1;
             cycles++;
         end
 
-        if (!done) begin
-            $display("case %s: no done within %0d cycles", token, CYCLE_LIMIT);
+        if (!(done || cal_error)) begin
+            $display("case %s: neither done nor cal_error within %0d cycles", token, CYCLE_LIMIT);
             failed = 1'b1;
             return;
         end
-        if (cycles != expected_cycles) begin
-            $display("case %s: done after %0d cycles, model %0d", token, cycles, expected_cycles);
+        if (cycles != expected_cycles && !(release_ps == 0 && cycles == expected_cycles - 1)) begin
+            $display("case %s: search ended after %0d cycles, model %0d", token, cycles, expected_cycles);
+            failed = 1'b1;
+        end
+        if (cal_error !== 1'(expected_error) || done !== !1'(expected_error)) begin
+            $display("case %s: done %b cal_error %b, model cal_error %0d", token, done, cal_error, expected_error);
             failed = 1'b1;
         end
         for (int phase = 0; phase < PHASES; phase++) begin
@@ -102,14 +146,20 @@ module piestack_cal_tb;
                 failed = 1'b1;
             end
         end
+        if (firings != FIRINGS) begin
+            $display("case %s: comparator fired %0d times, not %0d", token, firings, FIRINGS);
+            failed = 1'b1;
+        end
+        if (early != 0) failed = 1'b1;
 
-        // Codes held, detector off
+        // Codes and status held, detector off
         final_trim = trim;
         repeat (HOLD_EDGES) begin
             @(posedge clk);
             #1;
-            if (trim !== final_trim || cmp_en !== 1'b0 || strobe !== 1'b0 || done !== 1'b1) begin
-                $display("case %s: outputs moved after done", token);
+            if (trim !== final_trim || cmp_en !== 1'b0 || strobe !== 1'b0 ||
+                done !== !1'(expected_error) || cal_error !== 1'(expected_error)) begin
+                $display("case %s: outputs moved after the search ended", token);
                 failed = 1'b1;
                 break;
             end
@@ -139,6 +189,9 @@ module piestack_cal_tb;
             end
             if (expected_cycles < 0) $fatal(1, "case file: cycles must come before the cases");
 
+            read_int(release_ps);
+            if (release_ps <= -PERIOD_PS || release_ps >= PERIOD_PS)
+                $fatal(1, "case %s: release %0d ps is not within a period of an edge", token, release_ps);
             read_int(offset);
             for (int phase = 0; phase < PHASES; phase++)
                 for (int code = 0; code < CODES; code++)
@@ -148,6 +201,9 @@ module piestack_cal_tb;
                 if (expected[phase] < 0 || expected[phase] >= CODES)
                     $fatal(1, "case %s: expected code %0d out of range", token, expected[phase]);
             end
+            read_int(expected_error);
+            if (expected_error != 0 && expected_error != 1)
+                $fatal(1, "case %s: cal_error must be 0 or 1, not %0d", token, expected_error);
 
             run_case(failed);
             cases++;
@@ -156,7 +212,7 @@ module piestack_cal_tb;
         $fclose(file);
 
         if (cases == 0) $fatal(1, "case file %s holds no case", path);
-        $display("logic bench: %0d cases, %0d cycles each to done", cases, expected_cycles);
+        $display("logic bench: %0d cases, %0d cycles each to done or cal_error", cases, expected_cycles);
         $display("failures = %0d", failures);
         $finish;
     end
