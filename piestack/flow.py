@@ -22,6 +22,8 @@ FLOW_S      = 900
 STA_S       = 120
 # A slack beyond this means that no path was timed
 SLACK_BOUND_NS = 100.0
+# rst_n reaches the reset pins of the two synchroniser flops alone
+RESET_LOADS    = 2
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -106,11 +108,22 @@ def worst_slack(text, source):
     return min(slacks), slacks
 
 
+def reset_loads(text, source):
+    """Checks that rst_n ends at the synchroniser alone, as slack.tcl counted."""
+    found = re.findall(r"^rst_n_loads = (\d+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise RunError(f"{source}: 'rst_n_loads = N' printed {len(found)} times")
+    if int(found[0]) != RESET_LOADS:
+        raise RunError(f"{source}: rst_n reaches {found[0]} timing endpoints, not the "
+                       f"{RESET_LOADS} reset pins of its synchroniser")
+
+
 def corner_slack(work, results, corner):
     liberty = flow_home() / "platforms" / PLATFORM / "lib" / LIBERTY[corner]
     env = {"SLACK_LIBERTY": str(liberty), "SLACK_RESULTS": str(results), "SLACK_SDC": str(SDC)}
     log = work / f"slack_{corner}.log"
     text = run(["openroad", "-no_init", "-exit", str(SLACK_TCL)], work, log, STA_S, env=env)
+    reset_loads(text, log)
     worst, (setup, hold) = worst_slack(text, log)
     print(f"flow: {corner} setup {setup:.4f} ns, hold {hold:.4f} ns")
     return worst

@@ -69,3 +69,22 @@ def test_untimed_or_missing_slack_fails():
         flow.worst_slack("setup_ns = 1e+30\nhold_ns = 0.1\n", "log")
     with pytest.raises(RunError):
         flow.worst_slack("setup_ns = 0.1\nsetup_ns = 0.2\nhold_ns = 0.1\n", "log")
+
+
+def test_reset_reaching_the_synchroniser_alone_passes():
+    flow.reset_loads("setup_ns = 0.1\nrst_n_loads = 2\nhold_ns = 0.1\n", "log")
+
+
+def test_reset_reaching_more_or_fewer_pins_fails():
+    for count in (0, 1, 3, 51):
+        with pytest.raises(RunError):
+            flow.reset_loads(f"rst_n_loads = {count}\n", "log")
+
+
+def test_missing_or_repeated_reset_count_fails():
+    with pytest.raises(RunError):
+        flow.reset_loads("setup_ns = 0.1\nhold_ns = 0.1\n", "log")
+    with pytest.raises(RunError):
+        flow.reset_loads("rst_n_loads = 2\nrst_n_loads = 2\n", "log")
+    with pytest.raises(RunError):
+        flow.reset_loads("rst_n_loads = two\n", "log")
