@@ -1,14 +1,15 @@
-* piestack calcheck: first search round against held codes 0, 15, 0, 15
+* piestack calcheck: bit-3 round of the search against held codes 0, 15, 0, 15
 * ============================================================================
 * calcheck.sp    One comparator decision per phase on known widths
 * ============================================================================
 
 .param flo      = 1.5e9
 * The held codes drive the phase generator from the start, so the
-* averagers settle from 0 V during a 10 ns reset and the first decision
-* (28 ns) comes six slow time constants after the start.
+* averagers settle from 0 V during a 10 ns reset. The code-0 round that
+* follows is not read. The first bit-3 decision (34 ns) comes more than
+* seven slow time constants after the start, and the last is read at 49 ns.
 .param treset   = 10n
-.param tstop    = 48n
+.param tstop    = 51n
 
 .include $ROOT/spice/piestack.spice
 .include $ROOT/spice/piestack_wires.spice
@@ -42,7 +43,7 @@ vt15 trim15 narrow 0
 xlogic clk_cal rst_n dec
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 ltrim6 ltrim7
 + ltrim8 ltrim9 ltrim10 ltrim11 ltrim12 ltrim13 ltrim14 ltrim15
-+ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done cal_error vdd 0 calibration_logic
 
 .save v(ltrim3) v(ltrim7) v(ltrim11) v(ltrim15) v(vdd) v(dec) v(sel0) v(sel1)
 .tran 10p {tstop} 0 5p
@@ -51,7 +52,7 @@ xlogic clk_cal rst_n dec
 set num_threads=1
 run
 
-* Bit 3 after the first round, 1 where the phase was wide
+* Bit 3 after its round, 1 where the phase was wide
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let kept0 = v(ltrim3)[last] gt half

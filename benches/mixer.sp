@@ -23,7 +23,7 @@
 xlogic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done cal_error vdd 0 calibration_logic
 
 .include $ROOT/benches/include/retuned_clock.spice
 
@@ -34,7 +34,7 @@ brf      rf_src 0 v = (time >= tone1 ? emf*sin(2*pi*(flo+1e6)*(time-tone1)) : 0)
 +                   + (time >= tone2 ? emf*sin(2*pi*(2*flo+10e6)*(time-tone2)) : 0)
 
 .save v(bb0) v(bb1) v(bb2) v(bb3) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
-+ i(vdd) v(vth) v(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++ i(vdd) v(vth) v(vdd) v(done) v(cal_error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 .tran 10p {tstop} 110n 5p
 

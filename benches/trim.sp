@@ -18,12 +18,12 @@
 xlogic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done cal_error vdd 0 calibration_logic
 
 .include $ROOT/benches/include/retuned_clock.spice
 vrf    rf_src  0 0
 
-.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done)
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done) v(cal_error)
 + v(dec) v(xdut.xdetector.sense) v(xdut.xdetector.ref)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 + v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
