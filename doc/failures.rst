@@ -556,6 +556,32 @@ another bench is given.
    In the clean-clone sign-off run of commit e1bf560 the trim accuracy is
    0.20 to 1.20 points over the ten samples and calcheck reads 4 of 4.
 
+3.13 Reset release not synchronised to clk_cal
+   Every flop of piestack_cal was reset straight from rst_n and released
+   with it, while the constraints treated rst_n as a synchronous input. A
+   release within tens of picoseconds of a clk_cal edge could let the state
+   leave its first state while the wait count was still held in reset, so
+   the first decision came about 3 ns after trial bit 3, with the averager
+   at about 37% of its step. rst_n now clears two synchroniser flops on
+   clk_cal, whose output resets every other flop, and the flow gives rst_n
+   a false path to those two flops alone and times the synchronised reset
+   with recovery and removal checks. The search ends 2 edges later for the
+   synchroniser. In ``signoff sim`` of the flow on commit f3e4a07 the
+   recovery slack is 0.63 ns at slow and the removal slack 0.18 ns at fast.
+
+3.14 done raised on a phase that cannot reach 25%
+   With the divider started from a level state, two phases stayed dead, and
+   the search read them wide and narrow throughout, ended at codes 1, 15, 1
+   and 15 and raised done (5.1). The search never compared code 0, so a
+   phase narrow at every code ended at code 1 like a phase whose 25% point
+   lies between codes 0 and 1. Every phase is now compared at code 0 on the
+   average settled under reset before it takes trial bit 3, which replaces
+   the first settle at the cost of one cycle (doc/logic.rst section 4). A
+   phase still wide at code 15, or narrow at every trial and at code 0,
+   raises cal_error, done stays low, and a phase narrow at code 0 keeps code
+   0. calcheck at tt on the new timing reads 4 of 4 (``signoff sim`` on
+   commit f3e4a07, 51 ns, 204 CPU-seconds).
+
 4. Benches
 ----------
 
