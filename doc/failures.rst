@@ -579,8 +579,8 @@ another bench is given.
    the first settle at the cost of one cycle (doc/logic.rst section 4). A
    phase still wide at code 15, or narrow at every trial and at code 0,
    raises cal_error, done stays low, and a phase narrow at code 0 keeps code
-   0. calcheck at tt on the new timing reads 4 of 4 (``signoff sim`` on
-   commit f3e4a07, 51 ns, 204 CPU-seconds).
+   0. calcheck at tt on the new timing reads 4 of 4 (``signoff sim`` on the
+   files of commit f3e4a07, 51 ns, 204 CPU-seconds).
 
 4. Benches
 ----------

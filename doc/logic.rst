@@ -210,7 +210,7 @@ inverse of cal_error, when the search does not end at the model's cycle,
 when the comparator fires other than 20 times, when a phase is compared less
 than 13 ns after its code moved, or when an output moves after the end. A
 release at the same instant as a rising edge may be taken at that edge, so
-that case may also end one edge sooner.
+that case may also end one edge sooner. Verilator takes it at that edge.
 
 The cases are written by ``python3 -m piestack.logic_cases`` (seed 20261221)
 on a grid of 1/1024 point, so the model and the bench agree exactly at 25%.
