@@ -7,7 +7,7 @@
 .param fcal     = 1.5e9
 .param emf      = 20m
 .param treset   = 30n
-.param tswitch  = 112n
+.param tswitch  = 118n
 * After the search the codes move by a step at most, so the envelope is
 * read 20 ns after it. A retune moves it far more and needs the mixer's
 * 40 ns.
@@ -24,7 +24,7 @@
 xlogic clk_cal rst_n dec
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ sel0 sel1 cmp_en strobe done vdd 0 calibration_logic
++ sel0 sel1 cmp_en strobe done cal_error vdd 0 calibration_logic
 
 .include $ROOT/benches/include/retuned_clock.spice
 
@@ -32,7 +32,7 @@ xlogic clk_cal rst_n dec
 * signal on the switches and the gain of every sample is read after it
 brf    rf_src 0 v = emf*sin(2*pi*(flo+1e6)*time)
 
-.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done)
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vth) v(vdd) v(done) v(cal_error)
 + v(dec) v(xdut.xdetector.sense) v(xdut.xdetector.ref) v(bb0) v(bb1) v(bb2) v(bb3)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 + v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)

@@ -145,7 +145,10 @@ def trim(folder):
     flo = environment_value("SIGNOFF_FLO")
     vdd = environment_value("SIGNOFF_VDD")
     period = 1.0 / flo
-    if logged(figures, "cal_done") != 1:
+
+    # A search that ran out of range still leaves codes whose widths are
+    # judged, and its cal_error is printed by the deck
+    if logged(figures, "cal_done") != 1 and logged(figures, "cal_error") != 1:
         raise MeasureError("calibration did not finish")
 
     # The clock runs at 2fcal until the LO is retuned after the search

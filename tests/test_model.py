@@ -86,13 +86,13 @@ def test_phase_width_out_of_range_fails():
 # Search timing and widths
 # ---------------------------------------------------------------------------
 
-def test_search_takes_forty_one_cycles_with_the_logic_constants():
+def test_search_takes_forty_four_cycles_with_the_logic_constants():
     constants = calibration.logic_constants("rtl/piestack_cal.sv")
     cycles = calibration.search_cycles(constants["FIRST_SETTLE_CYCLES"],
                                        constants["SELECT_WAIT_CYCLES"])
-    assert calibration.search_cycles(8, 1) == 41
-    assert calibration.calibration_time(41) == pytest.approx(84e-9)
-    assert cycles >= 41
+    assert calibration.search_cycles(2, 1) == 44
+    assert calibration.calibration_time(44) == pytest.approx(90e-9)
+    assert cycles == 44
 
 
 def test_logic_without_constants_fails(tmp_path):

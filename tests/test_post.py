@@ -195,7 +195,7 @@ def write_trim_folder(folder, trimmed_flo):
     write_table(folder / "trim.dat", columns)
     (folder / "run.log").write_text(
         "untrimmed_from_s = 4e-08\nuntrimmed_to_s = 1e-07\n"
-        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\n"
+        "trimmed_from_s = 4.58e-07\ntrimmed_to_s = 4.98e-07\ncal_done = 1\ncal_error = 0\n"
         f"fcal_hz = {FLO}\nemf_v = 0.02\ngain_from_s = 4.6e-07\ngain_to_s = 4.9e-07\n")
     return folder
 
@@ -237,6 +237,14 @@ def test_trim_fails_without_the_tone_window(trim_folder):
     log = trim_folder / "run.log"
     log.write_text(log.read_text().replace("gain_to_s", "other"))
     assert post.main(["trim", "--folder", str(trim_folder)]) == 1
+
+
+def test_trim_reads_widths_after_a_search_out_of_range(trim_folder, capsys):
+    log = trim_folder / "run.log"
+    log.write_text(log.read_text().replace("cal_done = 1", "cal_done = 0")
+                   .replace("cal_error = 0", "cal_error = 1"))
+    assert post.main(["trim", "--folder", str(trim_folder)]) == 0
+    assert figures(capsys.readouterr().out)["width_error_pts"] == pytest.approx(1.8, abs=0.05)
 
 
 def test_trim_fails_when_search_did_not_end(trim_folder):
