@@ -93,8 +93,29 @@ The top level ``piestack`` has the ports below.
      - Single supply
 
 The search ``piestack_cal`` takes clk (clk_cal), rst_n and dec, and drives
-trim[15:0], sel[1:0], cmp_en, strobe and done. Its reset is asynchronous and
-active low.
+the trim, sel, cmp_en and strobe ports above with two status outputs. Its
+ports outside the analog table are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rst_n
+     - in
+     - Active low. Asserted asynchronously and released through a two-flop
+       synchroniser on clk_cal, so it needs no timing relation to clk_cal.
+       Hold it low for at least 30 ns with the LO running
+   * - done
+     - out
+     - High at the 44th rising edge of clk_cal after release when every
+       phase is within range, held until reset
+   * - cal_error
+     - out
+     - High at the same edge, with done low, when a phase cannot reach 25%
+       within its codes (still wide at code 15, or narrow at code 0), held
+       until reset
 
 3. Trim procedure
 -----------------
@@ -105,14 +126,18 @@ one point of duty is the shortest time (6.7 ps).
 1. Start clk2x at 3 GHz and clk_cal at 500 MHz, and hold rst_n low for at
    least 30 ns. Reset holds every code at 0, the widest pulse, with the
    detector enabled, so the averagers settle on the untrimmed widths.
-2. Release rst_n. Every phase takes trial bit 3, and after eight cycles of
-   clk_cal the phases are compared in turn, one every second cycle, from
-   bit 3 down to bit 0. A trial bit is kept while the pulse is still wider
-   than 25%. After bit 0 each code is raised by one, saturating at 15, so
-   every phase ends at or below 25%.
-3. done rises and cmp_en falls at the 41st rising edge of clk_cal after
-   reset release (82 ns). The comparator and slicers are then idle and draw
-   no current.
+2. Release rst_n. After the two-flop synchroniser every phase is compared
+   once at code 0, one every second cycle of clk_cal, and takes trial bit 3
+   as soon as its comparison has fired. The phases are then compared in
+   turn from bit 3 down to bit 0. A trial bit is kept while the pulse is
+   still wider than 25%. After bit 0 each code is raised by one, so every
+   phase ends at or below 25%.
+3. done rises and cmp_en falls at the 44th rising edge of clk_cal after
+   reset release (88 ns). The comparator and slicers are then idle and draw
+   no current. If a phase still reads wide at code 15, or reads narrow at
+   code 0 and at every trial, cal_error rises in place of done, and that
+   phase is left at code 15 or 0. Such a part cannot trim that phase to
+   25% at this supply and temperature.
 4. Retune clk2x to the wanted LO. The codes are kept, because the trim and
    the untrimmed widening act on time and hold over the LO range.
 5. Calibrate again, by pulsing rst_n, after a change of supply or

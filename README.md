@@ -95,26 +95,38 @@ placed logic would drive them with.
 | dec | out | 0 to VDD | High when the selected pulse is wider than 25% |
 | vdd, vss | supply | 1.08 to 1.32 V | Single supply |
 
-The search `piestack_cal` (rtl/piestack_cal.sv) has inputs clk, rst_n and
-dec, and outputs trim[15:0], sel[1:0], cmp_en, strobe and done. Reset is
-asynchronous and active low, and holds every code at 0 with the detector
-enabled, so the averagers settle on the untrimmed widths while reset is held.
-Reset must be held for at least 30 ns.
+The search `piestack_cal` (rtl/piestack_cal.sv) has the ports below. Reset
+holds every code at 0 with the detector enabled, so the averagers settle on
+the untrimmed widths while it is held.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Calibration clock clk_cal, 500 MHz |
+| rst_n | in | Active low. Asserted asynchronously and released through a two-flop synchroniser on clk, so it needs no timing relation to clk. Hold it low for at least 30 ns with the LO running |
+| dec | in | Comparator decision |
+| trim[15:0], sel[1:0], cmp_en, strobe | out | To the analog ports of the same names |
+| done | out | High at the 44th rising edge of clk after release when every phase is within range, held until reset |
+| cal_error | out | High at the same edge, with done low, when a phase cannot reach 25% within its codes (still wide at code 15, or narrow at code 0), held until reset |
 
 ## 4. Calibration
 
-The search runs once after reset is released, with the LO at 1.5 GHz. It is
-a successive approximation from bit 3 down to bit 0. Every phase first takes
-trial bit 3, and the averagers settle for eight cycles of clk_cal. The
-phases are then compared in turn, one every second cycle. Each comparison
-falls in the cycle after sel moves, and the comparator fires in that cycle
-alone. A trial bit is kept while the pulse is still wider than 25%, and the
-phase takes its next trial bit at once, so its averager settles for 13 ns
-while the other three phases are compared. After bit 0 each code is raised
-by one, saturating at 15, so every phase ends at or below 25%. The search
-ends at the 41st rising edge of clk_cal after reset release (82 ns at 500
-MHz), where cmp_en falls and done rises. Hold rst_n low for at least 30 ns with
-the LO running, so that the averagers start from the untrimmed widths.
+The search runs once after reset is released, with the LO at 1.5 GHz. The
+release passes a two-flop synchroniser, and each phase is then compared
+once at code 0, on the average that settled under reset, one phase every
+second cycle of clk_cal. A phase takes trial bit 3 as soon as its code-0
+comparison has fired. The successive approximation then runs from bit 3
+down to bit 0, one comparison every second cycle, and the comparator fires
+in that cycle alone. A trial bit is kept while the pulse is still wider than
+25%, and the phase takes its next trial bit at once, so its averager settles
+for 13 ns while the other three phases are compared. After bit 0 each code
+is raised by one, so every phase ends at or below 25%.
+
+A phase that still reads wide at code 15, or that reads narrow at code 0
+and at every trial, cannot reach 25%. Its code is left at 15 or at 0, and
+cal_error rises in place of done. The search ends at the 44th rising edge
+of clk_cal after reset release (88 ns at 500 MHz) in both cases, where
+cmp_en falls. Hold rst_n low for at least 30 ns with the LO running, so that
+the averagers start from the untrimmed widths.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
 shortest time (6.7 ps), and the codes are kept when the LO is retuned. The
