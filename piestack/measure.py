@@ -62,6 +62,28 @@ def gain_db(time, paths, emf, start, stop, step):
     return 20.0 * np.log10(level / emf)
 
 
+def sideband_gain_db(time, paths, emf, offset, start, stop, step):
+    """Gain of the signal sideband and the image below it, in dB.
+
+    I + jQ is fitted over the window with two phasors at plus and minus the
+    known offset, so a window much shorter than the offset's period still
+    reads the I/Q envelope averaged over a whole period. The larger phasor
+    is the signal.
+    """
+    if emf <= 0 or offset <= 0:
+        raise MeasureError("EMF amplitude and offset must be positive")
+    in_phase, quad = quadrature(*paths)
+    grid, real = resample(time, in_phase, start, stop, step)
+    _, imaginary = resample(time, quad, start, stop, step)
+    rotation = np.exp(2j * np.pi * offset * grid)
+    basis = np.column_stack([rotation, np.conj(rotation)])
+    coefficients, *_ = np.linalg.lstsq(basis, real + 1j * imaginary, rcond=None)
+    signal, image = sorted(np.abs(coefficients), reverse=True)
+    if not np.isfinite(signal) or signal <= 0 or image <= 0:
+        raise MeasureError("no tone in the I/Q pair")
+    return 20.0 * np.log10(signal / emf), 20.0 * np.log10(image / signal)
+
+
 def _settling(offset, final, step, tau):
     return final - step * np.exp(-offset / tau)
 

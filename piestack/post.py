@@ -14,6 +14,7 @@ from . import measure
 from .wavefile import MeasureError, column, read_table
 
 STEP = 1e-12
+TONE_OFFSET = 1e6
 SKIP = 4e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -164,12 +165,17 @@ def trim(folder):
     print_overlap(table, period, trimmed_from, trimmed_to)
     print_spacing(table, vdd, period, trimmed_from, trimmed_to)
 
+    # Mismatch leaves I and Q with unequal gains, and a window of 25 ns sees
+    # a tenth of the 1 MHz cycle, so the envelope there would read mostly
+    # one of them. The signal sideband is their mean over the cycle.
     time = column(table, "time")
     paths = [column(table, f"v(bb{path})") for path in range(4)]
-    gain = measure.gain_db(time, paths, logged(figures, "emf_v"), logged(figures, "gain_from_s"),
-                           logged(figures, "gain_to_s"), STEP)
+    gain, image = measure.sideband_gain_db(time, paths, logged(figures, "emf_v"), TONE_OFFSET,
+                                           logged(figures, "gain_from_s"),
+                                           logged(figures, "gain_to_s"), STEP)
     print_figure("gain_db", gain)
     print_figure("gain_iq_db", gain + 20 * np.log10(2))
+    print_figure("image_db", image)
 
 
 def code_widths(folder, codes, vdd, period):

@@ -52,6 +52,41 @@ def test_even_mode_cancels_fundamental_and_keeps_even_signal():
     assert np.allclose(measure.even_mode(even, -even, even, -even), even)
 
 
+def unequal_pair(time, gain_i, gain_q, frequency, phase):
+    """Four paths whose I and Q carry the same tone with unequal gains."""
+    angle = 2 * np.pi * frequency * time + phase
+    in_phase, quad = gain_i * np.cos(angle), gain_q * np.sin(angle)
+    return [in_phase + 0.01, quad - 0.02, -in_phase + 0.01, -quad - 0.02]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sideband_gain_of_unequal_channels_in_a_short_window(sign):
+    time = np.arange(0, 60e-9, STEP)
+    gain_i, gain_q = 0.0343, 0.0383
+    # the window's centre falls where Q is at its peak
+    centre = sign * 2 * np.pi * 1e6 * 42.5e-9
+    paths = unequal_pair(time, gain_i, gain_q, sign * 1e6, np.pi / 2 - centre)
+    gain, image = measure.sideband_gain_db(time, paths, 0.02, 1e6, 30e-9, 55e-9, STEP)
+    signal, other = (gain_i + gain_q) / 2, abs(gain_i - gain_q) / 2
+    assert gain == pytest.approx(20 * np.log10(signal / 0.02), abs=0.01)
+    assert image == pytest.approx(20 * np.log10(other / signal), abs=0.1)
+    # the envelope of the same window reads Q alone, 0.5 dB off
+    envelope = measure.gain_db(time, paths, 0.02, 30e-9, 55e-9, STEP)
+    assert abs(envelope - gain) > 0.3
+
+
+def test_sideband_gain_fails_without_a_tone_or_emf():
+    time = np.arange(0, 60e-9, STEP)
+    quiet = [np.zeros_like(time)] * 4
+    with pytest.raises(MeasureError):
+        measure.sideband_gain_db(time, quiet, 0.02, 1e6, 30e-9, 55e-9, STEP)
+    paths = unequal_pair(time, 0.03, 0.03, 1e6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.sideband_gain_db(time, paths, 0.0, 1e6, 30e-9, 55e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.sideband_gain_db(time, paths, 0.02, 1e6, 30e-9, 70e-9, STEP)
+
+
 # ---------------------------------------------------------------------------
 # Bandwidth
 # ---------------------------------------------------------------------------
