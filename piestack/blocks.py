@@ -11,12 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import calibration, measure
 from .wavefile import MeasureError, column, read_table
 
 BOLTZMANN = 1.380649e-23
 TRIM_CODES = (0, 1, 2, 4, 8)
-MISMATCH_CODES = (0, 8)
 MISMATCH_SECTIONS = ("mos_", "res_", "cap_")
 TEST_FREQUENCY = 10e6
 DRIVER_NOISE_FREQUENCY = 1e9
@@ -310,17 +309,54 @@ def fit_capacitors(corner, report):
 # Phase generator into the core: widths against the trim code, LO edges
 # ---------------------------------------------------------------------------
 
-def phasegen_deck(vdd, flo, codes, stop):
-    lines = [f"""
-.param code = 0
-.func bit(c, n) {{floor(c/2**n) - 2*floor(c/2**(n+1))}}
+PHASEGEN_SETTLE = 2.5e-9
+GUARD_PERIODS = 1.0
+WINDOW_PERIODS = 2.35
+TRIM_EDGE = 10e-12
+SETTLED_PTS = 0.05
+PHASEGEN_SEEDS = 10
+SEED_CODES = (0, 8)
+
+
+def code_schedule(flo, codes):
+    """(code, applied, window start, window stop) of every code in one run, and its stop time.
+
+    The codes follow each other in one transient, so the divider settles
+    once. Every new code gets a period of guard before its window.
+    """
+    if len(codes) == 0:
+        raise MeasureError("no trim codes to run")
+    period = 1 / flo
+    settle = max(PHASEGEN_SETTLE, 3 * period)
+    window = WINDOW_PERIODS * period
+    schedule = [(codes[0], 0.0, settle, settle + window)]
+    for code in codes[1:]:
+        applied = schedule[-1][3]
+        start = applied + GUARD_PERIODS * period
+        schedule.append((code, applied, start, start + window))
+    return schedule, schedule[-1][3]
+
+
+def trim_source(vdd, schedule, bit):
+    points = []
+    for code, applied, _, _ in schedule:
+        level = vdd * (code >> bit & 1)
+        if points:
+            points.append(f"{applied:.6g} {points[-1].split()[1]}")
+            points.append(f"{applied + TRIM_EDGE:.6g} {level:g}")
+        else:
+            points.append(f"0 {level:g}")
+    return f"vt{bit}   t{bit}  0  pwl({' '.join(points)})"
+
+
+def phasegen_deck(vdd, flo, codes, name):
+    schedule, stop = code_schedule(flo, codes)
+    trims = "\n".join(trim_source(vdd, schedule, bit) for bit in range(4))
+    return f"""
 vdd   vdd    0  {vdd}
 vclk  clksrc 0  pulse(0 {vdd} 0 30p 30p {0.5 / (2 * flo) - 30e-12} {1 / (2 * flo)})
 rclk  clksrc clk2x 50
-vt0   t0  0  {{{vdd}*bit(code, 0)}}
-vt1   t1  0  {{{vdd}*bit(code, 1)}}
-vt2   t2  0  {{{vdd}*bit(code, 2)}}
-vt3   t3  0  {{{vdd}*bit(code, 3)}}
+{trims}
 xgen clk2x t0 t1 t2 t3 t0 t1 t2 t3 t0 t1 t2 t3 t0 t1 t2 t3 ph0 ph1 ph2 ph3 vdd 0 piestack_phasegen
 xcore rf ph0 ph1 ph2 ph3 lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vdd 0 piestack_core
 xbase bb0 bb1 bb2 bb3 0 piestack_baseband
@@ -335,12 +371,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lo0) v(lo1) v(lo2) v(lo3)
-"""]
-    for code in codes:
-        lines.append(f"alterparam code = {code}\nreset\ntran 5p {stop}\n"
-                     f"wrdata phasegen_code{code}.dat v(lo0) v(lo1) v(lo2) v(lo3)\ndestroy all")
-    lines.append("quit\n.endc")
-    return "\n".join(lines)
+tran 5p {stop:.9g}
+wrdata {name}.dat v(lo0) v(lo1) v(lo2) v(lo3)
+quit
+.endc
+"""
 
 
 def edge_time(time, values, low, high, start, rising):
@@ -371,27 +406,38 @@ def falling_positions(time, waves, threshold, period, start):
     return ends
 
 
+def settled_width(time, wave, threshold, period, start, stop):
+    """Mean width in percent over the window, which must hold pulses of one width."""
+    pairs = measure.pulses(time, wave, threshold, start, stop)
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two complete pulses in the window")
+    widths = [100 * (fall - rise) / period for rise, fall in pairs]
+    if max(widths) - min(widths) > SETTLED_PTS:
+        raise MeasureError(f"pulse widths vary by {max(widths) - min(widths):.3f} point "
+                           "inside one window, so the phase generator has not settled")
+    return float(np.mean(widths))
+
+
 def phasegen_widths(corner, name, codes, flo, header=None):
-    """Widths in percent of every phase at each code, and the code-0 waveforms."""
+    """Widths in percent and fall positions of every phase at each code, and the first window's waves."""
     period = 1 / flo
-    settle = max(4e-9, 4 * period)
-    stop = settle + 3 * period
     body = f".include {corner.root / 'spice' / 'piestack_wires.spice'}\n"
-    body += phasegen_deck(corner.vdd, flo, codes, stop).replace("phasegen_code", f"{name}_code")
+    body += phasegen_deck(corner.vdd, flo, codes, name)
     _, seconds = run_deck(corner, name, body, header)
-    widths = {}
-    for code in codes:
-        table = read_table(corner.folder / f"{name}_code{code}.dat")
-        time = column(table, "time")
-        waves = [column(table, f"v(lo{phase})") for phase in range(4)]
-        widths[code] = np.array([measure.width_percent(time, wave, corner.vdd / 2, period,
-                                                       settle, stop) for wave in waves])
-        if code == 0:
-            first = (time, waves, settle)
-    return widths, first, seconds
+    table = read_table(corner.folder / f"{name}.dat")
+    time = column(table, "time")
+    waves = [column(table, f"v(lo{phase})") for phase in range(4)]
+    schedule, _ = code_schedule(flo, codes)
+    widths, ends = {}, {}
+    for code, _, start, stop in schedule:
+        widths[code] = np.array([settled_width(time, wave, corner.vdd / 2, period, start, stop)
+                                 for wave in waves])
+        ends[code] = np.array(falling_positions(time, waves, corner.vdd / 2, period, start))
+    first = (time, waves, schedule[0][2])
+    return widths, ends, first, seconds
 
 
-def mismatch_header(corner):
+def mismatch_header(corner, seed=None):
     """The run's header with the kit's mismatch sections for MOS, resistors and capacitors."""
     lines = []
     changed = 0
@@ -407,38 +453,119 @@ def mismatch_header(corner):
         raise MeasureError(f"{corner.header}: expected four model sections, found {changed}")
     path = corner.folder / "mismatch_header.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    if seed is None:
+        return path
+    return seeded_header(path, seed, corner.folder)
+
+
+def bit_weights_ps(widths, to_ps):
+    """Binary weights of each phase in ps, from the single-bit codes."""
+    weights = np.array([widths[0] - widths[1 << bit] for bit in range(4)]) * to_ps
+    if np.any(weights <= 0):
+        raise MeasureError("a trim bit does not narrow its phase")
+    return weights
 
 
 def fit_phasegen(corner, report):
-    flo = 1.5e9
+    flo = calibration.CAL_FLO_HZ
     period = 1 / flo
     to_ps = period / 100 * 1e12
-    widths, (time, waves, settle), seconds = phasegen_widths(corner, "phasegen", TRIM_CODES, flo)
+    widths, ends, (time, waves, settle), seconds = phasegen_widths(corner, "phasegen",
+                                                                   TRIM_CODES, flo)
     report["phasegen"] = seconds
     rise = edge_time(time, waves[0], 0.1 * corner.vdd, 0.9 * corner.vdd, settle, True)
     fall = edge_time(time, waves[0], 0.1 * corner.vdd, 0.9 * corner.vdd, settle, False)
-    ends = falling_positions(time, waves, corner.vdd / 2, period, settle)
-
-    # Binary weights of each phase in ps, from the single-bit codes
     untrimmed = widths[0]
-    weights = np.array([untrimmed - widths[1 << bit] for bit in range(4)]) * to_ps
-    if np.any(weights <= 0):
-        raise MeasureError("a trim bit does not narrow its phase")
-
-    # Four phases under the kit's mismatch models, one seed
-    spread, _, seconds = phasegen_widths(corner, "mismatch", MISMATCH_CODES, flo,
-                                         mismatch_header(corner))
-    report["mismatch"] = seconds
-    untrimmed_sigma = float(np.std(spread[0] - untrimmed, ddof=1)) * to_ps
-    msb = (spread[0] - spread[8]) * to_ps
-    weight_sigma = float(np.std(msb / weights[3], ddof=1))
+    weights = bit_weights_ps(widths, to_ps)
     return {"untrimmed_ps": untrimmed * to_ps, "weights_ps": weights,
             "untrimmed_pct": float(np.max(untrimmed)),
             "step_mean_pts": float(np.mean(weights.sum(axis=0)) / 15 / to_ps),
             "lsb_step_pts": float(np.max(weights[0])) / to_ps,
-            "untrimmed_sigma_ps": untrimmed_sigma, "weight_sigma": weight_sigma,
-            "lo_rise_ps": rise * 1e12, "lo_fall_ps": fall * 1e12, "ends_pct": ends}
+            "lo_rise_ps": rise * 1e12, "lo_fall_ps": fall * 1e12,
+            "ends_pct": list(ends[0]), "ends_code8_pct": list(ends[8])}
+
+
+# ---------------------------------------------------------------------------
+# Phase generator spread over seeds, and widths at the run's fLO
+# ---------------------------------------------------------------------------
+
+def spacing_errors(ends_pct):
+    """Error of the spacing from each phase's fall to the next one's, in points."""
+    ends = np.asarray(ends_pct, float)
+    if ends.shape[-1] != 4 or not np.all(np.isfinite(ends)):
+        raise MeasureError("fall positions must be four finite numbers a set")
+    return np.roll(ends, -1, axis=-1) - ends
+
+
+def fall_offsets(ends_pct, nominal_pct):
+    """Fall positions against the nominal ones, less their mean over the four phases."""
+    offsets = np.asarray(ends_pct, float) - np.asarray(nominal_pct, float)
+    if offsets.shape[-1] != 4 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("fall positions must be four finite numbers a set")
+    return offsets - offsets.mean(axis=-1, keepdims=True)
+
+
+def fall_sigma(offsets):
+    """Sigma of one phase's own fall offset, from zero-sum sets of four.
+
+    Removing the mean of four independent offsets leaves three degrees of
+    freedom a set, so the sum of squares is divided by three per set.
+    """
+    offsets = np.atleast_2d(np.asarray(offsets, float))
+    if offsets.shape[1] != 4 or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("fall offsets need at least two sets of four")
+    if np.max(np.abs(offsets.sum(axis=1))) > 1e-9:
+        raise MeasureError("fall offsets must add up to zero in every set")
+    return float(np.sqrt(np.sum(offsets ** 2) / (3 * len(offsets))))
+
+
+def pooled_sigma(samples):
+    """Sigma about each column's own mean, pooled over the columns."""
+    samples = np.atleast_2d(np.asarray(samples, float))
+    if len(samples) < 2 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a sigma needs at least two finite samples a column")
+    deviations = samples - samples.mean(axis=0)
+    return float(np.sqrt(np.sum(deviations ** 2) / (samples.size - samples.shape[1])))
+
+
+def fit_phasegen_spread(corner, report, nominal):
+    """Untrimmed widths, MSB weights and fall positions of PHASEGEN_SEEDS mismatch samples."""
+    to_ps = 1 / calibration.CAL_FLO_HZ / 100 * 1e12
+    untrimmed, msb, ends = [], [], []
+    seconds = 0.0
+    for seed in range(1, PHASEGEN_SEEDS + 1):
+        header = mismatch_header(corner, seed)
+        widths, seed_ends, _, cost = phasegen_widths(corner, f"phasegen_seed{seed}", SEED_CODES,
+                                                     calibration.CAL_FLO_HZ, header)
+        seconds += cost
+        untrimmed.append(widths[0] * to_ps)
+        msb.append((widths[0] - widths[8]) * to_ps)
+        ends.append(seed_ends[8])
+    report["phasegen_seeds"] = seconds
+    untrimmed, msb, ends = np.array(untrimmed), np.array(msb), np.array(ends)
+    offsets = fall_offsets(ends, nominal["ends_code8_pct"])
+    return {"untrimmed_sigma_ps": pooled_sigma(untrimmed),
+            "weight_sigma": pooled_sigma(msb / nominal["weights_ps"][3]),
+            "fall_sigma_pts": fall_sigma(offsets),
+            "fall_spacing_sigma_pts": float(np.sqrt(np.mean(spacing_errors(ends) ** 2))),
+            "seed_untrimmed_pct": untrimmed / to_ps}
+
+
+def fit_phasegen_shift(corner, report, nominal):
+    """Width of every code at the run's fLO less its width at the calibration fLO, in ps.
+
+    The widening of a pulse is not a fixed time across fLO, so the codes
+    are run again at the run's fLO. At the calibration fLO the shift is zero.
+    """
+    shape = (4, calibration.CODES)
+    if abs(corner.flo - calibration.CAL_FLO_HZ) < 1.0:
+        return {"shift_ps": np.zeros(shape)}
+    to_ps = 1 / corner.flo / 100 * 1e12
+    widths, _, _, seconds = phasegen_widths(corner, "phasegen_flo", TRIM_CODES, corner.flo)
+    report["phasegen_flo"] = seconds
+    here = calibration.code_widths_ps(widths[0] * to_ps, bit_weights_ps(widths, to_ps))
+    there = calibration.code_widths_ps(nominal["untrimmed_ps"], nominal["weights_ps"])
+    return {"shift_ps": here - there}
 
 
 # ---------------------------------------------------------------------------
@@ -451,7 +578,7 @@ DECISIONS = 30
 CAL_PERIOD = 2e-9
 
 
-def offset_deck(vdd):
+def offset_deck(vdd, name="offset"):
     stop = (DECISIONS + 1) * CAL_PERIOD
     return f"""
 vdd   vdd 0 {vdd}
@@ -470,7 +597,7 @@ set wr_singlescale
 set wr_vecnames
 save v(up) v(down) v(d)
 tran 10p {stop}
-wrdata offset.dat v(up) v(down) v(d)
+wrdata {name}.dat v(up) v(down) v(d)
 quit
 .endc
 """
@@ -544,35 +671,154 @@ def averager_tau(path, vdd):
     return -1 / slope
 
 
-def fit_detector(corner, report):
-    mismatch = mismatch_header(corner)
-    trips = []
-    seconds = 0.0
-    for seed in range(1, OFFSET_SEEDS + 1):
-        header = seeded_header(mismatch, seed, corner.folder)
-        _, cost = run_deck(corner, f"offset_seed{seed}", offset_deck(corner.vdd), header)
-        seconds += cost
-        trips.append(trip_voltage(corner.folder / "offset.dat", corner.vdd))
-    report["offset"] = seconds
+def fit_detector(corner, report, mismatch=True):
+    parameters = {}
+    if mismatch:
+        trips = []
+        seconds = 0.0
+        for seed in range(1, OFFSET_SEEDS + 1):
+            name = f"offset_seed{seed}"
+            _, cost = run_deck(corner, name, offset_deck(corner.vdd, name),
+                               mismatch_header(corner, seed))
+            seconds += cost
+            trips.append(trip_voltage(corner.folder / f"{name}.dat", corner.vdd))
+        report["offset"] = seconds
+        trips = np.array(trips)
+        parameters["offset_sigma_mv"] = float(np.std(trips, ddof=1)) * 1e3
+        parameters["offset_mean_mv"] = float(np.mean(trips)) * 1e3
     figures, cost = run_deck(corner, "detector", detector_deck(corner.vdd))
     report["detector"] = cost
     tau = averager_tau(corner.folder / "averager.dat", corner.vdd)
-    trips = np.array(trips)
-    return {"offset_sigma_mv": float(np.std(trips, ddof=1)) * 1e3,
-            "offset_mean_mv": float(np.mean(trips)) * 1e3,
-            "comparator_noise_uv": needed(figures, "input_noise_v", "detector") * 1e6,
-            "averager_tau_ns": tau * 1e9}
+    parameters["comparator_noise_uv"] = needed(figures, "input_noise_v", "detector") * 1e6
+    parameters["averager_tau_ns"] = tau * 1e9
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# Detector paths: slicer and averager of each phase, divider and mux
+# ---------------------------------------------------------------------------
+
+DETECTOR_COPIES = 8
+PATH_SETTLE = 1.5e-9
+PATH_PERIODS = 2
+LO_EDGE_S = 37.5e-12
+
+
+def detector_path_deck(vdd, flo, copies):
+    """Copies of the whole detector, each its own mismatch sample, fed 25% LO pulses.
+
+    The comparator is idle, so each averager input settles to the mean of
+    its slicer's output at once, and the averagers start from VDD/4 to
+    skip their 20 ns of settling. The operating point sets the divider.
+    """
+    period = 1 / flo
+    stop = PATH_SETTLE + PATH_PERIODS * period
+    lines = [f"""
+.param edge = {LO_EDGE_S * flo:.6g}
+.param lead = 0.01
+.func rise(s)    {{min(max((s-lead)/edge, 0), 1)}}
+.func fall(s, w) {{min(max((lead+edge/2+w-s)/edge+0.5, 0), 1)}}
+vdd  vdd 0 {vdd}
+ven  en  0 {vdd}"""]
+    for phase in range(4):
+        lines.append(f"vsaw{phase} saw{phase} 0 pulse(0 1 {phase * period / 4:.6g} "
+                     f"{period - 1e-12:.6g} 1p 0 {period:.6g})")
+        lines.append(f"bsrc{phase} src{phase} 0 v = {vdd}*min(rise(v(saw{phase})), "
+                     f"fall(v(saw{phase}), 0.25))")
+    starts, saves = [], []
+    for copy in range(copies):
+        for phase in range(4):
+            lines.append(f"rlo{copy}_{phase} src{phase} lo{copy}_{phase} 50")
+            starts.append(f"v(xd{copy}.xav{phase}.mid)={vdd / 4} v(xd{copy}.avg{phase})={vdd / 4}")
+            saves.append(f"v(xd{copy}.pulse{phase})")
+        saves.append(f"v(xd{copy}.ref)")
+        lines.append(f"xd{copy} lo{copy}_0 lo{copy}_1 lo{copy}_2 lo{copy}_3 0 0 en 0 0 dec{copy} "
+                     f"vdd 0 piestack_detector")
+    lines.append(".ic " + " ".join(starts))
+    lines.append(f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saves)}
+tran 5p {stop:.9g}
+wrdata detector_paths.dat {' '.join(saves)}
+quit
+.endc""")
+    return "\n".join(lines)
+
+
+def path_errors(path, vdd, flo, copies):
+    """Mean slicer output less VDD/4 per copy and phase, and reference less VDD/4 per copy, in V."""
+    table = read_table(path)
+    time = column(table, "time")
+    period = 1 / flo
+    stop = PATH_SETTLE + PATH_PERIODS * period
+    if time[-1] < stop * (1 - 1e-4):
+        raise MeasureError(f"{path}: the run ends at {time[-1]:g} s, before {stop:g} s")
+    stop = min(stop, time[-1])
+    step = period / 1000
+    slicers, references = [], []
+    for copy in range(copies):
+        row = []
+        for phase in range(4):
+            wave = column(table, f"v(xd{copy}.pulse{phase})")
+            row.append(measure.mean_over(time, wave, PATH_SETTLE, stop, step) - vdd / 4)
+        slicers.append(row)
+        reference = column(table, f"v(xd{copy}.ref)")
+        references.append(measure.mean_over(time, reference, PATH_SETTLE, stop, step) - vdd / 4)
+    slicers, references = np.array(slicers), np.array(references)
+    if np.max(np.abs(slicers)) > 0.05 * vdd or np.max(np.abs(references)) > 0.05 * vdd:
+        raise MeasureError(f"{path}: a slicer or the reference is off by more than 5% of VDD")
+    return slicers, references
+
+
+def fit_detector_paths(corner, report):
+    header = mismatch_header(corner)
+    _, seconds = run_deck(corner, "detector_paths",
+                          detector_path_deck(corner.vdd, calibration.CAL_FLO_HZ, DETECTOR_COPIES),
+                          header)
+    report["detector_paths"] = seconds
+    slicers, references = path_errors(corner.folder / "detector_paths.dat", corner.vdd,
+                                      calibration.CAL_FLO_HZ, DETECTOR_COPIES)
+    return {"slicer_mean_mv": slicers.mean(axis=0) * 1e3,
+            "slicer_sigma_mv": pooled_sigma(slicers) * 1e3,
+            "reference_mean_mv": float(np.mean(references)) * 1e3,
+            "reference_sigma_mv": pooled_sigma(references[:, None]) * 1e3}
+
+
+def detector_offsets(parameters):
+    """Mean per phase and sigma of the whole detector's offset in mV.
+
+    The sign is that of the offset bench: positive trips at a wider pulse.
+    The detector decides wider when the pulse average less the reference
+    exceeds the comparator's trip, so the offset is the trip plus the
+    reference error less the slicer error.
+    """
+    means = (parameters["offset_mean_mv"] + parameters["reference_mean_mv"]
+             - np.asarray(parameters["slicer_mean_mv"], float))
+    sigma = float(np.sqrt(parameters["offset_sigma_mv"] ** 2 + parameters["reference_sigma_mv"] ** 2
+                          + parameters["slicer_sigma_mv"] ** 2))
+    return means, sigma
 
 
 # ---------------------------------------------------------------------------
 # All block runs of one corner
 # ---------------------------------------------------------------------------
 
-def fit_all(corner):
+def fit_all(corner, mismatch=True):
+    """Parameters of the corner and the CPU-seconds of each block run.
+
+    Without mismatch the seeded runs are left out and only the nominal
+    parameters are fitted.
+    """
     report = {}
     parameters = {}
     parameters.update(fit_switch(corner, report))
     parameters.update(fit_capacitors(corner, report))
     parameters.update(fit_phasegen(corner, report))
-    parameters.update(fit_detector(corner, report))
+    parameters.update(fit_phasegen_shift(corner, report, parameters))
+    parameters.update(fit_detector(corner, report, mismatch))
+    if mismatch:
+        parameters.update(fit_phasegen_spread(corner, report, parameters))
+        parameters.update(fit_detector_paths(corner, report))
     return parameters, report

@@ -69,25 +69,43 @@ def percent(widths_ps, flo):
 # Mismatch draws
 # ---------------------------------------------------------------------------
 
-def draw_tables(untrimmed_ps, weights_ps, untrimmed_sigma_ps, weight_sigma, offset_sigma_pts,
-                count, seed):
-    """Width tables and comparator offsets, drawn per phase and per draw.
+def draw_mismatch(untrimmed_ps, weights_ps, spread, count, seed):
+    """Width tables, fall offsets and detector offsets, drawn per phase and per draw.
 
-    weight_sigma is relative to the bit weight. The four phases share one
-    comparator, so a draw has one offset.
+    spread holds untrimmed_sigma_ps, weight_sigma (relative to the bit
+    weight), fall_sigma_pts, and the detector's parts in mV: the comparator
+    trip and the reference, which the four phases share, and the slicer
+    path of each phase. Fall offsets add up to zero over the four phases.
+    Detector offsets have the offset bench's sign, positive when the
+    detector trips at a wider pulse.
     """
     generator = np.random.default_rng(seed)
     untrimmed = np.asarray(untrimmed_ps, float)
     weights = np.asarray(weights_ps, float)
+    slicer_mean = np.asarray(spread["slicer_mean_mv"], float)
+    if slicer_mean.shape != untrimmed.shape:
+        raise MeasureError("the slicer offset must be given for every phase")
     for _ in range(count):
-        width = untrimmed + generator.normal(0, untrimmed_sigma_ps, untrimmed.shape)
-        bits = weights * (1 + generator.normal(0, weight_sigma, weights.shape))
-        yield code_widths_ps(width, bits), float(generator.normal(0, offset_sigma_pts))
+        width = untrimmed + generator.normal(0, spread["untrimmed_sigma_ps"], untrimmed.shape)
+        bits = weights * (1 + generator.normal(0, spread["weight_sigma"], weights.shape))
+        falls = generator.normal(0, spread["fall_sigma_pts"], untrimmed.shape)
+        trip = generator.normal(spread["offset_mean_mv"], spread["offset_sigma_mv"])
+        reference = generator.normal(spread["reference_mean_mv"], spread["reference_sigma_mv"])
+        slicers = slicer_mean + generator.normal(0, spread["slicer_sigma_mv"], untrimmed.shape)
+        yield code_widths_ps(width, bits), falls - falls.mean(), trip + reference - slicers
 
 
 def offset_points(offset_v, vdd):
     """Comparator offset in points of width, the average moving VDD/100 per point."""
     return offset_v / (vdd / 100)
+
+
+def search_offset_pts(detector_offset_mv, vdd):
+    """Offset of piestack.search, positive when it reads wider, from a detector offset in mV.
+
+    A detector that trips at a wider pulse reads every pulse narrower.
+    """
+    return -offset_points(np.asarray(detector_offset_mv, float) * 1e-3, vdd)
 
 
 def settling_error_pts(weights_pts, tau, first_settle, select_wait, clock=CAL_CLOCK_HZ):

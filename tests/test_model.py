@@ -123,12 +123,6 @@ def test_worst_picks_the_lowest_in_both_orders():
         calibration.worst([3.0, float("nan")])
 
 
-def test_widths_keep_the_quarter_period_across_flo():
-    table = np.full((4, 16), 1e12 / 1.5e9 / 4 + 10.0)
-    assert model.widths_at(table, [0] * 4, 1.5e9) == pytest.approx([26.5] * 4)
-    assert model.widths_at(table, [0] * 4, 0.5e9) == pytest.approx([25.5] * 4)
-
-
 def test_search_codes_out_of_range_fail():
     with pytest.raises(MeasureError):
         model.searched_codes(lambda widths, offset: [0, 1, 16, 3], [[25.0] * 16] * 4, 0.0)
@@ -248,3 +242,276 @@ def test_command_fails_on_a_garbled_number(monkeypatch, tmp_path):
                         ("SIGNOFF_HEADER", str(tmp_path)), ("SIGNOFF_NETLIST", str(tmp_path))):
         monkeypatch.setenv(name, value)
     assert model.main() == 1
+
+
+# ---------------------------------------------------------------------------
+# Phase generator runs and their spreads
+# ---------------------------------------------------------------------------
+
+def test_code_schedule_settles_once_and_guards_each_code():
+    period = 1 / 1.5e9
+    schedule, stop = blocks.code_schedule(1.5e9, (0, 8))
+    (first, applied0, start0, stop0), (second, applied1, start1, stop1) = schedule
+    assert (first, second) == (0, 8)
+    assert applied0 == 0.0 and start0 == pytest.approx(2.5e-9)
+    assert applied1 == pytest.approx(stop0)
+    assert start1 - applied1 == pytest.approx(period)
+    assert stop == pytest.approx(stop1)
+    slow, _ = blocks.code_schedule(0.5e9, (0,))
+    assert slow[0][2] == pytest.approx(6e-9)
+    with pytest.raises(MeasureError):
+        blocks.code_schedule(1.5e9, ())
+
+
+def test_trim_source_steps_each_bit_of_the_code():
+    schedule, _ = blocks.code_schedule(1.5e9, (0, 8, 5))
+    high = blocks.trim_source(1.2, schedule, 3)
+    low = blocks.trim_source(1.2, schedule, 0)
+    levels = [float(value) for value in high.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels == [0.0, 0.0, 1.2, 1.2, 0.0]
+    levels = [float(value) for value in low.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels == [0.0, 0.0, 0.0, 0.0, 1.2]
+
+
+def pulse_train(widths_pct, period=1e-9, start=0.2e-9, step=1e-12):
+    """Square pulses of the given widths, one a period, with 1 ps edges."""
+    time = np.arange(0, start + (len(widths_pct) + 1) * period, step)
+    wave = np.zeros_like(time)
+    for index, width in enumerate(widths_pct):
+        rise = start + index * period
+        wave[(time >= rise) & (time < rise + width / 100 * period)] = 1.0
+    return time, wave
+
+
+def test_settled_width_known_and_unsettled_fails():
+    time, wave = pulse_train([25.0, 25.0, 25.0])
+    assert blocks.settled_width(time, wave, 0.5, 1e-9, 0.1e-9, 3.3e-9) == pytest.approx(25.0, abs=0.2)
+    time, wave = pulse_train([26.0, 25.0, 25.0])
+    with pytest.raises(MeasureError):
+        blocks.settled_width(time, wave, 0.5, 1e-9, 0.1e-9, 3.3e-9)
+    with pytest.raises(MeasureError):
+        blocks.settled_width(time, wave, 0.5, 1e-9, 2.1e-9, 3.3e-9)
+
+
+def test_fall_positions_and_spacing_errors_known():
+    period = 1e-9
+    time = np.linspace(0, 3e-9, 30001)
+    ends = [25.0, 26.0, 24.5, 25.0]
+    waves = []
+    for phase, end in enumerate(ends):
+        fall = (phase * 25.0 + end) / 100 * period
+        slot = (time % period)
+        waves.append(((slot > fall - 0.25 * period) & (slot < fall)).astype(float))
+    found = blocks.falling_positions(time, waves, 0.5, period, 1e-9)
+    assert found == pytest.approx(ends, abs=0.02)
+    assert blocks.spacing_errors(found) == pytest.approx([1.0, -1.5, 0.5, 0.0], abs=0.03)
+    with pytest.raises(MeasureError):
+        blocks.spacing_errors([25.0, 25.0, float("nan"), 25.0])
+    with pytest.raises(MeasureError):
+        blocks.spacing_errors([25.0, 25.0, 25.0])
+
+
+def test_fall_offsets_sum_to_zero_and_give_their_sigma():
+    offsets = blocks.fall_offsets([[26.5, 24.5, 24.5, 24.5], [23.5, 25.5, 25.5, 25.5]], [25.0] * 4)
+    assert offsets.sum(axis=1) == pytest.approx([0.0, 0.0])
+    assert offsets[0] == pytest.approx([1.5, -0.5, -0.5, -0.5])
+    assert blocks.fall_sigma(offsets) == pytest.approx(1.0)
+    assert blocks.fall_sigma(2 * offsets) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        blocks.fall_sigma([[1.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]])
+    with pytest.raises(MeasureError):
+        blocks.fall_sigma([[1.5, -0.5, -0.5, -0.5]])
+
+
+def test_fall_sigma_matches_the_drawn_spacing():
+    generator = np.random.default_rng(3)
+    draws = generator.normal(0, 0.8, (4000, 4))
+    offsets = draws - draws.mean(axis=1, keepdims=True)
+    assert blocks.fall_sigma(offsets) == pytest.approx(0.8, rel=0.03)
+    spacing = blocks.spacing_errors(offsets)
+    assert np.sqrt(np.mean(spacing ** 2)) == pytest.approx(0.8 * np.sqrt(2), rel=0.03)
+
+
+def test_pooled_sigma_about_each_column():
+    assert blocks.pooled_sigma([[1.0, 10.0], [3.0, 14.0]]) == pytest.approx(np.sqrt(5.0))
+    assert blocks.pooled_sigma([[10.0, 1.0], [14.0, 3.0]]) == pytest.approx(np.sqrt(5.0))
+    with pytest.raises(MeasureError):
+        blocks.pooled_sigma([[1.0, 2.0]])
+    with pytest.raises(MeasureError):
+        blocks.pooled_sigma([[1.0, 2.0], [float("nan"), 3.0]])
+
+
+def test_mismatch_header_takes_the_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib lv.lib mos_tt\n.lib hv.lib mos_tt\n.lib r.lib res_typ\n"
+                      ".lib c.lib cap_typ\n.lib h.lib hbt_typ\n.option seed=1 method=gear\n")
+    corner = blocks.Corner("tt", 1.2, 27, 1.5e9, tmp_path, header, header, tmp_path)
+    text = blocks.mismatch_header(corner, 4).read_text()
+    assert text.count("mos_tt_mismatch") == 2 and "res_typ_mismatch" in text
+    assert "cap_typ_mismatch" in text and "hbt_typ\n" in text
+    assert "seed=4 " in text and "seed=1" not in text
+    header.write_text(".lib lv.lib mos_tt\n.lib r.lib res_typ\n.lib c.lib cap_typ\n"
+                      ".option seed=1\n")
+    with pytest.raises(MeasureError):
+        blocks.mismatch_header(corner, 4)
+    header.write_text(".lib lv.lib mos_tt\n.lib hv.lib mos_tt\n.lib r.lib res_typ\n"
+                      ".lib c.lib cap_typ\n")
+    with pytest.raises(MeasureError):
+        blocks.mismatch_header(corner, 4)
+
+
+# ---------------------------------------------------------------------------
+# Detector paths and the sign of the offset
+# ---------------------------------------------------------------------------
+
+def path_table(path, slicer_means, references, vdd=1.2, flo=1.5e9, stop=None):
+    """Slicer outputs with 30 ps edges whose means are VDD/4 plus the given errors, and flat references."""
+    period = 1 / flo
+    stop = stop or blocks.PATH_SETTLE + blocks.PATH_PERIODS * period
+    time = np.linspace(0, stop, 20001)
+    names, columns = ["time"], [time]
+    for copy, (row, reference) in enumerate(zip(slicer_means, references)):
+        for phase, error in enumerate(row):
+            duty_cycle = 0.25 + error / vdd
+            names.append(f"v(xd{copy}.pulse{phase})")
+            distance = np.abs(time % period - period / 2)
+            columns.append(vdd * np.clip((duty_cycle * period / 2 + 15e-12 - distance) / 30e-12,
+                                         0.0, 1.0))
+        names.append(f"v(xd{copy}.ref)")
+        columns.append(np.full_like(time, vdd / 4 + reference))
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row)
+                                for row in np.column_stack(columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_path_errors_known_per_copy_and_phase(tmp_path):
+    path = tmp_path / "paths.dat"
+    slicers = [[2e-3, -1e-3, 0.0, 4e-3], [-3e-3, 1e-3, 1e-3, 0.0]]
+    path_table(path, slicers, [0.5e-3, -0.2e-3])
+    found, references = blocks.path_errors(path, 1.2, 1.5e9, 2)
+    assert found == pytest.approx(np.array(slicers), abs=0.05e-3)
+    assert references == pytest.approx([0.5e-3, -0.2e-3], abs=1e-9)
+
+
+def test_path_errors_short_or_missing_fails(tmp_path):
+    path = tmp_path / "paths.dat"
+    path_table(path, [[0.0] * 4], [0.0], stop=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.path_errors(path, 1.2, 1.5e9, 1)
+    path_table(path, [[0.0] * 4], [0.0])
+    with pytest.raises(MeasureError):
+        blocks.path_errors(path, 1.2, 1.5e9, 2)
+    with pytest.raises(MeasureError):
+        blocks.path_errors(tmp_path / "none.dat", 1.2, 1.5e9, 1)
+    path_table(path, [[0.2, 0.0, 0.0, 0.0]], [0.0])
+    with pytest.raises(MeasureError):
+        blocks.path_errors(path, 1.2, 1.5e9, 1)
+
+
+def test_detector_offset_is_trip_plus_reference_less_slicer():
+    parameters = {"offset_mean_mv": 1.0, "offset_sigma_mv": 3.0, "reference_mean_mv": 0.5,
+                  "reference_sigma_mv": 4.0, "slicer_mean_mv": [2.0, 0.0, -1.0, 0.0],
+                  "slicer_sigma_mv": 12.0}
+    means, sigma = blocks.detector_offsets(parameters)
+    assert means == pytest.approx([-0.5, 1.5, 2.5, 1.5])
+    assert sigma == pytest.approx(13.0)
+
+
+def test_positive_detector_offset_leaves_a_wider_pulse():
+    # The offset bench gives offset_mv = 1000 VDD (trip width - 25%), so a
+    # detector that trips at 26% has +12 mV at 1.2 V and must leave each
+    # phase as the ideal search aiming at 26% would.
+    widths = np.array([[27.0 - 0.3 * code for code in range(16)]] * 4)
+    offsets = calibration.search_offset_pts([12.0] * 4, 1.2)
+    assert offsets == pytest.approx([-1.0] * 4)
+    wide = model.phase_codes(widths, offsets)
+    aimed = model.phase_codes(widths - 1.0, [0.0] * 4)
+    nominal = model.phase_codes(widths, [0.0] * 4)
+    assert wide == aimed
+    assert all(code < plain for code, plain in zip(wide, nominal))
+    narrow = model.phase_codes(widths, calibration.search_offset_pts([-12.0] * 4, 1.2))
+    assert all(code > plain for code, plain in zip(narrow, nominal))
+
+
+def test_phase_codes_take_each_phase_its_own_offset():
+    widths = np.array([[27.0 - 0.3 * code for code in range(16)]] * 4)
+    codes = model.phase_codes(widths, [-1.0, 0.0, 0.0, 1.0])
+    assert codes[0] < codes[1] == codes[2] < codes[3]
+    with pytest.raises(MeasureError):
+        model.phase_codes(widths, [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        model.phase_codes(widths[:3], [0.0] * 4)
+    with pytest.raises(MeasureError):
+        model.phase_codes(widths, [0.0, float("nan"), 0.0, 0.0])
+
+
+# ---------------------------------------------------------------------------
+# Draws
+# ---------------------------------------------------------------------------
+
+SPREAD = {"untrimmed_sigma_ps": 1.0, "weight_sigma": 0.01, "fall_sigma_pts": 0.5,
+          "offset_mean_mv": 1.0, "offset_sigma_mv": 2.0, "reference_mean_mv": 0.5,
+          "reference_sigma_mv": 0.0, "slicer_mean_mv": [2.0, 0.0, 0.0, -2.0],
+          "slicer_sigma_mv": 0.0}
+WEIGHTS = np.array([[1.0] * 4, [2.0] * 4, [4.0] * 4, [8.0] * 4])
+
+
+def test_draws_share_the_trip_and_keep_the_fall_sum():
+    draws = list(calibration.draw_mismatch([190.0] * 4, WEIGHTS, SPREAD, 2000, 5))
+    offsets = np.array([offsets for _, _, offsets in draws])
+    falls = np.array([falls for _, falls, _ in draws])
+    assert np.abs(falls.sum(axis=1)).max() < 1e-12
+    assert falls.std() == pytest.approx(0.5 * np.sqrt(3 / 4), rel=0.05)
+    # without slicer or reference spread the phases differ only by the slicer means
+    assert offsets[:, 0] - offsets[:, 3] == pytest.approx(np.full(2000, -4.0))
+    assert offsets.mean(axis=0) == pytest.approx([-0.5, 1.5, 1.5, 3.5], abs=0.15)
+    assert offsets[:, 1].std() == pytest.approx(2.0, rel=0.05)
+
+
+def test_draws_spread_each_slicer_alone():
+    spread = dict(SPREAD, offset_sigma_mv=0.0, slicer_sigma_mv=3.0)
+    offsets = np.array([offsets for _, _, offsets in
+                        calibration.draw_mismatch([190.0] * 4, WEIGHTS, spread, 2000, 5)])
+    assert np.corrcoef(offsets[:, 1], offsets[:, 2])[0, 1] == pytest.approx(0.0, abs=0.08)
+    assert offsets[:, 2].std() == pytest.approx(3.0, rel=0.05)
+    with pytest.raises(MeasureError):
+        next(calibration.draw_mismatch([190.0] * 4, WEIGHTS,
+                                       dict(SPREAD, slicer_mean_mv=[0.0] * 3), 1, 5))
+
+
+def test_widths_carried_by_the_shift_measured_at_flo():
+    quarter = 1e12 / 1.5e9 / 4
+    table = np.full((4, 16), quarter + 10.0)
+    assert model.widths_at(table, [0] * 4, 1.5e9) == pytest.approx([26.5] * 4)
+    # at 0.5 GHz the quarter period grows by 333 ps and the widening by 2 ps
+    shift = np.full((4, 16), 1e12 / 0.5e9 / 4 - quarter + 2.0)
+    assert model.widths_at(table, [0] * 4, 0.5e9, shift) == pytest.approx([25.6] * 4)
+    shift[2, 5] += 4.0
+    assert model.widths_at(table, [0, 0, 5, 0], 0.5e9, shift)[2] == pytest.approx(25.8)
+    with pytest.raises(MeasureError):
+        model.widths_at(table, [0] * 4, 0.5e9, shift[:, :15])
+
+
+def test_worst_width_error_in_both_orders():
+    assert model.worst_width_error([[24.0, 26.5]]) == pytest.approx(1.5)
+    assert model.worst_width_error([[26.5, 24.0]]) == pytest.approx(1.5)
+    assert model.worst_width_error([[25.2], [22.9]]) == pytest.approx(2.1)
+    with pytest.raises(MeasureError):
+        model.worst_width_error([])
+    with pytest.raises(MeasureError):
+        model.worst_width_error([[25.0, float("nan")]])
+
+
+def test_widest_codes_lie_at_or_below_the_nominal_search(monkeypatch):
+    monkeypatch.setattr(model, "DRAWS", 200)
+    to_ps = 1e12 / 1.5e9 / 100
+    parameters = dict(SPREAD, untrimmed_ps=[27.0 * to_ps] * 4, weights_ps=WEIGHTS * 0.35 * to_ps)
+    corner = blocks.Corner("tt", 1.2, 27, 1.5e9, None, None, None, None)
+    quiet = dict(parameters, untrimmed_sigma_ps=0.0, weight_sigma=0.0, offset_sigma_mv=0.0,
+                 offset_mean_mv=0.0, reference_mean_mv=0.0, slicer_mean_mv=[0.0] * 4)
+    table = calibration.code_widths_ps(quiet["untrimmed_ps"], quiet["weights_ps"])
+    nominal = model.phase_codes(calibration.percent(table, 1.5e9), [0.0] * 4)
+    assert model.widest_codes(quiet, corner) == nominal
+    widest = model.widest_codes(parameters, corner)
+    assert all(code <= plain for code, plain in zip(widest, nominal))
+    assert any(code < plain for code, plain in zip(widest, nominal))
