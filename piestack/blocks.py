@@ -310,7 +310,7 @@ def fit_capacitors(corner, report):
 # ---------------------------------------------------------------------------
 
 PHASEGEN_SETTLE = 2.5e-9
-GUARD_PERIODS = 1.0
+GUARD_PERIODS = 2.0
 WINDOW_PERIODS = 2.35
 TRIM_EDGE = 10e-12
 SETTLED_PTS = 0.05
@@ -322,7 +322,9 @@ def code_schedule(flo, codes):
     """(code, applied, window start, window stop) of every code in one run, and its stop time.
 
     The codes follow each other in one transient, so the divider settles
-    once. Every new code gets a period of guard before its window.
+    once. Every new code gets two periods of guard before its window,
+    because at slow_cold the first pulse after a change of code still
+    comes out up to 2 points off.
     """
     if len(codes) == 0:
         raise MeasureError("no trim codes to run")

@@ -255,7 +255,7 @@ def test_code_schedule_settles_once_and_guards_each_code():
     assert (first, second) == (0, 8)
     assert applied0 == 0.0 and start0 == pytest.approx(2.5e-9)
     assert applied1 == pytest.approx(stop0)
-    assert start1 - applied1 == pytest.approx(period)
+    assert start1 - applied1 == pytest.approx(2 * period)
     assert stop == pytest.approx(stop1)
     slow, _ = blocks.code_schedule(0.5e9, (0,))
     assert slow[0][2] == pytest.approx(6e-9)
