@@ -736,3 +736,60 @@ another bench is given.
    detector trip point (slicer, averager, divider and comparator) would let
    such a slip move the model's codes and gain_mismatch. Neither that block
    run nor the fault is built yet.
+
+6.2 Trim spread from one seed
+   The model's untrimmed width and bit weight sigmas came from one
+   mismatch seed of the four phases, so they were known only to a factor
+   of about 2. At tt that seed gave 1.85 ps and 1.2% (``signoff sim`` of
+   the model at tt and 1.5 GHz, commit a0dbeb3). The phase generator into
+   the core now runs under ten seeds at codes 0 and 8, which gives 4.17 ps
+   and 2.9% at tt, 8.11 ps and 6.9% at slow_cold and 3.27 ps and 1.9% at
+   fast_hot (model.rst section 8). The code 0 widths of the ten seeds at
+   slow_cold span 24.8 to 30.7%, as in the range bench (2.23).
+
+6.3 Detector offset from the comparator alone
+   The model drew one offset for all four phases from the preamplifier and
+   StrongARM fed from ideal sources, with sigma 2.19, 2.25 and 2.38 mV at
+   tt, slow_cold and fast_hot, and left out its mean. The offset bench of
+   the whole detector gives 3.05, 2.94 and 2.53 mV with means of -0.5, +2.4
+   and +4.4 mV. A block run of eight copies of the whole detector now adds
+   the error of each phase's slicer and averager and of the reference
+   (model.rst section 7), and every draw takes its own offset per phase.
+   The whole-detector sigma then comes out 3.13, 3.63 and 3.13 mV, and the
+   means -1.37 to -0.16, +1.79 to +4.37 and +3.56 to +4.42 mV over the four
+   phases. The model's sigma is within 0.1 mV of the offset bench at tt and
+   0.6 to 0.7 mV above it at slow_cold and fast_hot, so it errs wide. A slip in the
+   slicers or the divider now reaches the model's codes, which closes the
+   detector part of 6.1 (fault detector_divider_ratio).
+
+6.4 Fall positions not drawn
+   The draws kept the nominal falling edges, so gain_mismatch could not see
+   the skew that fails trim_clearance (2.20). The ten seeded phase
+   generator runs now also give the falling 50% crossing of each lo at code
+   8, and each draw moves every phase by its own normal offset, less the
+   mean over the four. The spacing errors of the ten seeds are 0.91, 1.89
+   and 0.65 points rms at tt, slow_cold and fast_hot, against 1.89 points in
+   block_skew at slow_cold (2.23). With the draws of 6.2 to 6.4 the worst
+   draw of gain_mismatch falls from 4.42 to 4.11 dB at tt, from 4.76 to
+   4.06 dB at slow_cold and from 3.95 to 3.71 dB at fast_hot, and the row
+   is still met at every corner.
+
+6.5 First pulse after a change of code at slow_cold
+   The phase generator runs now step the trim code inside one transient,
+   so the divider settles once, which cut the nominal run from 67 to 24
+   CPU-seconds. With one period between the change and the window the
+   first pulse at slow_cold still came out up to 2 points off, and the run
+   stopped on its own check that every pulse in a window has the same width
+   within 0.05 point. Two periods are now left before each window.
+
+6.6 Widths at 0.5 GHz carried as a fixed widening
+   The model carried each width from 1.5 GHz to another fLO as a quarter
+   period plus a widening fixed in time, and so put every phase at 25% or
+   below at 0.5 GHz, while the transistors' retune set at slow_cold gives
+   25.24 to 25.80% over ten samples after a search at 1.5 GHz. The widening
+   of a code grows as the LO slows, so the phase generator now runs again
+   at the fLO of the model run, and each code takes the shift of width it
+   measures there. At slow_cold and 0.5 GHz the model's widths then come
+   out 25.41 to 25.52% at its nominal codes 7, 6, 7 and 7, and 24.88 to
+   26.01% over the 1,000 draws (``signoff sim`` of the model, commit
+   a941155).

@@ -82,15 +82,25 @@ parameters are printed under their own names.
      - c_r_pf, c_b_pf, c_rf_ff, c_bottom_ff, lo_noise_nv
    * - phasegen
      - phase generator into the core at fLO 1.5 GHz, codes 0, 1, 2, 4 and 8
+       in turn in one transient
      - untrimmed_pct, lsb_step_pts, step_mean_pts, lo_rise_ps, lo_fall_ps
-   * - mismatch
-     - the same at codes 0 and 8 under the kit's mismatch sections, one seed
-     - untrimmed_sigma_ps, weight_sigma
+   * - phasegen_flo
+     - the same at the fLO of the run, left out at 1.5 GHz
+     - the shift of every code's width from 1.5 GHz to that fLO
+   * - phasegen_seed1 to 10
+     - the same at codes 0 and 8 under the kit's mismatch sections, seeds 1
+       to 10
+     - untrimmed_sigma_ps, weight_sigma, fall_sigma_pts,
+       fall_spacing_sigma_pts
    * - offset_seed1 to 8
      - preamplifier and StrongARM, differential input ramped over 30
        decisions at 500 MHz about VDD/4, under the mismatch sections with
        seeds 1 to 8
      - offset_sigma_mv, offset_mean_mv
+   * - detector_paths
+     - eight copies of the whole detector under the mismatch sections, each
+       fed 25% LO pulses at 1.5 GHz with the comparator idle
+     - slicer_sigma_mv, reference_mean_mv, reference_sigma_mv
    * - detector
      - .noise of the preamplifier referred to its input, 0.1 MHz to 1 GHz,
        and the step response of one averager
@@ -105,8 +115,9 @@ bottom-plate capacitance follows from the all-off reading, in which each
 C_R is in series with its bottom plate. The falling edges of the four
 phases keep the positions measured at code 0, because the trim delays the
 rising edge alone. The width of a code is the untrimmed width less the
-weights of its set bits, and widths in picoseconds are carried from the
-1.5 GHz run to the fLO of the run.
+weights of its set bits. At another fLO each code takes its width at 1.5
+GHz plus the shift that the phasegen_flo run measures for that code, and
+mismatch is carried as a fixed time.
 
 3. Search and mismatch
 ----------------------
@@ -119,11 +130,10 @@ codes of the search (piestack.search) give for the width table of the
 corner. averager_error_pts is the largest error that the averager leaves
 when a phase is compared after a trial bit.
 
-gain_mismatch_db is the lowest gain over 1,000 draws with a fixed seed. A
-draw gives every phase its own untrimmed width and bit weights from the
-sigmas of the mismatch run, and one comparator offset for all four phases
-from offset_sigma_mv, converted at VDD/100 per point. The search is run on
-each draw and the gain taken at the codes it finds.
+gain_mismatch_db is the lowest gain and width_error_pts the largest width
+error over 1,000 draws with a fixed seed. The draws are set out in section
+7. The search is run on each draw, each phase with its own detector offset,
+and the gain and widths are taken at the codes it finds.
 
 4. Noise
 --------
@@ -251,3 +261,174 @@ and 1,000 draws about 28 CPU-seconds. The quasi-static IIP3 leaves out the
 conduction of an off switch below -Vth (section 5), so it is an upper
 bound. Why it reads 39.8 dBm at slow_cold and 1.0 GHz, against 23.1 at
 1.5 GHz, has not been looked into.
+
+7. Mismatch draws
+-----------------
+
+Each of the 1,000 draws takes every spread that a block run measures at the
+corner, with a fixed seed. The table below gives what is drawn and where
+its spread comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Drawn as
+     - Block run
+   * - Untrimmed width of each phase
+     - nominal width plus a normal offset of untrimmed_sigma_ps
+     - phasegen_seed1 to 10, code 0
+   * - Bit weights of each phase
+     - nominal weight times one plus a normal factor of weight_sigma
+     - phasegen_seed1 to 10, codes 0 and 8
+   * - Falling edge of each phase
+     - nominal code 0 position plus a normal offset of fall_sigma_pts, less
+       the mean of the four offsets
+     - phasegen_seed1 to 10, code 8
+   * - Comparator trip, one for the four phases
+     - normal with offset_mean_mv and offset_sigma_mv
+     - offset_seed1 to 8
+   * - Reference error, one for the four phases
+     - normal with reference_mean_mv and reference_sigma_mv
+     - detector_paths
+   * - Slicer and averager error of each phase
+     - normal about that phase's own mean, with slicer_sigma_mv
+     - detector_paths
+
+The detector of a phase decides wider when its pulse average less the
+reference exceeds the comparator's trip. Its offset is therefore the trip
+plus the reference error less the slicer error, with the sign of the
+offset bench, where a positive offset trips at a wider pulse. The search
+(piestack.search) takes it in points at VDD/100 a point with the sign
+reversed, because a detector that trips wide reads every pulse narrow and
+leaves it wide. detector_offset0_mean_mv to detector_offset3_mean_mv and
+detector_offset_sigma_mv are the fitted offsets, and drawn_offset0_mean_mv
+to drawn_offset3_sigma_mv what the draws gave.
+
+The fall offsets of a seed are its falling 50% crossings at code 8 less
+the nominal ones at code 8, less their mean over the four phases. Removing
+the mean leaves three degrees of freedom in four offsets, so fall_sigma_pts
+is the root of the sum of their squares over three times the number of
+seeds. fall_spacing_sigma_pts is the rms error of the spacing from each
+fall to the next over the ten seeds, as block_skew prints it, and
+drawn_fall_spacing_rms_pts is the same over the draws. Note that at code 8
+the widths are not yet trimmed, and a narrow pulse ends early (failures
+2.23), so the spread of the widths adds to the fall spread and the draws
+err wide. Widths and falls are drawn independently.
+
+In detector_paths every copy of the detector is its own mismatch sample,
+because the kit draws the mismatch of each device instance when the deck
+is read. The copies take 25% pulses with the 37.5 ps edges of the offset
+bench through 50 ohm, with strobe low. Their averagers start at VDD/4, and
+the mean of each slicer output over two LO periods from 1.5 ns is the
+value its averager settles to, because the comparator draws no current
+from it. The reference is averaged over the same window at the output of
+its mux dummy, and the operating point sets the divider. The kickback of
+the comparator and the lag of the averagers, which the offset bench also
+holds, are left out.
+
+At 1.0 GHz, where only noise_figure is read, the command leaves out the
+seeded runs and the draws and says so in its output. widest_codes() in
+piestack/model.py gives, for each phase, the lowest code that any draw
+leaves, which is the widest pulse the draws allow.
+
+8. Mismatch results
+-------------------
+
+The figures below come from ``signoff sim`` of the model at 1.5 GHz, one
+corner a run, with the phase generator and detector as schematics and the
+core extracted. The tt and fast_hot runs were made on commit fbf414b,
+whose guard before a code window was one period, and the slow_cold run on
+commit a941155 with two periods (failures 6.5). Every window of the tt
+and fast_hot runs passed the check of a settled width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - untrimmed_sigma_ps, 10 seeds (ps)
+     - 4.17
+     - 8.11
+     - 3.27
+   * - weight_sigma, 10 seeds
+     - 0.029
+     - 0.069
+     - 0.019
+   * - Code 0 widths of the 10 seeds (%)
+     - 26.70 to 29.69
+     - 24.82 to 30.72
+     - 26.46 to 28.33
+   * - fall_spacing_sigma_pts, 10 seeds (points)
+     - 0.91
+     - 1.89
+     - 0.65
+   * - drawn_fall_spacing_rms_pts (points)
+     - 0.85
+     - 1.90
+     - 0.62
+   * - offset_sigma_mv, comparator alone (mV)
+     - 2.19
+     - 2.25
+     - 2.38
+   * - slicer_sigma_mv, 32 paths (mV)
+     - 2.22
+     - 2.84
+     - 2.01
+   * - reference_sigma_mv, 8 copies (mV)
+     - 0.29
+     - 0.26
+     - 0.32
+   * - detector_offset_sigma_mv (mV)
+     - 3.13
+     - 3.63
+     - 3.13
+   * - detector_offset0_mean_mv to 3 (mV)
+     - -1.37, -0.35, -0.18, -0.16
+     - 1.79, 4.37, 3.67, 3.97
+     - 3.56, 4.01, 4.42, 4.32
+   * - Offset bench, phase 0, 30 samples: sigma and mean (mV)
+     - 3.05, -0.5
+     - 2.94, +2.4
+     - 2.53, +4.4
+   * - gain_mismatch_db, worst of 1,000 draws (dB)
+     - 4.11
+     - 4.06
+     - 3.71
+   * - width_error_pts, worst of 1,000 draws (points)
+     - 1.13
+     - 1.52
+     - 1.14
+   * - Widths after the search over the draws (%)
+     - 23.87 to 25.96
+     - 23.48 to 26.45
+     - 24.36 to 26.14
+   * - CPU-seconds of the command, loaded machine
+     - 199
+     - 200
+     - 208
+
+The offset bench sigmas are those of the comparator_offset row (3.05 mV
+at tt in the sign-off run of commit 61678f3), and the means those of the
+sign-off run of commit 1bd877a (crossings.rst section 1). The offset bench
+was not run again for this comparison. The CPU-seconds add the block runs and the command's own time
+(cpu_model_s), on a machine shared with other simulations. The seeded
+phase generator runs take 114 to 118 of them.
+
+At 0.5 GHz the model was run once at slow_cold, on the same code as the
+slow_cold run above. Its nominal widths are 25.51, 25.52, 25.47 and 25.41%
+at codes 7, 6, 7 and 7, and the widths over the 1,000 draws span 24.88 to
+26.01%, against 25.24 to 25.80% in the ten samples of the transistors'
+retune set after a search at 1.5 GHz. The nominal widths lie within that
+set, and the draws reach 0.36 point below it and 0.21 point above, as a
+thousand draws spread wider than ten samples. That run took 233
+CPU-seconds, 61 of them in the phase generator run at 0.5 GHz.
+
+The fault detector_divider_ratio (tests/faults/detector_divider_ratio.patch)
+halves the length of the top unit of the VDD/4 divider. Applied to a copy
+of commit fbf414b and run at tt and 1.5 GHz, the model read a reference
+error of +43.0 mV and detector offsets of +41.1 to +42.3 mV, and the draws
+gave width_error_pts 4.21 points and gain_mismatch_db 1.67 dB, so both rows
+fail. That run took 167 CPU-seconds.

@@ -150,6 +150,7 @@ def run():
     corner = blocks.corner_from_environment()
     started = time.process_time()
 
+    # mismatch work only where a row or the retune check reads it
     drawn = any(abs(corner.flo - flo) < 1.0 for flo in DRAWN_FLO_HZ)
     parameters, cpu = blocks.fit_all(corner, mismatch=drawn)
     for name in ("r_on_ohm", "switch_gamma", "c_gate_ff", "lo_noise_nv", "switch_vth_v", "c_r_pf",
