@@ -426,6 +426,11 @@ set, and the draws reach 0.36 point below it and 0.21 point above, as a
 thousand draws spread wider than ten samples. That run took 233
 CPU-seconds, 61 of them in the phase generator run at 0.5 GHz.
 
+At tt and 1.0 GHz the command left out the seeded runs and the draws, as
+section 7 gives, and took 53 CPU-seconds, 27 of them in the phase generator
+run at 1.0 GHz. Its nominal widths came out 24.95 to 24.97% and gain_db
+4.78 dB (commit a941155).
+
 The fault detector_divider_ratio (tests/faults/detector_divider_ratio.patch)
 halves the length of the top unit of the VDD/4 divider. Applied to a copy
 of commit fbf414b and run at tt and 1.5 GHz, the model read a reference

@@ -515,3 +515,12 @@ def test_widest_codes_lie_at_or_below_the_nominal_search(monkeypatch):
     widest = model.widest_codes(parameters, corner)
     assert all(code <= plain for code, plain in zip(widest, nominal))
     assert any(code < plain for code, plain in zip(widest, nominal))
+
+
+def test_widest_codes_take_the_lowest_in_both_orders(monkeypatch):
+    corner = blocks.Corner("tt", 1.2, 27, 1.5e9, None, None, None, None)
+    found = [[5, 3, 9, 12], [2, 7, 9, 15]]
+    for order in (found, found[::-1]):
+        monkeypatch.setattr(model, "draws", lambda parameters, vdd, order=order:
+                            ((None, codes, None, None) for codes in order))
+        assert model.widest_codes({}, corner) == [2, 3, 9, 12]
