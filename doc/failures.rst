@@ -771,13 +771,13 @@ another bench is given.
    and 0.65 points rms at tt, slow_cold and fast_hot, against 1.89 points in
    block_skew at slow_cold (2.23). With the draws of 6.2 to 6.4 the worst
    draw of gain_mismatch falls from 4.42 to 4.11 dB at tt, from 4.76 to
-   4.06 dB at slow_cold and from 3.95 to 3.71 dB at fast_hot, and the row
+   4.06 dB at slow_cold and from 3.95 to 3.65 dB at fast_hot, and the row
    is still met at every corner.
 
 6.5 First pulse after a change of code at slow_cold
    The phase generator runs now step the trim code inside one transient,
-   so the divider settles once, which cut the nominal run from 67 to 24
-   CPU-seconds. With one period between the change and the window the
+   so the divider settles once, which cut the nominal run at tt from 67
+   to about 28 CPU-seconds. With one period between the change and the window the
    first pulse at slow_cold still came out up to 2 points off, and the run
    stopped on its own check that every pulse in a window has the same width
    within 0.05 point. Two periods are now left before each window.

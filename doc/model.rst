@@ -325,7 +325,10 @@ value its averager settles to, because the comparator draws no current
 from it. The reference is averaged over the same window at the output of
 its mux dummy, and the operating point sets the divider. The kickback of
 the comparator and the lag of the averagers, which the offset bench also
-holds, are left out.
+holds, are left out. Note that the reference carries a ripple of about
+0.6 mV peak to peak at the LO rate, which reaches it from the selected
+average through the preamplifier, and drifts by about 0.4 mV within the
+window, so reference_mean_mv is known to about 0.4 mV.
 
 At 1.0 GHz, where only noise_figure is read, the command leaves out the
 seeded runs and the draws and says so in its output. widest_codes() in
@@ -337,10 +340,8 @@ leaves, which is the widest pulse the draws allow.
 
 The figures below come from ``signoff sim`` of the model at 1.5 GHz, one
 corner a run, with the phase generator and detector as schematics and the
-core extracted. The tt and fast_hot runs were made on commit fbf414b,
-whose guard before a code window was one period, and the slow_cold run on
-commit a941155 with two periods (failures 6.5). Every window of the tt
-and fast_hot runs passed the check of a settled width.
+core extracted. The slow_cold run was made on commit a941155 and the tt
+and fast_hot runs on commit b0cd930, whose model code is the same.
 
 .. list-table::
    :header-rows: 1
@@ -396,26 +397,26 @@ and fast_hot runs passed the check of a settled width.
    * - gain_mismatch_db, worst of 1,000 draws (dB)
      - 4.11
      - 4.06
-     - 3.71
+     - 3.65
    * - width_error_pts, worst of 1,000 draws (points)
      - 1.13
      - 1.52
-     - 1.14
+     - 1.22
    * - Widths after the search over the draws (%)
      - 23.87 to 25.96
      - 23.48 to 26.45
-     - 24.36 to 26.14
+     - 24.36 to 26.22
    * - CPU-seconds of the command, loaded machine
-     - 199
+     - 231
      - 200
-     - 208
+     - 225
 
 The offset bench sigmas are those of the comparator_offset row (3.05 mV
 at tt in the sign-off run of commit 61678f3), and the means those of the
 sign-off run of commit 1bd877a (crossings.rst section 1). The offset bench
 was not run again for this comparison. The CPU-seconds add the block runs and the command's own time
 (cpu_model_s), on a machine shared with other simulations. The seeded
-phase generator runs take 114 to 118 of them.
+phase generator runs take 118 to 136 of them.
 
 At 0.5 GHz the model was run once at slow_cold, on the same code as the
 slow_cold run above. Its nominal widths are 25.51, 25.52, 25.47 and 25.41%
@@ -433,7 +434,8 @@ run at 1.0 GHz. Its nominal widths came out 24.95 to 24.97% and gain_db
 
 The fault detector_divider_ratio (tests/faults/detector_divider_ratio.patch)
 halves the length of the top unit of the VDD/4 divider. Applied to a copy
-of commit fbf414b and run at tt and 1.5 GHz, the model read a reference
+of commit fbf414b, whose guard before a code window was one period (failures
+6.5), and run at tt and 1.5 GHz, the model read a reference
 error of +43.0 mV and detector offsets of +41.1 to +42.3 mV, and the draws
 gave width_error_pts 4.21 points and gain_mismatch_db 1.67 dB, so both rows
 fail. That run took 167 CPU-seconds.
