@@ -757,10 +757,10 @@ another bench is given.
    (model.rst section 7), and every draw takes its own offset per phase.
    The whole-detector sigma then comes out 3.13, 3.63 and 3.13 mV, and the
    means -1.37 to -0.16, +1.79 to +4.37 and +3.56 to +4.42 mV over the four
-   phases. The model's sigma is within 0.1 mV of the offset bench at tt and
-   0.6 to 0.7 mV above it at slow_cold and fast_hot, so it errs wide. A slip in the
-   slicers or the divider now reaches the model's codes, which closes the
-   detector part of 6.1 (fault detector_divider_ratio).
+   phases. The model's sigma is within 0.1 mV of the offset bench at tt
+   and 0.6 to 0.7 mV above it at slow_cold and fast_hot, so it errs wide.
+   A slip in the slicers or the divider now reaches the model's codes,
+   which closes the detector part of 6.1 (fault detector_divider_ratio).
 
 6.4 Fall positions not drawn
    The draws kept the nominal falling edges, so gain_mismatch could not see
