@@ -138,8 +138,10 @@ one point of duty is the shortest time (6.7 ps).
    code 0 and at every trial, cal_error rises in place of done, and that
    phase is left at code 15 or 0. Such a part cannot trim that phase to
    25% at this supply and temperature.
-4. Retune clk2x to the wanted LO. The codes are kept, because the trim and
-   the untrimmed widening act on time and hold over the LO range.
+4. Retune clk2x to the wanted LO. The codes are kept, but the widening of
+   each pulse grows a little as the LO slows, so the widths move with fLO.
+   After a search at 1.5 GHz they come out about 0.2 to 0.8 point above 25%
+   at 0.5 GHz (25.24 to 25.80% over ten mismatch samples at slow_cold).
 5. Calibrate again, by pulsing rst_n, after a change of supply or
    temperature that moves the widths by more than one step.
 

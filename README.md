@@ -130,8 +130,9 @@ the averagers start from the untrimmed widths.
 
 Calibration is always run at fLO 1.5 GHz, where one point of duty is the
 shortest time (6.7 ps), and the codes are kept when the LO is retuned. The
-trim and the untrimmed widening act on time, so the same codes hold over the
-LO range. Calibrate again after a change of supply or temperature that moves
+trim acts on time, while the untrimmed widening grows a little as the LO
+slows, so after a search at 1.5 GHz the widths at 0.5 GHz come out 0.2 to
+0.8 point above 25% (the trim-0g5 set at slow_cold). Calibrate again after a change of supply or temperature that moves
 the widths by more than a step.
 
 ## 5. Running it
