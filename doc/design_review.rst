@@ -349,3 +349,90 @@ from skew between the falling edges of the phases (doc/failures.rst 2.20).
 For D7, calcheck reads 4 of 4 with the decision 1.5 cycles after sel
 moves, and the detector fault that stops the comparator clock is caught by
 it.
+
+Review of the second landing
+----------------------------
+
+After the corners, the drawn core, the model and the logic landed, the
+netlists, the decks that rows read, the search, the model and the failure
+notes were read once more against the specification. E1 to E5 come from that
+reading, and E6 and E7 from the failure notes. The table gives each finding
+with its fix and the run, row or test that covers it now. E3, E4, E6 and E7
+need the phase generator rebuilt, and their rows stay in signoff/pending
+until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - block_skew at slow_cold gives fall-spacing errors of 1.89 points rms,
+       and the trim bench overlaps of 1.34 to 3.34 points, while the model's
+       draws kept the nominal fall positions, so gain_mismatch could not see
+       the overlap that fails trim_clearance. No transistor run measured
+       gain with mismatch.
+     - serious
+     - The model fits a zero-sum fall offset per phase from ten seeded
+       phase generator runs into the core's LO drivers and draws it
+       (doc/failures.rst 6.4). The trim bench keeps a tone on the input
+       from the start and prints the gain, clearance, fall spacing and I/Q
+       phase error of every sample (own row trim_gain, doc/failures.rst
+       4.10).
+     - gain_mismatch and width_error with fall_spacing_sigma_pts printed;
+       trim_gain at slow_cold over ten samples
+   * - E2
+     - The model's offset came from the preamplifier and StrongARM alone
+       with no mean and one offset for all phases, its trim spread from one
+       seed, and its widths at 0.5 GHz from a fixed widening.
+     - serious
+     - Offset mean and sigma per phase from block runs of the whole
+       detector, the trim spread over ten seeds, widths at another fLO from
+       the shift measured there, and a known-answer test of the offset's
+       sign (doc/failures.rst 6.2, 6.3, 6.6).
+     - model_agreement at three corners; tests/test_model.py; the 0.5 GHz
+       model widths against the trim-0g5 set in doc/model.rst
+   * - E3
+     - The range margin read only the code-15 end, so a phase below 25% at
+       code 0 did not count against trim_range.
+     - moderate
+     - The margin is the smaller of w0 - 25 and 25 - w15 over the phases,
+       and both ends are printed. The search raises cal_error for a phase
+       narrow at code 0.
+     - trim_range at slow_cold at 0.5 and 1.5 GHz (open, listed);
+       tests/test_post.py
+   * - E4
+     - A level start of the divider leaves two phases dead, and the search
+       still ends with done.
+     - serious
+     - The search raises cal_error, with done low, for a phase that stays
+       wide at code 15 or narrow at code 0. A divider that leaves every
+       start state comes with the phase generator rebuild.
+     - logic_bench cal_error cases; divider_level_start (open, listed)
+   * - E5
+     - Reset release was not synchronised to clk_cal, so a release near an
+       edge could let the first decision come 3 ns after bit 3 was set.
+     - moderate
+     - A two-flop synchroniser inside piestack_cal, with rst_n a false path
+       to its two flops alone (doc/logic.rst).
+     - logic_bench cases released from -2 ns to +2 ns of an edge;
+       logic_reset; flow slack
+   * - E6
+     - The untrimmed falling edges pass about 830 ps of per-phase stages at
+       slow_cold, whose mismatch gives 1.89 points rms of spacing error.
+     - serious
+     - Edges timed from shared clock nodes near the output, with the
+       widening applied once, come with the phase generator rebuild. The
+       model now draws the spread that this leaves.
+     - trim_clearance (open, listed); block_skew
+   * - E7
+     - The LO driver's narrow-pulse limit was named as the repair for
+       trim_range and not tried.
+     - moderate
+     - A lighter first stage comes with the phase generator rebuild and the
+       core drawn again.
+     - trim_range, trim_step, core_gain (trim_range open, listed)

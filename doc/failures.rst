@@ -693,6 +693,21 @@ another bench is given.
    cells, so the saving was not measured on its own; it is expected near
    the 5% that the device count gives.
 
+4.10 Trim gain read on one channel
+   The trim bench keeps a tone at fLO + 1 MHz on the input from the start
+   and first read gain as the mixer does, from the mean I/Q envelope over
+   25 ns. That window is a fortieth of the 1 MHz cycle, and under mismatch
+   the I and Q gains differ by up to 1.7 dB, so the envelope there reads
+   mostly the channel that the tone's phase favours. Two slow_cold samples
+   gave 5.67 and 4.01 dB, the first above the ideal mixing gain of 5.1 dB,
+   with I at 34.3 and 34.6 mV and Q at 38.3 and 31.1 mV of the 20 mV EMF.
+   The bench now fits I + jQ over the window with phasors at plus and minus
+   1 MHz, and the larger one is the signal sideband, whose magnitude is the
+   envelope averaged over the whole cycle. The same samples read 5.20 and
+   4.37 dB, within 0.16 dB over sub-windows of 12 to 38 ns, and the image
+   sits 21 to 24 dB below the signal (``signoff sim`` of trim at slow_cold,
+   samples 1 and 2, commit 2473dc7, figures taken again by the new post).
+
 5. Divider start-up
 -------------------
 
