@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MERGED  := $(BUILD)/extracted/piestack_core_merged.spice
 
 .PHONY: all setup cosim layout layout-png extract typical test pytest signoff \
-        crossings trim-0g5 datasheet-plots results clean
+        crossings trim-0g5 two-tone datasheet-plots results clean
 
 all: cosim layout extract
 
@@ -112,6 +112,12 @@ crossings: setup all
 trim-0g5: setup all
 	signoff sim signoff/piestack.toml trim --corner slow_cold --samples 10 \
 	    --at flo=0.5e9 --out $(BUILD)/trim-0g5
+
+# Transistor two-tone record at tt on the codes that the model's search
+# finds, printed beside the model's IIP3 for the same tones
+two-tone: setup all
+	signoff sim signoff/piestack.toml agreement --corner tt --at flo=1.5e9 \
+	    --at two_tone=1 --out $(BUILD)/two-tone
 
 # ---------------------------------------------------------------- datasheet
 # Curves and results tables from the last sign-off run. The sweep at tt and

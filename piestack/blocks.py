@@ -189,6 +189,10 @@ wrdata switch_iv.dat ids
 dc vsl -0.3 0.3 0.01
 let gsl = -i(vdl)/0.01
 wrdata switch_level.dat gsl
+alter vg 0
+dc vd -0.6 0.3 0.01
+let ids = -i(vd)
+wrdata switch_off.dat ids
 quit
 .endc
 """
@@ -204,6 +208,7 @@ def fit_switch(corner, report):
     gate, conductance = sweep_table(corner.folder / "switch_gate.dat", "gds")
     drain, current = sweep_table(corner.folder / "switch_iv.dat", "ids")
     level, level_conductance = sweep_table(corner.folder / "switch_level.dat", "gsl")
+    off_drain, off_current = sweep_table(corner.folder / "switch_off.dat", "ids")
 
     onoise = needed(figures, "onoise_v", "switch")
     inoise = needed(figures, "inoise_a", "switch")
@@ -222,7 +227,8 @@ def fit_switch(corner, report):
             "switch_vth_v": float(gate[above[0]]),
             "gate": np.asarray(gate), "conductance": np.clip(np.asarray(conductance), 0, None),
             "drain": np.asarray(drain), "current": np.asarray(current),
-            "level": np.asarray(level), "level_conductance": np.asarray(level_conductance)}
+            "level": np.asarray(level), "level_conductance": np.asarray(level_conductance),
+            "off_drain": np.asarray(off_drain), "off_current": np.asarray(off_current)}
 
 
 # ---------------------------------------------------------------------------

@@ -137,8 +137,7 @@ def run():
                                         lo_noise=parameters["lo_noise_nv"] * 1e-9))
 
     # linearity
-    levels = linearity.gain_against_level(kernel, LEVELS)
-    show("iip3_dbm", linearity.iip3_dbm(LEVELS, levels, linearity.dbm_to_emf(TWO_TONE_DBM)))
+    show("iip3_dbm", linearity.model_iip3_dbm(kernel, parameters, LEVELS, TWO_TONE_DBM))
 
     for name, seconds in cpu.items():
         show(f"cpu_{name}_s", seconds)
