@@ -116,8 +116,8 @@ trim-0g5: setup all
 # Transistor two-tone record at tt on the codes that the model's search
 # finds, printed beside the model's IIP3 for the same tones
 two-tone: setup all
-	signoff sim signoff/piestack.toml agreement --corner tt --at flo=1.5e9 \
-	    --at two_tone=1 --out $(BUILD)/two-tone
+	signoff sim signoff/piestack.toml two_tone --corner tt --at flo=1.5e9 \
+	    --out $(BUILD)/two-tone
 
 # ---------------------------------------------------------------- datasheet
 # Curves and results tables from the last sign-off run. The sweep at tt and

@@ -667,6 +667,18 @@ another bench is given.
    cells, so the saving was not measured on its own; it is expected near
    the 5% that the device count gives.
 
+4.10 Baseband offset from the operating point
+   The first agreement run at tt started its tone at time zero from the
+   operating point, which left bb3 at 0.19 V while the other baseband
+   nodes sat near ground. With the LO static, the gate leakage of the on
+   switches charges a floating baseband node. The I/Q envelope started at
+   95 mV, fell through zero near 12 ns and was still rising at 70 ns, so
+   the rise fit failed and the window from 40 to 70 ns read 4.53 dB
+   against about 4.60 dB settled (agreement, tt, 1.5 GHz, working tree
+   after commit a0dbeb3). The tone deck now starts the four baseband nodes
+   at ground with ``.ic``, and reads the gain from 60 to 75 ns, which gave
+   4.60 dB against the model's 4.62 dB.
+
 5. Divider start-up
 -------------------
 

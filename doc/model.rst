@@ -251,3 +251,112 @@ and 1,000 draws about 28 CPU-seconds. The quasi-static IIP3 leaves out the
 conduction of an off switch below -Vth (section 5), so it is an upper
 bound. Why it reads 39.8 dBm at slow_cold and 1.0 GHz, against 23.1 at
 1.5 GHz, has not been looked into.
+
+7. Off switches in the two-tone record
+--------------------------------------
+
+An off switch has its gate at ground, and once one of its ends swings below
+about -Vth that end acts as the source and the switch conducts. In band the
+bottom plate of a path sits at its baseband level while its transfer switch
+is on, so the level y of the record reaches both off switches of the path.
+The switch block run therefore sweeps the drain of one grounding switch
+from -0.6 to 0.3 V with its gate and source at ground (switch_off.dat), and
+the record gives every off switch of the kernel the secant conductance
+I(y)/y of that sweep at the level of the point. At tt the sweep gives
+0.9 uS at -0.2 V and 16 uS at -0.3 V.
+
+I and Q are halved differences of opposite paths, whose levels are
+opposite, so the record that iip3_dbm reads is the mean of one record at
+the levels and one at the mirrored levels. Even-order products cancel in
+it, as they do in the I/Q output of the circuit. iip3_dbm is the model's
+estimate and is no longer a bound. The transistor record that it is
+checked against is in doc/crossings.rst section 4.
+
+8. Agreement with the transistors
+---------------------------------
+
+The agreement bench (``python3 -m piestack.agreement``, row
+model_agreement) compares the model's gain with a whole-circuit transistor
+run at fLO 1.5 GHz. At each corner it makes the switch, capacitor and phase
+generator block runs of section 2, lets the model's search pick the four
+codes, and prints the model's gain on them. The whole circuit is then run
+once on those codes, held through 2 kohm as the logic's buffers would hold
+them, with the detector idle (cmp_en low) and the clocks, source and loads
+of the mixer bench (benches/include/calibrated.spice and
+agreement_tone.spice). A tone at fLO + 1 MHz of 20 mV EMF runs from the
+start. The transistor gain is the mean I/Q envelope from 60 to 75 ns, as
+the mixer bench reads it (piestack/measure.py), and gain_error_db is the
+absolute difference of the two gains.
+
+The operating point leaves some baseband nodes near 0.2 V (doc/failures.rst
+4.10), so the run starts them at ground. The envelope then rises with the
+kernel's slowest time constant, about 8 ns at tt, and after 60 ns less
+than 0.01 dB of the rise is left.
+
+At fast_hot every block run of section 2 is made, and the search is run on
+each of the model's 1,000 mismatch draws. The lowest code that any draw
+leaves on a phase gives the widest codes, and a second transistor run on
+them prints widest_gain_db (own row agreement_widest_gain, at least
+3.0 dB), widest_bw_mhz from the envelope rise after the tone starts, and
+widest_clearance_pts, the gap between neighbouring phases at the switch
+threshold of the mixer bench (a diode-connected 1 um by 0.13 um nmos on
+770 nA).
+
+The table gives the figures of one run at each corner, made with
+``signoff sim signoff/piestack.toml agreement --corner CORNER --at
+flo=1.5e9`` on commit d1beb99 with the phase generator and detector as
+schematics and the core extracted, one thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - codes found, phases 0 to 3
+     - 11, 10, 11, 10
+     - SLOW_CODES
+     - 10, 10, 10, 10
+   * - model_gain_db (dB)
+     - 4.62
+     - SLOW_MODEL
+     - 4.38
+   * - transistor_gain_db (dB)
+     - 4.60
+     - SLOW_TRANSISTOR
+     - 4.25
+   * - gain_error_db (dB)
+     - 0.02
+     - SLOW_ERROR
+     - 0.13
+   * - transistor_bw_mhz, envelope rise (MHz)
+     - 20.0
+     - SLOW_BW
+     - 24.1
+   * - clearance_pts at the switch threshold (points)
+     - -1.51
+     - SLOW_CLEARANCE
+     - -1.99
+   * - Widths at VDD/2, transistors (%)
+     - 24.89 to 25.00
+     - SLOW_WIDTHS
+     - 24.88 to 24.99
+   * - Widths at VDD/2, model (%)
+     - 24.85 to 24.93
+     - SLOW_MODEL_WIDTHS
+     - 24.78 to 24.87
+   * - CPU-seconds of the command, block runs and tone runs
+     - 270
+     - SLOW_CPU
+     - 514
+
+At fast_hot the widest codes were 6, 7, 6 and 7. On them the model gives
+3.82 dB and the transistors 3.70 dB (widest_gain_db), with widths of 25.70
+to 25.87% at VDD/2, an envelope bandwidth of 25.2 MHz and a clearance of
+-2.71 points at a switch threshold of 0.31 V. The two tone runs took 193
+and 204 CPU-seconds of the 514, each 76 ns long.
+
+The widest codes are taken from the present draws (untrimmed width, bit
+weights and one comparator offset), from a function in
+piestack/agreement.py with the signature of the model's widest_codes.

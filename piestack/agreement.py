@@ -2,7 +2,7 @@
 # agreement.py    Model gain against a transistor tone run on held codes
 # ============================================================================
 
-import os
+import argparse
 import sys
 import time
 
@@ -12,6 +12,9 @@ from . import blocks, calibration, linearity, measure, model
 from .search import expected_codes
 from .wavefile import MeasureError, column, read_table
 
+# The gain is read from 60 ns, six envelope time constants at slow_cold,
+# where the mixer bench's 40 ns would leave the rise short by a few hundredths
+# of a dB
 PHASES      = 4
 EMF         = 20e-3
 OFFSET      = 1e6
@@ -24,9 +27,11 @@ STEP        = 1e-12
 SKIP        = 4e-9
 WIDEST_AT   = ("fast_hot",)
 
-# two-tone record, at the model's level
-TWO_TONE    = "SIGNOFF_TWO_TONE"
-OFFSETS     = (1e6, 3e6)
+# Two-tone record at the model's level. With tones at +1 and +3 MHz the
+# lower product lands on the image of the first tone, so the tones sit at +3
+# and +5 MHz. Every tone, product and image then falls on an odd number of
+# MHz, and any two of them are whole cycles apart over the 500 ns record.
+OFFSETS     = (3e6, 5e6)
 RECORD      = 500e-9
 RECORD_STEP = 10e-12
 SAVED       = ([f"v(bb{path})" for path in range(PHASES)]
@@ -133,19 +138,6 @@ def show_codes(prefix, codes):
         model.show(f"{prefix}{phase}", code)
 
 
-def two_tone_requested():
-    value = os.environ.get(TWO_TONE)
-    if value is None:
-        return False
-    try:
-        number = float(value)
-    except ValueError:
-        raise MeasureError(f"{TWO_TONE} is not a number: {value!r}") from None
-    if number not in (0.0, 1.0):
-        raise MeasureError(f"{TWO_TONE} must be 0 or 1, not {value!r}")
-    return number == 1.0
-
-
 def agreement(corner, parameters, report, codes):
     table_ps = calibration.code_widths_ps(parameters["untrimmed_ps"], parameters["weights_ps"])
     model_db = model_gain_db(parameters, corner, codes)
@@ -200,10 +192,9 @@ def two_tone(corner, parameters, report, codes):
         model.show(name, value)
 
 
-def run():
+def run(record):
     corner = blocks.corner_from_environment()
     started = time.process_time()
-    record = two_tone_requested()
 
     # nominal fits, or every fit where the draws are needed
     report = {}
@@ -232,9 +223,13 @@ def run():
     model.show("cpu_agreement_s", own + sum(report.values()))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model gain against transistor tone runs")
+    parser.add_argument("--two-tone", action="store_true",
+                        help="run the transistor two-tone record in place of the agreement")
+    arguments = parser.parse_args(argv)
     try:
-        run()
+        run(arguments.two_tone)
     except (MeasureError, OSError, ValueError, KeyError, np.linalg.LinAlgError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

@@ -122,21 +122,16 @@ def test_tone_deck_holds_codes_and_tones():
         agreement.tone_body(Path("/root"), "tone", [0] * 4, [(0.02, 1e6)] * 3, STOP)
 
 
-@pytest.mark.parametrize("value, expected", [(None, False), ("0", False), ("1", True),
-                                             ("1.0", True)])
-def test_two_tone_mode(monkeypatch, value, expected):
-    if value is None:
-        monkeypatch.delenv(agreement.TWO_TONE, raising=False)
-    else:
-        monkeypatch.setenv(agreement.TWO_TONE, value)
-    assert agreement.two_tone_requested() is expected
+def test_unknown_option_is_refused():
+    with pytest.raises(SystemExit) as refused:
+        agreement.main(["--two-tones"])
+    assert refused.value.code != 0
 
 
-@pytest.mark.parametrize("value", ["yes", "2", ""])
-def test_two_tone_mode_rejects_other_values(monkeypatch, value):
-    monkeypatch.setenv(agreement.TWO_TONE, value)
-    with pytest.raises(MeasureError):
-        agreement.two_tone_requested()
+def test_run_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert agreement.main([]) == 1
+    assert agreement.main(["--two-tone"]) == 1
 
 
 # ---------------------------------------------------------------------------
