@@ -304,8 +304,9 @@ threshold of the mixer bench (a diode-connected 1 um by 0.13 um nmos on
 
 The table gives the figures of one run at each corner, made with
 ``signoff sim signoff/piestack.toml agreement --corner CORNER --at
-flo=1.5e9`` on commit d1beb99 with the phase generator and detector as
-schematics and the core extracted, one thread a run.
+flo=1.5e9`` on commit fe3dca8 with the phase generator and detector as
+schematics and the core extracted, one thread a run, while up to eight
+other runs shared the machine's eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -316,39 +317,39 @@ schematics and the core extracted, one thread a run.
      - fast_hot
    * - codes found, phases 0 to 3
      - 11, 10, 11, 10
-     - SLOW_CODES
+     - 7, 6, 7, 7
      - 10, 10, 10, 10
    * - model_gain_db (dB)
      - 4.62
-     - SLOW_MODEL
+     - 4.86
      - 4.38
    * - transistor_gain_db (dB)
      - 4.60
-     - SLOW_TRANSISTOR
+     - 5.09
      - 4.25
    * - gain_error_db (dB)
      - 0.02
-     - SLOW_ERROR
+     - 0.23
      - 0.13
    * - transistor_bw_mhz, envelope rise (MHz)
      - 20.0
-     - SLOW_BW
+     - 17.3
      - 24.1
    * - clearance_pts at the switch threshold (points)
      - -1.51
-     - SLOW_CLEARANCE
+     - -0.80
      - -1.99
    * - Widths at VDD/2, transistors (%)
      - 24.89 to 25.00
-     - SLOW_WIDTHS
+     - 24.89 to 25.01
      - 24.88 to 24.99
    * - Widths at VDD/2, model (%)
      - 24.85 to 24.93
-     - SLOW_MODEL_WIDTHS
+     - 24.77 to 24.95
      - 24.78 to 24.87
    * - CPU-seconds of the command, block runs and tone runs
      - 270
-     - SLOW_CPU
+     - 259
      - 514
 
 At fast_hot the widest codes were 6, 7, 6 and 7. On them the model gives

@@ -147,12 +147,17 @@ def dbm_to_emf(power_dbm, source_ohm=50.0):
 # ---------------------------------------------------------------------------
 
 def complex_amplitudes(time, in_phase, quad, frequencies, start, stop, step):
-    """Amplitudes of I + jQ at baseband frequencies of either sign, fitted with offset and drift."""
+    """Amplitudes of I + jQ at baseband frequencies of either sign, fitted with an offset.
+
+    A drift term is left out on purpose. Over 500 ns a ramp is nearly a half
+    cycle of 1 MHz, and with it the fit moved a product at 1 MHz by 35 dB
+    without changing its residual.
+    """
     grid, real = measure.resample(time, in_phase, start, stop, step)
     _, imaginary = measure.resample(time, quad, start, stop, step)
     offset = grid - start
     columns = [np.exp(2j * np.pi * frequency * offset) for frequency in frequencies]
-    columns += [np.ones_like(offset), offset / (stop - start)]
+    columns.append(np.ones_like(offset))
     coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), real + 1j * imaginary, rcond=None)
     return dict(zip(frequencies, coefficients[:len(frequencies)]))
 

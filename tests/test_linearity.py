@@ -90,17 +90,22 @@ def test_iip3_of_a_product_of_first_order_terms():
 # Transistor record
 # ---------------------------------------------------------------------------
 
-def record(lower_dbc, upper_dbc, image=0.0, conjugate=False, offset=3e-3):
+def record(lower_dbc, upper_dbc, image=0.0, conjugate=False, offset=3e-3, first=FIRST,
+           second=SECOND, noise=0.0):
     """Four paths holding two tones of 1.6 EMF, their products and an I/Q image."""
     times = np.linspace(0, STOP + 1e-9, int(round((STOP + 1e-9) / STEP)) + 1)
     tone = 1.6 * EMF
-    parts = [(FIRST, tone, 0.3), (SECOND, tone, -1.1),
-             (2 * FIRST - SECOND, tone * 10 ** (lower_dbc / 20), 0.7),
-             (2 * SECOND - FIRST, tone * 10 ** (upper_dbc / 20), 2.0),
-             (3 * SECOND - 2 * FIRST, tone * 1e-4, 0.1)]
+    parts = [(first, tone, 0.3), (second, tone, -1.1),
+             (2 * first - second, tone * 10 ** (lower_dbc / 20), 0.7),
+             (2 * second - first, tone * 10 ** (upper_dbc / 20), 2.0),
+             (3 * second - 2 * first, tone * 1e-4, 0.1)]
     ideal = sum(amplitude * np.exp(1j * (2 * np.pi * frequency * times + phase))
                 for frequency, amplitude, phase in parts)
     signal = ideal + image * np.conj(ideal) + offset
+    if noise:
+        generator = np.random.default_rng(7)
+        signal = signal + noise * (generator.normal(size=len(times))
+                                   + 1j * generator.normal(size=len(times)))
     if conjugate:
         signal = np.conj(signal)
     in_phase, quad = signal.real, signal.imag
@@ -147,6 +152,13 @@ def test_reversed_quadrature_gives_the_same_intercepts():
     figures = linearity.record_intercepts(times, paths, EMF, FIRST, SECOND, START, STOP, STEP)
     assert figures["iip3_lower_dbm"] == pytest.approx(intercept(-40.0), abs=0.05)
     assert figures["iip3_upper_dbm"] == pytest.approx(intercept(-55.0), abs=0.05)
+
+
+def test_small_product_next_to_the_offset_holds_under_noise():
+    times, paths = record(-64.0, -57.0, first=3e6, second=5e6, noise=0.3e-3)
+    figures = linearity.record_intercepts(times, paths, EMF, 3e6, 5e6, START, STOP, STEP)
+    assert figures["iip3_lower_dbm"] == pytest.approx(intercept(-64.0), abs=0.5)
+    assert figures["iip3_upper_dbm"] == pytest.approx(intercept(-57.0), abs=0.5)
 
 
 def test_record_outside_the_window_or_with_tones_swapped_fails():
