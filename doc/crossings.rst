@@ -192,3 +192,76 @@ sample, inside the 2 point limit. The phases still overlap at the switch
 threshold, as at 1.5 GHz (doc/failures.rst 2.19 and 2.20). The target
 ends with an error, because the clearance row is missed at 0.5 GHz as
 well.
+
+4. Two-tone record at tt
+------------------------
+
+``make two-tone`` runs the two_tone bench (``python3 -m piestack.agreement
+--two-tone``) once at tt and fLO 1.5 GHz. It makes the switch, capacitor
+and phase generator block runs of the model, lets the model's search pick
+the codes (11, 10, 11 and 10), and prints the model's IIP3 (model_iip3_dbm)
+for two tones of -20 dBm available each, the level of the model's iip3
+row. The whole circuit is then run on those codes held, as in the
+agreement bench (doc/model.rst section 8), with both tones from the start,
+for 561 ns. The complex amplitudes of I + jQ at the tones, their third-
+and fifth-order products and their images are fitted with an offset over
+the 500 ns after 60 ns of settling. The image that I/Q imbalance leaves at
+the mirror of the second tone is taken off every product, and each IIP3
+is the input intercept of one product against its nearer tone.
+transistor_iip3_dbm is the lower of the two.
+
+Two records were made, on the working tree after commit fe3dca8, where the
+record was a mode of the agreement bench chosen with ``--at two_tone=1``.
+The first had its tones at fLO + 1 and + 3 MHz, whose lower product at
+fLO - 1 MHz falls on the image of the first tone, 37.5 dB below the tones.
+The second moved the tones to fLO + 3 and + 5 MHz, where no product meets
+an image. The figures that the runs printed came from a fit with a drift
+term, which was wrong (doc/failures.rst 4.11). The table gives both
+records as read again from their saved tables by the fit of commit
+cf8b19a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tones at fLO + 1 and + 3 MHz
+     - Tones at fLO + 3 and + 5 MHz
+   * - model_iip3_dbm (dBm)
+     - 26.3
+     - 26.3
+   * - IIP3 of the lower product, transistors (dBm)
+     - 12.0
+     - 13.7
+   * - IIP3 of the upper product, transistors (dBm)
+     - 9.4
+     - 8.3
+   * - Lower third-order product below its tone (dB)
+     - 64.0
+     - 67.5
+   * - Upper third-order product below its tone (dB)
+     - 58.8
+     - 56.6
+   * - Upper fifth-order product below the second tone (dB)
+     - 71.2
+     - 75.7
+   * - Image of the tones (dB below)
+     - 37.5
+     - 37.6
+   * - Gain of the tones, per path (dB)
+     - 4.46
+     - 4.32
+   * - CPU-seconds of the tone run, of the command
+     - 1,356, 1,436
+     - 1,216, 1,299
+   * - Wall time of the command (s)
+     - 1,468
+     - 1,308
+
+The transistors' in-band IIP3 is 8.3 to 9.4 dBm at this level, 17 to 18 dB
+below the model's figure, and the products fall by 12 to 19 dB from the
+third to the fifth order, so they stand well above the numerical floor.
+The reference article measured an in-band IIP3 of about 1 dBm on silicon
+of the same topology ("Analysis and Design of a Low-Loss 1-10 GHz
+Capacitive Stacking N-Path Filter/Mixer", Section IV, Fig. 14). The
+model's record does not yet hold the mechanism that sets the transistors'
+figure (doc/failures.rst 6.2).

@@ -679,6 +679,18 @@ another bench is given.
    at ground with ``.ic``, and reads the gain from 60 to 75 ns, which gave
    4.60 dB against the model's 4.62 dB.
 
+4.11 Drift term in the two-tone fit
+   The first fit of the two-tone record took the tones, products and images
+   with an offset and a linear drift over its 500 ns. A ramp over 500 ns is
+   nearly a half cycle of 1 MHz, so the drift and the products at 1 MHz
+   traded against each other. With the tones at fLO + 3 and + 5 MHz the
+   lower product read 29.2 dB below its tone with the drift and 67.5 dB
+   without it, at the same residual of 1.45 mV, and the record printed an
+   IIP3 of -5.4 dBm in place of 13.7 (two-tone record, tt, 1.5 GHz,
+   working tree after commit fe3dca8). The drift gave no smaller residual in either
+   record, so the fit now takes the offset alone, and a test with a small
+   lower product under seeded noise fails with the drift term in place.
+
 5. Divider start-up
 -------------------
 
@@ -748,3 +760,20 @@ another bench is given.
    detector trip point (slicer, averager, divider and comparator) would let
    such a slip move the model's codes and gain_mismatch. Neither that block
    run nor the fault is built yet.
+
+6.2 IIP3 model far above the transistors (open)
+   The model's two-tone record first left out the off switches, which
+   conduct once a bottom plate swings below about -Vth, and read 20 to 40
+   dBm. The switch block run now sweeps an off switch's drain down to
+   -0.6 V, and every off switch of the record conducts at the level of the
+   point (doc/model.rst section 7). At tt that moved the model's figure
+   from 21.1 to 26.3 dBm, while the transistors read 8.3 to 9.4 dBm in two
+   records at -20 dBm a tone (doc/crossings.rst section 4). At the 0.2 V
+   that the record reaches, an off switch conducts 0.9 uS, which lowers
+   the kernel's gain by 0.007 dB, so it is not the conduction of off
+   switches at the baseband level that sets the transistors' figure. The
+   lower and upper products of the transistors differ by 5 to 11 dB, which
+   a quasi-static record without memory cannot give. The kernel scales an
+   edge's conductance with the channel level and does not move the instant
+   at which a switch turns off, and that has not been tried.
+

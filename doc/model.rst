@@ -269,8 +269,10 @@ I and Q are halved differences of opposite paths, whose levels are
 opposite, so the record that iip3_dbm reads is the mean of one record at
 the levels and one at the mirrored levels. Even-order products cancel in
 it, as they do in the I/Q output of the circuit. iip3_dbm is the model's
-estimate and is no longer a bound. The transistor record that it is
-checked against is in doc/crossings.rst section 4.
+estimate and is no longer a bound. At tt it reads 26.3 dBm, against 8.3
+to 9.4 dBm in two transistor records at the same level (doc/crossings.rst
+section 4), so the record still leaves out what sets the transistors'
+figure (doc/failures.rst 6.2).
 
 8. Agreement with the transistors
 ---------------------------------
