@@ -150,7 +150,7 @@ def complex_amplitudes(time, in_phase, quad, frequencies, start, stop, step):
     """Amplitudes of I + jQ at baseband frequencies of either sign, fitted with an offset.
 
     A drift term is left out on purpose. Over 500 ns a ramp is nearly a half
-    cycle of 1 MHz, and with it the fit moved a product at 1 MHz by 35 dB
+    cycle of 1 MHz, and with it the fit moved a product at 1 MHz by over 30 dB
     without changing its residual.
     """
     grid, real = measure.resample(time, in_phase, start, stop, step)

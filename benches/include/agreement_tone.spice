@@ -7,6 +7,7 @@
 * spice/piestack_wires.spice and benches/include/calibrated.spice ahead of
 * this file. The run's header sets flo and vdd.
 
+* Reset source of calibrated.spice, which no logic reads here
 .param treset = 1n
 
 * Clock at 2fLO from the start
