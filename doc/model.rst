@@ -272,7 +272,11 @@ it, as they do in the I/Q output of the circuit. iip3_dbm is the model's
 estimate and is no longer a bound. At tt it reads 26.3 dBm, against 8.3
 to 9.4 dBm in two transistor records at the same level (doc/crossings.rst
 section 4), so the record still leaves out what sets the transistors'
-figure (doc/failures.rst 6.2).
+figure (doc/failures.rst 6.2). At fast_hot, where the off switches conduct
+from a smaller swing, the model bench reads 7.7 dBm against 20.0 dBm
+without them, and the whole model run took 111 CPU-seconds (``signoff sim
+signoff/piestack.toml model --corner fast_hot --at flo=1.5e9`` on commit
+0e7ade0).
 
 8. Agreement with the transistors
 ---------------------------------
