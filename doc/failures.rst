@@ -768,7 +768,8 @@ another bench is given.
    -0.6 V, and every off switch of the record conducts at the level of the
    point (doc/model.rst section 7). At tt that moved the model's figure
    from 21.1 to 26.3 dBm, while the transistors read 8.3 to 9.4 dBm in two
-   records at -20 dBm a tone (doc/crossings.rst section 4). At the 0.2 V
+   records at -20 dBm a tone (doc/crossings.rst section 4). At fast_hot it
+   moved from 20.0 to 7.7 dBm, and no transistor record was made there. At the 0.2 V
    that the record reaches, an off switch conducts 0.9 uS, which lowers
    the kernel's gain by 0.007 dB, so it is not the conduction of off
    switches at the baseband level that sets the transistors' figure. The
