@@ -218,7 +218,10 @@ The second moved the tones to fLO + 3 and + 5 MHz, where no product meets
 an image. The figures that the runs printed came from a fit with a drift
 term, which was wrong (doc/failures.rst 4.11). The table gives both
 records as read again from their saved tables by the fit of commit
-cf8b19a.
+cf8b19a. ``make two-tone`` was then run once on commit cf8b19a, and gave
+the second record's figures again to the last digit (transistor_iip3_dbm
+8.30 dBm), with 1,195 CPU-seconds for the tone run, 1,266 for the command
+and 1,268 s of wall time.
 
 .. list-table::
    :header-rows: 1
