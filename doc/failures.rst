@@ -708,6 +708,40 @@ another bench is given.
    sits 21 to 24 dB below the signal (``signoff sim`` of trim at slow_cold,
    samples 1 and 2, commit 2473dc7, figures taken again by the new post).
 
+4.11 Baseband offset from the operating point
+   The first agreement run at tt started its tone at time zero from the
+   operating point, which left bb3 at 0.19 V while the other baseband
+   nodes sat near ground. With the LO static, the gate leakage of the on
+   switches charges a floating baseband node. The I/Q envelope started at
+   95 mV, fell through zero near 12 ns and was still rising at 70 ns, so
+   the rise fit failed and the window from 40 to 70 ns read 4.53 dB
+   against about 4.60 dB settled (agreement, tt, 1.5 GHz, working tree
+   after commit a0dbeb3). The tone deck now starts the four baseband nodes
+   at ground with ``.ic``, and reads the gain from 60 to 75 ns, which gave
+   4.60 dB against the model's 4.62 dB.
+
+4.12 Drift term in the two-tone fit
+   The first fit of the two-tone record took the tones, products and images
+   with an offset and a linear drift over its 500 ns. A ramp over 500 ns is
+   nearly a half cycle of 1 MHz, so the drift and the products at 1 MHz
+   traded against each other. With the tones at fLO + 3 and + 5 MHz the
+   lower product read 29.2 dB below its tone with the drift and 67.5 dB
+   without it, at the same residual of 1.45 mV, and the record printed an
+   IIP3 of -5.4 dBm in place of 13.7 (two-tone record, tt, 1.5 GHz,
+   working tree after commit fe3dca8). The drift gave no smaller residual in either
+   record, so the fit now takes the offset alone, and a test with a small
+   lower product under seeded noise fails with the drift term in place.
+
+4.13 Rise fit stalled on a fast rise
+   The bandwidth fit of measure.rise_time_constant took its level in volts
+   and its time in seconds, and the solver stalled a clean 5 ns rise at
+   7.3 ns, while 6 ns and slower came out exact. The agreement bench's test
+   of a known rise showed it. A 5.7 ns rise is the 28 MHz edge of the
+   bandwidth row, so a fast corner above the limit could have read inside
+   it. The fit now runs in units of the window and of the final level and
+   gives 3 to 12 ns exactly. The record of the mixer at fast_hot and
+   1.5 GHz (commit 2473dc7) then reads 23.76 MHz in place of 23.62 MHz.
+
 5. Divider start-up
 -------------------
 
@@ -834,3 +868,21 @@ another bench is given.
    out 25.41 to 25.52% at its nominal codes 7, 6, 7 and 7, and 24.88 to
    26.01% over the 1,000 draws (``signoff sim`` of the model, commit
    a941155).
+
+6.7 IIP3 model far above the transistors (open)
+   The model's two-tone record first left out the off switches, which
+   conduct once a bottom plate swings below about -Vth, and read 20 to 40
+   dBm. The switch block run now sweeps an off switch's drain down to
+   -0.6 V, and every off switch of the record conducts at the level of the
+   point (doc/model.rst section 9). At tt that moved the model's figure
+   from 21.1 to 26.3 dBm, while the transistors read 8.3 to 9.4 dBm in two
+   records at -20 dBm a tone (doc/crossings.rst section 4). At fast_hot it
+   moved from 20.0 to 7.7 dBm, and no transistor record was made there. At the 0.2 V
+   that the record reaches, an off switch conducts 0.9 uS, which lowers
+   the kernel's gain by 0.007 dB, so it is not the conduction of off
+   switches at the baseband level that sets the transistors' figure. The
+   lower and upper products of the transistors differ by 5 to 11 dB, which
+   a quasi-static record without memory cannot give. The kernel scales an
+   edge's conductance with the channel level and does not move the instant
+   at which a switch turns off, and that has not been tried.
+

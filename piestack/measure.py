@@ -97,18 +97,22 @@ def rise_time_constant(time, values, start, stop, step, skip):
     if not 0 <= skip < (stop - start) / 2:
         raise MeasureError("the skipped part must be under half the window")
     grid, sampled = resample(time, values, start + skip, stop, step)
-    offset = grid - start
     final = np.mean(sampled[-max(4, len(sampled) // 10):])
     if final <= 0:
         raise MeasureError("the envelope does not rise")
+
+    # Fitted in units of the window and of the final level, because the
+    # solver's steps in seconds and volts stalled a 5 ns rise at 7.3 ns
     span = stop - start
-    guess = (final, final, span / 6.0)
-    bounds = ((0.0, 0.0, span / 1000.0), (10.0 * final, 100.0 * final, span))
+    offset = (grid - start) / span
+    level = sampled / final
+    guess = (1.0, 1.0, 1.0 / 6.0)
+    bounds = ((0.0, 0.0, 1e-3), (10.0, 100.0, 1.0))
     try:
-        fitted, _ = curve_fit(_settling, offset, sampled, p0=guess, bounds=bounds, maxfev=20000)
+        fitted, _ = curve_fit(_settling, offset, level, p0=guess, bounds=bounds, maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise MeasureError(f"rise fit failed ({error})") from None
-    tau = fitted[2]
+    tau = fitted[2] * span
     if tau >= span / 3.0:
         raise MeasureError("the rise does not settle inside the window")
     return tau

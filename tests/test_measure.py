@@ -290,3 +290,11 @@ def test_phase_positions_fail_without_edges():
         measure.iq_phase_error_deg(time, waves, 0.6, period, 1e-9, 11e-9)
     with pytest.raises(MeasureError):
         measure.iq_phase_error_deg(time, waves[:3], 0.6, period, 1e-9, 11e-9)
+
+
+def test_rise_time_constant_of_a_fast_rise():
+    time = np.arange(0, 80e-9, STEP)
+    for tau in (5e-9, 3e-9):
+        rise = 0.04 * (1 - np.exp(-time / tau))
+        assert measure.rise_time_constant(time, rise, 0.0, 75e-9, STEP, 4e-9) == \
+            pytest.approx(tau, rel=0.01)
