@@ -886,3 +886,20 @@ another bench is given.
    edge's conductance with the channel level and does not move the instant
    at which a switch turns off, and that has not been tried.
 
+6.8 Widest codes beyond any drawn part
+   The agreement bench first ran the transistors at fast_hot on the lowest
+   code that any of the model's 1,000 draws leaves on each phase. With the
+   draws of 6.2 to 6.4 those codes are 2, 2, 2 and 2, and the nominal
+   circuit at them gives widths of 26.92 to 27.03% at VDD/2, a clearance of
+   -4.02 points and 2.41 dB (the model 2.57 dB), below the 3.0 dB of the
+   own row agreement_widest_gain (``signoff sim`` of agreement at fast_hot,
+   commit 2765659). A draw reaches code 2 only when its own untrimmed width
+   is narrow and its detector reads wide, so that code on the nominal
+   circuit is wider than any drawn part, whose widest width after the
+   search is about 26.2%. The bench now takes, for each phase, the widest
+   width that a draw leaves and runs the nominal code at or just above it.
+   Those codes are 5, 5, 4 and 5, with widths of 26.12 to 26.38%, a
+   clearance of -3.21 points, an envelope bandwidth of 27.6 MHz and
+   3.31 dB against the model's 3.35 dB (the same command on the working
+   tree after commit 2765659, 488 CPU-seconds). The lowest codes are still
+   printed.

@@ -331,8 +331,11 @@ window, so reference_mean_mv is known to about 0.4 mV.
 
 At 1.0 GHz, where only noise_figure is read, the command leaves out the
 seeded runs and the draws and says so in its output. widest_codes() in
-piestack/model.py gives, for each phase, the lowest code that any draw
-leaves, which is the widest pulse the draws allow.
+piestack/model.py gives, for each phase, the code of the nominal table
+whose width is at or just above the widest width that any draw leaves,
+which is the widest pulse the draws allow. lowest_codes() gives the lowest
+code that any draw leaves, which on the nominal circuit would be wider than
+any drawn part (doc/failures.rst 6.8).
 
 8. Mismatch results
 -------------------
@@ -487,9 +490,9 @@ kernel's slowest time constant, about 8 ns at tt, and after 60 ns less
 than 0.01 dB of the rise is left.
 
 At fast_hot every block run of section 2 is made, and the search is run on
-each of the model's 1,000 mismatch draws. The lowest code that any draw
-leaves on a phase gives the widest codes, and a second transistor run on
-them prints widest_gain_db (own row agreement_widest_gain, at least
+each of the model's 1,000 mismatch draws. The widest width that any draw
+leaves on a phase is carried to the nominal code at or just above it, and a
+second transistor run on those widest codes prints widest_gain_db (own row agreement_widest_gain, at least
 3.0 dB), widest_bw_mhz from the envelope rise after the tone starts, and
 widest_clearance_pts, the gap between neighbouring phases at the switch
 threshold of the mixer bench (a diode-connected 1 um by 0.13 um nmos on
@@ -545,12 +548,11 @@ other runs shared the machine's eight cores.
      - 259
      - 514
 
-At fast_hot the widest codes were 6, 7, 6 and 7. On them the model gives
-3.82 dB and the transistors 3.70 dB (widest_gain_db), with widths of 25.70
-to 25.87% at VDD/2, an envelope bandwidth of 25.2 MHz and a clearance of
--2.71 points at a switch threshold of 0.31 V. The two tone runs took 193
-and 204 CPU-seconds of the 514, each 76 ns long.
-
-The widest codes are taken from the present draws (untrimmed width, bit
-weights and one comparator offset), from a function in
-piestack/agreement.py with the signature of the model's widest_codes.
+At fast_hot, with the draws of an untrimmed width, bit weights and one
+comparator offset that the model had before section 7, the lowest codes
+were 6, 7, 6 and 7. On them the model gave 3.82 dB and the transistors
+3.70 dB (widest_gain_db), with widths of 25.70 to 25.87% at VDD/2, an
+envelope bandwidth of 25.2 MHz and a clearance of -2.71 points at a switch
+threshold of 0.31 V. The two tone runs took 193 and 204 CPU-seconds of the
+514, each 76 ns long. The figures on the draws of section 7 follow in
+doc/failures.rst 6.8.

@@ -136,6 +136,7 @@ def agreement(corner, parameters, report, codes):
 
     # widest codes of the draws
     if corner.name in WIDEST_AT:
+        show_codes("lowest_code", model.lowest_codes(parameters, corner))
         widest = model.widest_codes(parameters, corner)
         show_codes("widest_code", widest)
         model.show("widest_model_gain_db", model_gain_db(parameters, corner, widest))

@@ -102,12 +102,40 @@ def draws(parameters, vdd):
         yield table, codes, falls, offsets_mv
 
 
-def widest_codes(parameters, corner):
-    """Lowest code that any draw leaves on each phase, which gives its widest pulse."""
+def lowest_codes(parameters, corner):
+    """Lowest code that any draw leaves on each phase."""
     lowest = [calibration.CODES - 1] * 4
     for _, codes, _, _ in draws(parameters, corner.vdd):
         lowest = [min(low, code) for low, code in zip(lowest, codes)]
     return lowest
+
+
+def code_at_least(widths_of_phase, width):
+    """Narrowest code whose width is still at least width, or code 0 if none is."""
+    widths = np.asarray(widths_of_phase, float)
+    if widths.shape != (calibration.CODES,) or not np.all(np.isfinite(widths)) \
+            or not np.isfinite(width):
+        raise MeasureError("a code needs sixteen finite widths and a finite target")
+    wide_enough = np.nonzero(widths >= width)[0]
+    return int(wide_enough.max()) if len(wide_enough) else 0
+
+
+def widest_codes(parameters, corner):
+    """Codes that give the nominal circuit the widest pulse of each phase over the draws.
+
+    A draw reaches a low code only when its own untrimmed width is narrow,
+    so its code on the nominal circuit would be wider than any drawn part.
+    The widest width that a draw leaves is therefore carried to the nominal
+    table, at or above that width.
+    """
+    shift = parameters.get("shift_ps")
+    widest = [0.0] * 4
+    for table, codes, _, _ in draws(parameters, corner.vdd):
+        widths = widths_at(table, codes, corner.flo, shift)
+        widest = [max(high, width) for high, width in zip(widest, widths)]
+    nominal = calibration.code_widths_ps(parameters["untrimmed_ps"], parameters["weights_ps"])
+    every = [widths_at(nominal, [code] * 4, corner.flo, shift) for code in range(calibration.CODES)]
+    return [code_at_least([row[phase] for row in every], widest[phase]) for phase in range(4)]
 
 
 def worst_width_error(widths_pct, target=25.0):

@@ -517,10 +517,40 @@ def test_widest_codes_lie_at_or_below_the_nominal_search(monkeypatch):
     assert any(code < plain for code, plain in zip(widest, nominal))
 
 
-def test_widest_codes_take_the_lowest_in_both_orders(monkeypatch):
+def test_lowest_codes_take_the_lowest_in_both_orders(monkeypatch):
     corner = blocks.Corner("tt", 1.2, 27, 1.5e9, None, None, None, None)
     found = [[5, 3, 9, 12], [2, 7, 9, 15]]
     for order in (found, found[::-1]):
         monkeypatch.setattr(model, "draws", lambda parameters, vdd, order=order:
                             ((None, codes, None, None) for codes in order))
-        assert model.widest_codes({}, corner) == [2, 3, 9, 12]
+        assert model.lowest_codes({}, corner) == [2, 3, 9, 12]
+
+
+def test_code_at_least_a_width():
+    widths = 28.0 - 0.5 * np.arange(16)
+    assert model.code_at_least(widths, 25.2) == 5
+    assert model.code_at_least(widths, 25.5) == 5
+    assert model.code_at_least(widths, 29.0) == 0
+    assert model.code_at_least(widths, 10.0) == 15
+    with pytest.raises(MeasureError):
+        model.code_at_least(widths[:15], 25.0)
+    with pytest.raises(MeasureError):
+        model.code_at_least(widths, float("nan"))
+
+
+def test_widest_codes_carry_the_widest_drawn_width(monkeypatch):
+    # The nominal part is 27% at code 0 less 0.5 point a code. A part 0.8
+    # point narrow untrimmed stops at codes 0, 2, 0 and 1 (26.2, 25.2, 26.2
+    # and 25.7%), and a nominal part at code 4 (25.0%). The nominal codes
+    # at or above the widest of these are 1, 3, 1 and 2, not the narrow
+    # part's codes, which would make the nominal part 0.8 point wider.
+    to_ps = 1e12 / 1.5e9 / 100
+    weights = np.outer([1, 2, 4, 8], [1, 1, 1, 1]) * 0.5 * to_ps
+    parameters = {"untrimmed_ps": [27.0 * to_ps] * 4, "weights_ps": weights}
+    narrow = calibration.code_widths_ps([26.2 * to_ps] * 4, weights)
+    plain = calibration.code_widths_ps([27.0 * to_ps] * 4, weights)
+    corner = blocks.Corner("tt", 1.2, 27, 1.5e9, None, None, None, None)
+    drawn = [(narrow, [0, 2, 0, 1], None, None), (plain, [4, 4, 4, 4], None, None)]
+    for order in (drawn, drawn[::-1]):
+        monkeypatch.setattr(model, "draws", lambda parameters, vdd, order=order: iter(order))
+        assert model.widest_codes(parameters, corner) == [1, 3, 1, 2]
