@@ -895,8 +895,7 @@ another bench is given.
    own row agreement_widest_gain (``signoff sim`` of agreement at fast_hot,
    commit 2765659). A draw reaches code 2 only when its own untrimmed width
    is narrow and its detector reads wide, so that code on the nominal
-   circuit is wider than any drawn part, whose widest width after the
-   search is about 26.2%. The bench now takes, for each phase, the widest
+   circuit is wider than any drawn part. The bench now takes, for each phase, the widest
    width that a draw leaves and runs the nominal code at or just above it.
    Those codes are 5, 5, 4 and 5, with widths of 26.12 to 26.38%, a
    clearance of -3.21 points, an envelope bandwidth of 27.6 MHz and
