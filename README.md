@@ -154,7 +154,7 @@ sign-off configuration in signoff/, whole:
     make test
 
 `.ci/run` builds from source and runs `make test`, then prints
-signoff/pending and the wall time. Two longer sweeps stay outside CI, and
+signoff/pending and the wall time. Three longer runs stay outside CI, and
 their results, failures too, are kept in doc/crossings.rst. The last two
 targets below write the datasheet's curves and tables:
 
@@ -162,6 +162,7 @@ targets below write the datasheet's curves and tables:
 |---|---|
 | `make crossings` | range, divider_start, offset and core_tone once at slow and cold, fast and hot at 1.08 V, and passives against transistors (ss with bcs, ff with wcs) |
 | `make trim-0g5` | the trim set at slow_cold, ten samples, with the LO retuned to 0.5 GHz after the search at 1.5 GHz |
+| `make two-tone` | one transistor two-tone record at tt and 1.5 GHz, tones at fLO + 3 and + 5 MHz of -20 dBm each over 500 ns, beside the model's IIP3 for the same tones |
 | `make datasheet-plots` | the datasheet's curves from the last sign-off run, with the sweep at tt and slow_cold and the trim bench at tt run again |
 | `make results RUN_NAME=...` | the results tables of the README and the datasheet from the last sign-off run |
 
@@ -216,16 +217,21 @@ doc/failures.rst 4.8 gives the cuts made so far.
 ## 7. Open items
 
 signoff/pending lists every row that is not met, with its figure and
-reason, and every part of the specification that is not built yet.
-`.ci/run` prints it. Three measured rows are open, each after three
-recorded attempts. The trim range at slow_cold misses in one or two of ten
-samples, because the LO driver of the core needs a wide ph pulse there
-(doc/failures.rst 2.14, 2.17 and 2.23). Neighbouring phases overlap at the
-switch threshold after trim, because mismatch along the trail path skews
-the falling edges of the four phases by about 1.9 points rms (2.19 to
-2.23). The divider does not leave a start with both sides of a latch level
-while the clock runs (5.1). The agreement bench, which compares the model
-with a transistor tone run, is not built yet.
+reason. `.ci/run` prints it. Three measured rows are open, each after three
+recorded attempts, and all three wait for the phase generator to be
+rebuilt. The trim range at slow_cold misses at both ends in sample 6 and at
+the narrow end in samples 6 and 7 at 0.5 GHz, because the LO driver of the
+core needs a wide ph pulse there (doc/failures.rst 2.14, 2.17 and 2.23).
+Neighbouring phases overlap at the switch threshold after trim, because
+mismatch along the trail path skews the falling edges of the four phases by
+about 1.9 points rms (2.19 to 2.23). The divider does not leave a start with
+both sides of a latch level while the clock runs (5.1), and the search then
+raises cal_error in place of done.
+
+The model's IIP3 at tt is 26.3 dBm against 8.3 to 9.4 dBm in the
+transistor two-tone records of `make two-tone`, so the stretch row iip3
+carries a figure that the transistors do not confirm (doc/failures.rst
+6.7).
 
 ## 8. Documents
 
@@ -236,9 +242,9 @@ The documents below complete this page.
 | doc/datasheet.rst | Datasheet: design, ports, trim procedure, characteristics, curves and layout |
 | doc/model.rst | Model of the kernel, the duty and skew errors, noise, linearity and the search, with its block runs |
 | doc/logic.rst | Search logic: its timing, its model, the self-checking bench, the reset test and the flow |
-| doc/design_review.rst | Review findings of the plan and of the first circuit, their fixes and the runs that cover them |
+| doc/design_review.rst | Review findings of the plan, the first circuit and the second landing, their fixes and the runs that cover them |
 | doc/failures.rst | Design failures met, with cause and fix, and the attempts at rows still open |
-| doc/crossings.rst | Runs beyond the sign-off corners, the trim sweep at slow_cold and the range at fast_hot |
+| doc/crossings.rst | Runs beyond the sign-off corners, the trim sweep at slow_cold, the range at fast_hot and the transistor two-tone record |
 | layout/README.md | Floorplan, routing and results of the drawn core |
 | signoff/piestack.limits.toml, signoff/piestack_core.limits.toml | Locked corners and rows (copies of the specification's lock) |
 | signoff/pending | Rows not met and parts not built |
