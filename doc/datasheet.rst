@@ -158,6 +158,16 @@ from the model, from the schematic, or from the schematic blocks with the
 drawn core extracted. Rows that are missed or not built yet are listed in
 signoff/pending with their reasons.
 
+The trim bench keeps the same tone on the input through the search, and
+its gain (trim_gain) is the signal sideband of the I/Q pair, fitted over
+25 ns at the known 1 MHz offset 20 ns after the search. That is the
+envelope averaged over a whole 1 MHz cycle, which a window of 25 ns cannot
+give when mismatch leaves I and Q with unequal gains. The agreement bench
+runs the whole circuit on the codes that the model's search picks and
+compares the two gains (model_agreement). At fast_hot it also runs the
+codes whose widths are the widest that the model's 1,000 mismatch draws
+leave (agreement_widest_gain).
+
 .. results: written by tools/results_tables.py
 
 The table gives each row at its worst point in the clean-clone sign-off run of commit 61678f3 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
