@@ -170,7 +170,7 @@ leave (agreement_widest_gain).
 
 .. results: written by tools/results_tables.py
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit 61678f3 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 7abbc2a (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 .. list-table::
    :header-rows: 1
@@ -226,14 +226,14 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met on the schematic
    * - trim_accuracy (Every LO pulse width within 25% +-2 points after trim, worst phase)
      - at most 2
-     - 1.20
+     - 1.22
      - points
      - slow_cold, 1.5 GHz, sample 6
      - schematic, extracted core
      - met on the schematic
    * - trim_untrimmed (Untrimmed pulse-width error, worst phase, printed)
      - no limit
-     - 2.74
+     - 2.73
      - points
      - slow_cold, 1.5 GHz, sample 1
      - schematic, extracted core
@@ -268,28 +268,28 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met on the schematic
    * - cal_time (Calibration complete after reset release, worst over the LO range, model)
      - at most 5
-     - 0.084
+     - 0.090
      - us
      - tt, 1.5 GHz
      - model
      - met on the schematic
    * - model_agreement (Model and transistor gain agree at fLO 1.5 GHz)
      - at most 0.5
-     -  
+     - 0.24
      - dB
-     -  
+     - slow_cold, 1.5 GHz
      - model and transistors
-     - not measured
+     - met on the schematic
    * - noise_figure (Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding)
      - at most 8
-     - 2.17
+     - 2.14
      - dB
      - slow_cold, 1 GHz
      - model
      - met on the schematic (stretch)
    * - iip3 (In-band IIP3, model)
      - at least 0
-     - 20.0
+     - 7.7
      - dBm
      - fast_hot, 1.5 GHz
      - model
@@ -317,32 +317,46 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met
    * - flow_slack_slow (Worst setup or hold slack at the slow corner, 5% derate)
      - at least 0
-     - 0.033
+     - 0.236
      - ns
      - tt
      - logic
      - met
    * - flow_slack_fast (Worst setup or hold slack at the fast corner, 5% derate)
      - at least 0
-     - 0.138
+     - 0.075
      - ns
      - tt
      - logic
      - met
-   * - gain_mismatch (Gain per path over 1,000 draws of trim and comparator mismatch after the search, worst draw, model)
+   * - gain_mismatch (Gain per path over 1,000 draws of trim, fall-edge and detector mismatch after the search, worst draw, model)
      - at least 3
-     - 3.95
+     - 3.65
      - dB
      - fast_hot, 1.5 GHz
      - model
      - met on the schematic
+   * - width_error (Largest width error after the search over 1,000 draws of trim, fall-edge and detector mismatch, model)
+     - at most 2
+     - 1.52
+     - points
+     - slow_cold, 1.5 GHz
+     - model
+     - met on the schematic
    * - trim_clearance (Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set)
      - at least 0
-     - -3.34
+     - -3.36
      - points
      - slow_cold, 1.5 GHz, sample 6
      - schematic, extracted core
      - missed on the schematic
+   * - trim_gain (Gain per path after the search, worst of the mismatch set, tone at fLO + 1 MHz, extracted core)
+     - at least 3
+     - 3.78
+     - dB
+     - slow_cold, 1.5 GHz, sample 6
+     - schematic, extracted core
+     - met on the schematic
    * - divider_start (Divider started from each of its four latch states, four phases in order)
      - at least 4
      - 4
@@ -357,6 +371,13 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - tt, 1.5 GHz
      - schematic, extracted core
      - missed on the schematic
+   * - agreement_widest_gain (Gain per path on transistors at the widest codes that the model's mismatch draws allow)
+     - at least 3
+     - 3.31
+     - dB
+     - fast_hot, 1.5 GHz
+     - model and transistors
+     - met on the schematic
    * - core_gain (Voltage gain per path of the extracted core and baseband, LO phases from the testbench, fLO 1.5 GHz)
      - at least 3
      - 3.38

@@ -679,6 +679,18 @@ another bench is given.
    of 1,441), with nothing else running on the machine, so the speed of the
    machine moves CI's wall time by as much as the model and flow add.
 
+   The mixer runs that no 2fLO row reads now stop after the gain window,
+   70 ns sooner (190 ns in place of 260, which holds the 6 ns that the
+   reset synchroniser and the first settle added to the search). With the
+   trim bench 40 ns longer for its tone, the agreement bench, the model's
+   seeded block runs and a third fault, the clean-clone run of commit
+   7abbc2a took 1,917 s (32 minutes): about 72 s to build and test,
+   1,614 s for the rows, whose runs added up to about 11,200 s, and 231 s
+   for the three faults. The benches that did not change took between a
+   third and a half of their time in the run of commit 61678f3 (offset
+   13 s a run in place of 38, range 31 in place of 70), so most of that
+   drop comes from the machine and not from the cuts.
+
 4.9 Control-line buffer cells
    The five control lines (done, strobe, cmp_en, sel1 and sel0) kept their
    kit buffer cells after 4.7, 20 PSP devices in every search run, because

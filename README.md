@@ -42,7 +42,7 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/results_tables.py -->
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit 61678f3 (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 7abbc2a (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 | Row | Limit | Figure | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,25 +52,28 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
 | bandwidth | at least 14, at most 28 | 15.9 | MHz | slow_cold, 0.5 GHz | schematic, extracted core | met on the schematic |
 | harmonic_2flo | at least 25 | 29.49 | dB | tt, 0.5 GHz | schematic, extracted core | met on the schematic |
 | power | at most 12 | 8.77 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
-| trim_accuracy | at most 2 | 1.20 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
-| trim_untrimmed | no limit | 2.74 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
+| trim_accuracy | at most 2 | 1.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
+| trim_untrimmed | no limit | 2.73 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
 | trim_step | at most 1 | 0.30 | points | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
 | trim_range | at least 0 | -0.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
 | calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | comparator_offset | at most 4 | 3.05 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
-| cal_time | at most 5 | 0.084 | us | tt, 1.5 GHz | model | met on the schematic |
-| model_agreement | at most 0.5 |  | dB |  | model and transistors | not measured |
-| noise_figure | at most 8 | 2.17 | dB | slow_cold, 1 GHz | model | met on the schematic (stretch) |
-| iip3 | at least 0 | 20.0 | dBm | fast_hot, 1.5 GHz | model | met on the schematic (stretch) |
+| cal_time | at most 5 | 0.090 | us | tt, 1.5 GHz | model | met on the schematic |
+| model_agreement | at most 0.5 | 0.24 | dB | slow_cold, 1.5 GHz | model and transistors | met on the schematic |
+| noise_figure | at most 8 | 2.14 | dB | slow_cold, 1 GHz | model | met on the schematic (stretch) |
+| iip3 | at least 0 | 7.7 | dBm | fast_hot, 1.5 GHz | model | met on the schematic (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
 | flow_violations | at most 0 | 0 |  | tt | logic | met |
-| flow_slack_slow | at least 0 | 0.033 | ns | tt | logic | met |
-| flow_slack_fast | at least 0 | 0.138 | ns | tt | logic | met |
-| gain_mismatch | at least 3 | 3.95 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
-| trim_clearance | at least 0 | -3.34 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
+| flow_slack_slow | at least 0 | 0.236 | ns | tt | logic | met |
+| flow_slack_fast | at least 0 | 0.075 | ns | tt | logic | met |
+| gain_mismatch | at least 3 | 3.65 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
+| width_error | at most 2 | 1.52 | points | slow_cold, 1.5 GHz | model | met on the schematic |
+| trim_clearance | at least 0 | -3.36 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
+| trim_gain | at least 3 | 3.78 | dB | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
 | divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, extracted core | missed on the schematic |
+| agreement_widest_gain | at least 3 | 3.31 | dB | fast_hot, 1.5 GHz | model and transistors | met on the schematic |
 | core_gain | at least 3 | 3.38 | dB | fast_hot, 1.5 GHz | extracted layout | met |
 
 <!-- end of results -->
@@ -179,39 +182,39 @@ default reltol of 1e-3 with gear integration.
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
 give it. The figures are the wall times of the runs in the clean-clone run
-of commit 61678f3, where eight runs shared the eight cores, so a run's wall
+of commit 7abbc2a, where eight runs shared the eight cores, so a run's wall
 time is close to its CPU time. The flow runs on two cores.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 254 ns | 1,200 to 2,012 (mean 1,559) | 7 | 80 min |
-| trim | 124 ns | 612 to 693 (mean 648) | 10 | 40 min |
-| calcheck | 48 ns | 322 | 1, and once more for its fault | 30 min |
-| sweep | 16 × 8 ns | 641 | 1 | 30 min |
-| range | 2 × 8 ns | 62 to 84 (mean 70) | 20 | 30 min |
-| offset | 84 ns | 28 to 45 (mean 38) | 90 | 30 min |
-| divider_start | 8 × 5 ns | 97 to 129 | 3 | 30 min |
-| model | block runs | 233 to 254 | 6 (3 corners × 1.0 and 1.5 GHz) | 20 min |
-| logic | Verilator and Icarus | 18 | 1, and once more for its fault | 30 min |
-| flow | stock OpenROAD flow | 274 (wall, two cores) | 1 | 20 min |
-| core_tone | 73 ns | 190 to 257 (extracted) | 3, and the layout fault's LVS | 30 min |
+| mixer | 190 ns, 260 ns where the 2fLO row reads it | 479 to 778 (mean 634) | 7 | 80 min |
+| trim | 164 ns | 304 to 453 (mean 338) | 10 | 50 min |
+| calcheck | 51 ns | 119 | 1, and once more for its fault | 30 min |
+| sweep | 16 × 8 ns | 262 | 1 | 30 min |
+| range | 2 × 8 ns | 24 to 41 (mean 31) | 20 | 30 min |
+| offset | 84 ns | 11 to 26 (mean 13) | 90 | 30 min |
+| divider_start | 8 × 5 ns | 28 to 40 | 3 | 30 min |
+| model | block runs | 116 to 125 at 1.5 GHz, 33 to 38 at 1.0 GHz | 6, and three more for its fault | 20 min |
+| agreement | block runs and a 76 ns tone run, two at fast_hot | 111 to 117, 356 at fast_hot | 3 | 30 min |
+| logic | Verilator and Icarus | 5 | 1, and once more for its fault | 30 min |
+| flow | stock OpenROAD flow | 83 (wall, two cores) | 1 | 20 min |
+| core_tone | 73 ns | 111 to 122 (extracted) | 3, and the layout fault's LVS | 30 min |
 
 Every PSP device costs about the same at each time point, and the matrix
 load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
-tt). The reset and the search take 111 ns of every mixer and trim run.
-The clean-clone run took 3,669 s of wall time on eight cores (61 minutes):
-about 94 s to build and test, 3,264 s for the rows of piestack, whose runs
-add up to about 25,300 s, then 311 s for its two faults, with the core's
-configuration running beside them. The run of commit e1bf560, before the
-model, logic and flow benches, took 2,870 s, and the benches that both runs
-share took about 20% longer in this one (the trim bench 648 s a run in
-place of 541), on the same machine with nothing else running. Against the
-budgets of architecture section 6, the trim (850 CPU-seconds), calcheck
-(450), logic with flow (600) and the model's 300 a run are met, though the
-model runs at two fLO values, six runs in place of three, while the
-mixer (1,200), offset (30), sweep (400), range (1,100 in all),
-divider_start (60 in all) and core_tone (150) budgets are missed. The run
-is within CI's 120-minute limit and twice its 30-minute aim, and
+tt). The reset and the search take 118 ns of every mixer and trim run. The
+clean-clone run took 1,917 s of wall time on eight cores (32 minutes):
+about 72 s to build and test, 1,614 s for the rows of piestack, whose runs
+add up to about 11,200 s, then 231 s for its three faults, with the core's
+configuration running beside them. Against the run of commit 61678f3 (61
+minutes), the mixer runs that no 2fLO row reads stop 70 ns sooner, while
+the trim runs are 40 ns longer, and the agreement bench, the model's
+seeded block runs and a third fault were added. Most of the drop comes
+from the machine, though: the offset bench, which did not change, took 13 s
+a run here against 38 s in that run, and the benches that did not change
+took between a third and a half of their time there. Against the budgets of architecture section 6, every bench's
+budget is met except divider_start (60 CPU-seconds in all against 99). The
+run is within the 60-minute goal and near the 30-minute aim, and
 doc/failures.rst 4.8 gives the cuts made so far.
 
 ## 7. Open items
@@ -222,6 +225,8 @@ recorded attempts, and all three wait for the phase generator to be
 rebuilt. The trim range at slow_cold misses at both ends in sample 6 and at
 the narrow end in samples 6 and 7 at 0.5 GHz, because the LO driver of the
 core needs a wide ph pulse there (doc/failures.rst 2.14, 2.17 and 2.23).
+Phase 3 of sample 6 is 24.83% at code 0, so the trim bench's search raises
+cal_error there in place of done.
 Neighbouring phases overlap at the switch threshold after trim, because
 mismatch along the trail path skews the falling edges of the four phases by
 about 1.9 points rms (2.19 to 2.23). The divider does not leave a start with
