@@ -754,6 +754,24 @@ another bench is given.
    gives 3 to 12 ns exactly. The record of the mixer at fast_hot and
    1.5 GHz (commit 2473dc7) then reads 23.76 MHz in place of 23.62 MHz.
 
+4.14 Agreement read from a window of the envelope
+   The agreement bench first read the transistors' gain as the mixer does,
+   from the mean I/Q envelope over its 15 ns window, while the model's gain
+   is the envelope averaged over the whole 1 MHz cycle. Codes that differ
+   by a step between the phases (7, 6, 7, 7 at slow_cold) leave an image
+   29 to 31 dB below the signal, which moves the envelope by up to
+   0.25 dB around its mean over the cycle. At slow_cold the window read
+   5.09 dB and the signal sideband of 4.10 reads 4.86 dB, against the
+   model's 4.86 dB (agreement records of the clean-clone sign-off run of
+   commit 7abbc2a, read again). The bench now reads the signal sideband.
+   The mixer's two tones start together, and the 10 MHz even mode that
+   leaks into I and Q spoils a sideband fit over its 30 ns window. At
+   slow_cold and 1.5 GHz, on codes 7, 5, 6 and 7, the fit reads 4.24 dB
+   and the envelope 4.78 dB, while the agreement's single tone on codes 7,
+   6, 7 and 7 reads 4.86 dB. The mixer therefore keeps the specification's
+   mean envelope over the window, which can sit some tenths of a dB from
+   the mean over the cycle when the phases' codes differ.
+
 5. Divider start-up
 -------------------
 

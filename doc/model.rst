@@ -480,9 +480,13 @@ once on those codes, held through 2 kohm as the logic's buffers would hold
 them, with the detector idle (cmp_en low) and the clocks, source and loads
 of the mixer bench (benches/include/calibrated.spice and
 agreement_tone.spice). A tone at fLO + 1 MHz of 20 mV EMF runs from the
-start. The transistor gain is the mean I/Q envelope from 60 to 75 ns, as
-the mixer bench reads it (piestack/measure.py), and gain_error_db is the
-absolute difference of the two gains.
+start. The transistor gain is the signal sideband of the I/Q pair, fitted
+from 60 to 75 ns at the known 1 MHz offset (measure.sideband_gain_db), which
+is the envelope averaged over the whole cycle as the model gives it, and
+gain_error_db is the absolute difference of the two gains. The table below
+was made while the bench still read the mean envelope over the window,
+which at slow_cold sat 0.23 dB above the mean over the cycle
+(doc/failures.rst 4.14).
 
 The operating point leaves some baseband nodes near 0.2 V (doc/failures.rst
 4.11), so the run starts them at ground. The envelope then rises with the

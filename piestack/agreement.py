@@ -98,12 +98,14 @@ def tone_figures(table, flo, vdd):
     paths = [column(table, f"v(bb{path})") for path in range(PHASES)]
     waves = [column(table, f"v(xdut.lo{phase})") for phase in range(PHASES)]
 
-    gain = measure.gain_db(times, paths, EMF, start, stop, STEP)
+    # The model's gain is the I/Q envelope averaged over the whole 1 MHz
+    # cycle, which a 15 ns window reads only as the signal sideband
+    gain, image = measure.sideband_gain_db(times, paths, EMF, OFFSET, start, stop, STEP)
     tau = measure.rise_time_constant(times, measure.envelope(*paths), 0.0, stop, STEP, SKIP)
     threshold = float(np.median(column(table, "v(vth)")))
     overlaps = measure.neighbour_overlaps(times, waves, threshold, period, start, stop)
     widths = [measure.width_percent(times, wave, vdd / 2, period, start, stop) for wave in waves]
-    return {"gain_db": gain, "bw_mhz": measure.bandwidth_hz(tau) / 1e6,
+    return {"gain_db": gain, "image_db": image, "bw_mhz": measure.bandwidth_hz(tau) / 1e6,
             "vth_v": threshold, "clearance_pts": float(-overlaps.max()), "widths_pct": widths}
 
 
@@ -127,6 +129,7 @@ def agreement(corner, parameters, report, codes):
     figures = tone_figures(table, corner.flo, corner.vdd)
     model.show("transistor_gain_db", figures["gain_db"])
     model.show("gain_error_db", gain_error_db(model_db, figures["gain_db"]))
+    model.show("transistor_image_db", figures["image_db"])
     model.show("transistor_bw_mhz", figures["bw_mhz"])
     model.show("clearance_pts", figures["clearance_pts"])
     for phase, width in enumerate(figures["widths_pct"]):
@@ -143,6 +146,7 @@ def agreement(corner, parameters, report, codes):
         table, report["widest"] = tone_run(corner, "widest", widest, [(EMF, OFFSET)], stop)
         figures = tone_figures(table, corner.flo, corner.vdd)
         model.show("widest_gain_db", figures["gain_db"])
+        model.show("widest_image_db", figures["image_db"])
         model.show("widest_bw_mhz", figures["bw_mhz"])
         model.show("widest_vth_v", figures["vth_v"])
         model.show("widest_clearance_pts", figures["clearance_pts"])

@@ -8,6 +8,7 @@ from scipy.optimize import curve_fit
 from .wavefile import MeasureError
 
 POINTS_PER_PERIOD = 100.0
+IMAGE_FLOOR = 1e-12
 
 
 # ---------------------------------------------------------------------------
@@ -79,8 +80,11 @@ def sideband_gain_db(time, paths, emf, offset, start, stop, step):
     basis = np.column_stack([rotation, np.conj(rotation)])
     coefficients, *_ = np.linalg.lstsq(basis, real + 1j * imaginary, rcond=None)
     signal, image = sorted(np.abs(coefficients), reverse=True)
-    if not np.isfinite(signal) or signal <= 0 or image <= 0:
+    if not np.isfinite(signal) or signal <= 0:
         raise MeasureError("no tone in the I/Q pair")
+
+    # a balanced pair may leave no image at all, which is read at the floor
+    image = max(image, signal * IMAGE_FLOOR)
     return 20.0 * np.log10(signal / emf), 20.0 * np.log10(image / signal)
 
 

@@ -33,11 +33,12 @@ def lo_wave(times, phase, end_pts, edge=10e-12):
     return np.interp(times, corners_t, corners_v)
 
 
-def tone_table(amplitude=40e-3, tau=5e-9, ends=(25.0, 25.0, 25.0, 25.0), lo_order=(0, 1, 2, 3)):
+def tone_table(amplitude=40e-3, tau=5e-9, ends=(25.0, 25.0, 25.0, 25.0), lo_order=(0, 1, 2, 3),
+               quad_ratio=1.0):
     times = np.arange(0, STOP + STEP / 2, STEP)
     level = amplitude * (1 - np.exp(-times / tau))
     angle = 2 * np.pi * agreement.OFFSET * times
-    in_phase, quad = level * np.cos(angle), level * np.sin(angle)
+    in_phase, quad = level * np.cos(angle), quad_ratio * level * np.sin(angle)
     table = {"time": times, "v(bb0)": in_phase, "v(bb1)": quad, "v(bb2)": -in_phase,
              "v(bb3)": -quad, "v(vth)": np.full_like(times, VDD / 2)}
     for phase in range(4):
@@ -54,6 +55,15 @@ def test_gain_of_a_known_rise():
     assert figures["gain_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
     figures = agreement.tone_figures(tone_table(amplitude=agreement.EMF / 2), FLO, VDD)
     assert figures["gain_db"] == pytest.approx(-20 * np.log10(2), abs=0.01)
+
+
+def test_gain_of_unequal_channels_is_their_mean():
+    # I at 1.2 and Q at 0.8 of 2 EMF: the envelope of the window, where I
+    # dominates, would read about 1.14, and the mean over the cycle is 1.0
+    figures = agreement.tone_figures(tone_table(amplitude=2.4 * agreement.EMF, quad_ratio=2 / 3),
+                                     FLO, VDD)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.02)
+    assert figures["image_db"] == pytest.approx(20 * np.log10(0.2), abs=0.2)
 
 
 @pytest.mark.parametrize("tau", [5e-9, 8e-9, 12e-9])
