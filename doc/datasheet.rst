@@ -170,7 +170,7 @@ leave (agreement_widest_gain).
 
 .. results: written by tools/results_tables.py
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit 7abbc2a (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit da8fc0e (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +275,9 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met on the schematic
    * - model_agreement (Model and transistor gain agree at fLO 1.5 GHz)
      - at most 0.5
-     - 0.24
+     - 0.10
      - dB
-     - slow_cold, 1.5 GHz
+     - fast_hot, 1.5 GHz
      - model and transistors
      - met on the schematic
    * - noise_figure (Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding)
@@ -373,7 +373,7 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - missed on the schematic
    * - agreement_widest_gain (Gain per path on transistors at the widest codes that the model's mismatch draws allow)
      - at least 3
-     - 3.31
+     - 3.32
      - dB
      - fast_hot, 1.5 GHz
      - model and transistors

@@ -437,14 +437,14 @@ until it is.
        core drawn again.
      - trim_range, trim_step, core_gain (trim_range open, listed)
 
-The figures below are from the clean-clone sign-off run of commit 7abbc2a.
+The figures below are from the clean-clone sign-off run of commit da8fc0e.
 For E1, the trim bench's gain after the search over the ten slow_cold
 samples is 3.78 to 5.25 dB, with fall-spacing errors of 1.0 to 2.1 points
 rms, I/Q phase errors of -4.2 to +6.0 degrees and the image 15.8 to 29.3
 dB below the signal, and the model's worst draw of gain_mismatch is 3.65 dB
-at fast_hot. For E2, the agreement bench puts the model within 0.02, 0.24
-and 0.13 dB of the transistors at tt, slow_cold and fast_hot, and the
-widest codes of the draws give 3.31 dB on the transistors at fast_hot. For
+at fast_hot. For E2, the agreement bench puts the model within 0.08, 0.002
+and 0.10 dB of the transistors at tt, slow_cold and fast_hot, and the
+widest codes of the draws give 3.32 dB on the transistors at fast_hot. For
 E3, the range margin is -0.22 points at 1.5 GHz, and code 0 leaves phase 3
 of sample 6 at 24.83%, where the trim bench's search raises cal_error. For
 E5, the logic bench passes its 90 cases with releases from -2 ns to +2 ns

@@ -689,7 +689,9 @@ another bench is given.
    for the three faults. The benches that did not change took between a
    third and a half of their time in the run of commit 61678f3 (offset
    13 s a run in place of 38, range 31 in place of 70), so most of that
-   drop comes from the machine and not from the cuts.
+   drop comes from the machine and not from the cuts. The run of commit da8fc0e,
+   whose benches are the same, took 1,645 s, with mixer runs of 298 to
+   542 s against 479 to 778 s.
 
 4.9 Control-line buffer cells
    The five control lines (done, strobe, cmp_en, sel1 and sel0) kept their

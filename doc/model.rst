@@ -486,7 +486,32 @@ is the envelope averaged over the whole cycle as the model gives it, and
 gain_error_db is the absolute difference of the two gains. The table below
 was made while the bench still read the mean envelope over the window,
 which at slow_cold sat 0.23 dB above the mean over the cycle
-(doc/failures.rst 4.14).
+(doc/failures.rst 4.14). With the sideband, the clean-clone sign-off run
+of commit da8fc0e gives the figures below on the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model_gain_db (dB)
+     - 4.62
+     - 4.85
+     - 4.38
+   * - transistor_gain_db, signal sideband (dB)
+     - 4.54
+     - 4.86
+     - 4.27
+   * - transistor_image_db (dB)
+     - -36.7
+     - -31.4
+     - -41.4
+   * - gain_error_db (dB)
+     - 0.079
+     - 0.002
+     - 0.100
 
 The operating point leaves some baseband nodes near 0.2 V (doc/failures.rst
 4.11), so the run starts them at ground. The envelope then rises with the
