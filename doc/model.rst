@@ -483,35 +483,7 @@ agreement_tone.spice). A tone at fLO + 1 MHz of 20 mV EMF runs from the
 start. The transistor gain is the signal sideband of the I/Q pair, fitted
 from 60 to 75 ns at the known 1 MHz offset (measure.sideband_gain_db), which
 is the envelope averaged over the whole cycle as the model gives it, and
-gain_error_db is the absolute difference of the two gains. The table below
-was made while the bench still read the mean envelope over the window,
-which at slow_cold sat 0.23 dB above the mean over the cycle
-(doc/failures.rst 4.14). With the sideband, the clean-clone sign-off run
-of commit da8fc0e gives the figures below on the same codes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - model_gain_db (dB)
-     - 4.62
-     - 4.85
-     - 4.38
-   * - transistor_gain_db, signal sideband (dB)
-     - 4.54
-     - 4.86
-     - 4.27
-   * - transistor_image_db (dB)
-     - -36.7
-     - -31.4
-     - -41.4
-   * - gain_error_db (dB)
-     - 0.079
-     - 0.002
-     - 0.100
+gain_error_db is the absolute difference of the two gains.
 
 The operating point leaves some baseband nodes near 0.2 V (doc/failures.rst
 4.11), so the run starts them at ground. The envelope then rises with the
@@ -521,8 +493,8 @@ than 0.01 dB of the rise is left.
 At fast_hot every block run of section 2 is made, and the search is run on
 each of the model's 1,000 mismatch draws. The widest width that any draw
 leaves on a phase is carried to the nominal code at or just above it, and a
-second transistor run on those widest codes prints widest_gain_db (own row agreement_widest_gain, at least
-3.0 dB), widest_bw_mhz from the envelope rise after the tone starts, and
+second transistor run on those widest codes prints widest_gain_db (own
+row agreement_widest_gain, at least 3.0 dB), widest_bw_mhz from the envelope rise after the tone starts, and
 widest_clearance_pts, the gap between neighbouring phases at the switch
 threshold of the mixer bench (a diode-connected 1 um by 0.13 um nmos on
 770 nA).
@@ -585,3 +557,35 @@ envelope bandwidth of 25.2 MHz and a clearance of -2.71 points at a switch
 threshold of 0.31 V. The two tone runs took 193 and 204 CPU-seconds of the
 514, each 76 ns long. The figures on the draws of section 7 follow in
 doc/failures.rst 6.8.
+
+The table above was made while the bench still read the mean envelope over
+its window, which at slow_cold sat 0.23 dB above the mean over the cycle
+(doc/failures.rst 4.14). With the signal sideband, the clean-clone sign-off
+run of commit da8fc0e gives the figures below on the same codes. Its widest
+codes at fast_hot are 5, 5, 4 and 5, where the transistors give 3.32 dB
+(widest_gain_db), an envelope bandwidth of 27.6 MHz and a clearance of
+-3.21 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model_gain_db (dB)
+     - 4.62
+     - 4.85
+     - 4.38
+   * - transistor_gain_db, signal sideband (dB)
+     - 4.54
+     - 4.86
+     - 4.27
+   * - transistor_image_db (dB)
+     - -36.7
+     - -31.4
+     - -41.4
+   * - gain_error_db (dB)
+     - 0.079
+     - 0.002
+     - 0.100
