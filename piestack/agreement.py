@@ -9,7 +9,6 @@ import time
 import numpy as np
 
 from . import blocks, calibration, linearity, measure, model
-from .search import expected_codes
 from .wavefile import MeasureError, column, read_table
 
 # The gain is read from 60 ns, six envelope time constants at slow_cold,
@@ -191,8 +190,7 @@ def run(record):
 
     # codes of the model's search
     table_ps = calibration.code_widths_ps(parameters["untrimmed_ps"], parameters["weights_ps"])
-    codes = model.searched_codes(expected_codes,
-                                 calibration.percent(table_ps, calibration.CAL_FLO_HZ), 0.0)
+    codes = model.phase_codes(calibration.percent(table_ps, calibration.CAL_FLO_HZ), [0.0] * 4)
     show_codes("code", codes)
 
     if record:

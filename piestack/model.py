@@ -10,7 +10,6 @@ import numpy as np
 from . import blocks, calibration, duty, linearity, noise
 from .kernel import Kernel, Switch
 from . import search
-from .search import expected_codes
 from .wavefile import MeasureError
 
 DRAWS = 1000
@@ -29,13 +28,6 @@ def show(name, value):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def searched_codes(expected_codes, widths_pct, offset_pts):
-    codes = [int(code) for code in expected_codes([list(row) for row in widths_pct], offset_pts)]
-    if len(codes) != 4 or not all(0 <= code < calibration.CODES for code in codes):
-        raise MeasureError(f"the search gave codes {codes}")
-    return codes
 
 
 def phase_codes(widths_pct, offsets_pts):
@@ -199,7 +191,7 @@ def run():
 
     # search at the calibration frequency, gain at the run's
     table_ps = calibration.code_widths_ps(parameters["untrimmed_ps"], parameters["weights_ps"])
-    codes = searched_codes(expected_codes, calibration.percent(table_ps, calibration.CAL_FLO_HZ), 0.0)
+    codes = phase_codes(calibration.percent(table_ps, calibration.CAL_FLO_HZ), [0.0] * 4)
     for phase, code in enumerate(codes):
         show(f"code{phase}", code)
     widths = widths_at(table_ps, codes, corner.flo, parameters["shift_ps"])

@@ -123,13 +123,6 @@ def test_worst_picks_the_lowest_in_both_orders():
         calibration.worst([3.0, float("nan")])
 
 
-def test_search_codes_out_of_range_fail():
-    with pytest.raises(MeasureError):
-        model.searched_codes(lambda widths, offset: [0, 1, 16, 3], [[25.0] * 16] * 4, 0.0)
-    with pytest.raises(MeasureError):
-        model.searched_codes(lambda widths, offset: [0, 1, 2], [[25.0] * 16] * 4, 0.0)
-
-
 # ---------------------------------------------------------------------------
 # Noise and linearity
 # ---------------------------------------------------------------------------
