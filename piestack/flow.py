@@ -10,7 +10,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from .runs import ROOT, RunError, report_failure, run, work_folder
+from .runs import ROOT, RunError, count_figure, report_failure, run, work_folder
 
 DESIGN      = ROOT / "flow" / "piestack_cal"
 CONFIG      = DESIGN / "config.mk"
@@ -110,11 +110,9 @@ def worst_slack(text, source):
 
 def reset_loads(text, source):
     """Checks that rst_n ends at the synchroniser alone, as slack.tcl counted."""
-    found = re.findall(r"^rst_n_loads = (\d+)\s*$", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise RunError(f"{source}: 'rst_n_loads = N' printed {len(found)} times")
-    if int(found[0]) != RESET_LOADS:
-        raise RunError(f"{source}: rst_n reaches {found[0]} timing endpoints, not the "
+    loads = count_figure(text, "rst_n_loads", source)
+    if loads != RESET_LOADS:
+        raise RunError(f"{source}: rst_n reaches {loads} timing endpoints, not the "
                        f"{RESET_LOADS} reset pins of its synchroniser")
 
 
