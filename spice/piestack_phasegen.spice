@@ -63,36 +63,34 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 
 .subckt piestack_phasegen_divider clk clkb ma mb sa sb vdd vss
 
-* ---------------------------------------------------------------- divider, master (open while clk low)
-* Clocked inverters write the latch, so the write is driven and a weak
-* always-on pair only holds the state. The pair is slightly unequal so that a
-* start with both sides at the same level resolves.
-xmma_dn ma_n   sb     vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ writes a 15 fF node within a quarter clock at slow_cold
-xmma_cn ma     clkb   ma_n vss  sg13_lv_nmos w=2u    l=0.13u
-xmma_cp ma     clk    ma_p vdd  sg13_lv_pmos w=4u    l=0.13u
-xmma_dp ma_p   sb     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
-xmmb_dn mb_n   sa     vss  vss  sg13_lv_nmos w=2u    l=0.13u
-xmmb_cn mb     clkb   mb_n vss  sg13_lv_nmos w=2u    l=0.13u
-xmmb_cp mb     clk    mb_p vdd  sg13_lv_pmos w=4u    l=0.13u
-xmmb_dp mb_p   sa     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
-xmka_n  ma     mb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ a sixth of the write stack
-xmka_p  ma     mb     vdd  vdd  sg13_lv_pmos w=0.4u  l=0.13u
-xmkb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin, so that equal sides resolve
-xmkb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
+* ---------------------------------------------------------------- master write (open while clk low)
+* The writers only pull down, so no write can drive both sides of a latch
+* high. The clock device sits next to the output, so a data change during
+* the hold discharges only the inner node and the held level does not dip.
+xmma_c  ma     clkb   ma_n vss  sg13_lv_nmos w=6u    l=0.13u   $ wins the fight against the hold pmos at slow_cold
+xmma_d  ma_n   sb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
+xmmb_c  mb     clkb   mb_n vss  sg13_lv_nmos w=6u    l=0.13u
+xmmb_d  mb_n   sa     vss  vss  sg13_lv_nmos w=6u    l=0.13u
 
-* ---------------------------------------------------------------- divider, slave (open while clk high)
-xmsa_dn sa_n   ma     vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ same as the master
-xmsa_cn sa     clk    sa_n vss  sg13_lv_nmos w=2u    l=0.13u
-xmsa_cp sa     clkb   sa_p vdd  sg13_lv_pmos w=4u    l=0.13u
-xmsa_dp sa_p   ma     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
-xmsb_dn sb_n   mb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
-xmsb_cn sb     clk    sb_n vss  sg13_lv_nmos w=2u    l=0.13u
-xmsb_cp sb     clkb   sb_p vdd  sg13_lv_pmos w=4u    l=0.13u
-xmsb_dp sb_p   mb     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+* ---------------------------------------------------------------- master hold
+* The b side is a tenth stronger, so a start with both sides at one level
+* regenerates to a latch state even without mismatch.
+xmha_n  ma     mb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ holds the low side, light on the rising one
+xmha_p  ma     mb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u   $ half the write stack, sets the rise
+xmhb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
+xmhb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u
+
+* ---------------------------------------------------------------- slave write (open while clk high)
+xmsa_c  sa     clk    sa_n vss  sg13_lv_nmos w=6u    l=0.13u   $ same as the master
+xmsa_d  sa_n   ma     vss  vss  sg13_lv_nmos w=6u    l=0.13u
+xmsb_c  sb     clk    sb_n vss  sg13_lv_nmos w=6u    l=0.13u
+xmsb_d  sb_n   mb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
+
+* ---------------------------------------------------------------- slave hold
 xmla_n  sa     sb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ same as the master pair
-xmla_p  sa     sb     vdd  vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmla_p  sa     sb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
 xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
-xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
+xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u
 .ends
 
 * ============================================================================
