@@ -25,9 +25,10 @@ piestack divider start-up: four phases in order from every latch state
 
 * ---------------------------------------------------------------- supply and clock
 * A clock ramp start holds clk2x low for 0.5 ns and then raises its
-* amplitude over 2 ns, so the first edges of clk and clkb are slow and near
-* mid supply. A supply ramp start brings vdd up in 1 ns with the clock
-* running, its amplitude following the supply.
+* amplitude over 2 ns, so its first edges are slow and small. The clock
+* buffer's cross-coupled pair still switches clk and clkb with full edges,
+* late in the ramp at slow_cold. A supply ramp start brings vdd up in 1 ns
+* with the clock running, its amplitude following the supply.
 vdd   vdd    0  pwl(0 {vdd*(1 - supply_ramp)} 1n {vdd})
 vclk  clkpulse 0  pulse(0 {vdd} 0 30p 30p {0.5/(2*flo) - 30p} {1/(2*flo)})
 bclk  clksrc 0  v = v(clkpulse)*min(1, max(1 - clock_ramp, (time - 0.5n)/2n))*v(vdd)/{vdd}
@@ -52,9 +53,10 @@ let level = 0
 let period = 1/flo
 
 * Every start settles for at least 2 ns before its last two LO periods, a
-* ramp start for 1 ns after its ramp ends
+* ramp start for 2 ns after its ramp ends. At slow_cold the clock buffer
+* can pass its first edge only at the end of the clock ramp.
 let settle_stop = 2n + 2*period
-let ramp_stop = 3.5n + 2*period
+let ramp_stop = 4.5n + 2*period
 let settle_tend = tstop
 if settle_stop gt tstop
   let settle_tend = settle_stop

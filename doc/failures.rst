@@ -777,7 +777,7 @@ another bench is given.
 5. Divider start-up
 -------------------
 
-5.1 Level start held by the writers (open)
+5.1 Level start held by the writers (closed by 5.2)
    The ÷2 is a ring of two latches, each written by clocked inverters from
    the other. Besides the dividing mode, that ring has a static state with
    both sides of each latch level (ma = mb high, sa = sb low, or the
@@ -818,8 +818,130 @@ another bench is given.
    a differential latch whose writers only pull down and whose
    cross-coupled load regenerates in the hold, sized for the 3 GHz clock at
    slow_cold, or a clock held off while reset is asserted so that the slave
-   resolves on its keepers. The row divider_level_start stays open until
-   then.
+   resolves on its keepers. The first of these is taken in 5.2, which
+   closes this note.
+
+5.2 Divider with pull-down writers (open)
+   Each latch of the ÷2 is now differential. Two clocked NMOS stacks
+   write it by pulling one side down, and an always-on cross-coupled
+   inverter pair holds the state and regenerates it. No writer can pull a
+   node up, so no write can leave both sides of a latch high. Both sides
+   are written low only while both data nodes are high, which the other
+   latch cannot hold, and a pair left at one level regenerates to a latch
+   state once the write ends. The b side of each pair is a tenth wider,
+   so that a run without mismatch resolves as well. The clock device sits
+   next to the output and the data device below it. The divider has 16
+   devices in place of 24. clk and clkb each drive two 6u NMOS clock gates
+   (12 um of gate), against 2u NMOS and 4u PMOS twice before, and the
+   quadrature order (sa, ma, sb, mb falling) is unchanged.
+
+   ``divider_start`` now also starts from a clock ramp and from a supply
+   ramp. The clock ramp holds clk2x low for 0.5 ns and raises its
+   amplitude over 2 ns, from level state 12. The supply ramp brings vdd
+   from 0 to its value in 1 ns with the clock running, the clock's
+   amplitude following the supply, from state 0. Each start settles for
+   at least 2 ns, and a ramp start for 2 ns after its ramp, before its last
+   two LO periods are checked. The results on the schematic without
+   mismatch are given below, as printed by ``signoff sim`` of each run
+   named.
+
+   ==========  =========  ========  ============  ============  ==========  ===========
+   Run         Corner     fLO, GHz  Latch starts  Level starts  Clock ramp  Supply ramp
+   ==========  =========  ========  ============  ============  ==========  ===========
+   div_tt      tt         1.5       4 of 4        4 of 4        1           1
+   div_sc      slow_cold  1.5       4 of 4        4 of 4        1           1
+   div_fh      fast_hot   1.5       4 of 4        4 of 4        1           1
+   div_tt_0g5  tt         0.5       4 of 4        4 of 4        1           1
+   div_sc_0g5  slow_cold  0.5       4 of 4        4 of 4        1           1
+   div_fh_0g5  fast_hot   0.5       4 of 4        4 of 4        1           1
+   ==========  =========  ========  ============  ============  ==========  ===========
+
+   ``signoff sim --samples`` draws samples only for rows that have them,
+   and the start rows have none. Five mismatch samples at slow_cold and 1.5 GHz
+   were therefore run from a copy of the two rows with samples added,
+   which is not committed (run div_sc_mc, seeds as signoff draws them).
+   Every sample started in order from all ten starts, and the delays
+   below moved by at most 7 ps (rising ma 140 to 147 ps).
+
+   The clock to latch delays below run from clk at vdd/2 to the latch
+   node at vdd/2, taken from the first latch state of runs div_tt, div_sc
+   and div_fh at 1.5 GHz, with each node loaded by its 1u/2u tap inverter.
+
+   ==========  ====  =========  ========
+   Edge, ps    tt    slow_cold  fast_hot
+   ==========  ====  =========  ========
+   ma fall     30    52         24
+   ma rise     89    140        69
+   mb fall     31    55         25
+   mb rise     83    129        64
+   sa fall     34    64         27
+   sa rise     92    143        71
+   sb fall     34    58         27
+   sb rise     87    143        66
+   ==========  ====  =========  ========
+
+   A rising latch node is pulled up by its pair alone, so it starts only
+   once its twin has fallen, and it lags the fall by about 80 ps at
+   slow_cold. The divider of 5.1 gave 69 to 77 ps falling and 92 to 98 ps
+   rising there, on the deck outside the repository described below. A
+   window enabled by these nodes should be timed from the falling node.
+
+   The phase stages on the parent commit end each pulse on the rise of
+   the opposite tap, which follows a rising latch node, so with this
+   divider every untrimmed pulse grows by the difference. The four pulses
+   still come in order a quarter period apart, but their widths are far
+   from 25%, as the table below shows for ``block_phasegen`` (code 0 and
+   code 15) and ``range`` (without samples) at 1.5 GHz. The base runs are
+   the same benches on the parent commit.
+
+   ==================  =========  ==========  ================  ================
+   Run                 Corner     Divider     Code 0 width, %   Code 15 width, %
+   ==================  =========  ==========  ================  ================
+   div_pg_sc_base      slow_cold  5.1         27.7 to 28.1      20.5 to 21.2
+   div_pg_sc           slow_cold  5.2         42.4 to 45.9      46.8 to 50.1
+   div_pg_fh_base      fast_hot   5.1         27.5 to 27.6      23.6 to 23.7
+   div_pg_fh           fast_hot   5.2         33.5 to 34.9      29.6 to 31.0
+   div_range_sc_base   slow_cold  5.1         28.1 to 28.5      20.6 to 21.4
+   div_range_sc        slow_cold  5.2         42.8 to 46.2      45.8 to 50.5
+   ==================  =========  ==========  ================  ================
+
+   ``range`` gives range_margin_pts of +3.07 with the divider of 5.1 and
+   -25.5 with this one. At slow_cold the code 15 pulses are wider than
+   those at code 0, so the trim no longer narrows them. This note stays
+   open until the phase stages time both edges of every pulse from
+   falling latch nodes, or allow for the delays above.
+
+   The clock ramp does not reach the divider as slow edges. The
+   cross-coupled pair of the clock buffer switches clk and clkb with full
+   edges once it switches at all, which at slow_cold is near the end of
+   the ramp. The run decks of div_tt and div_sc, run again in ngspice
+   with the divider of 5.1 in place of this one, pass both ramps at tt,
+   and at slow_cold pass the clock ramp and fail the supply ramp with no
+   lo pulse in the window. A first version
+   of the bench gave level starts 3 of 4 at tt and 0.5 GHz, and one
+   mismatch sample failed the clock ramp at slow_cold. In both the
+   divider was dividing in order, and the check began 1 ns after the
+   start or 1.2 ns after the first clock edge, before the lo pulses had
+   settled, which led to the settling times above.
+
+   The following were tried on a phase generator deck outside the
+   repository, with 38 fF on each ph, at slow_cold and 1.5 GHz, and not
+   kept:
+
+   a. One clocked tail under both data devices of a latch (6 to 12u).
+      Some sizes divided, but the held high node dipped by up to 40%
+      whenever its data device turned on during the hold, because it then
+      shared charge with the tail node left at ground by the last write.
+   b. Stacks of 2u to 5u against hold PMOS of 1u to 2.5u. Rises took up
+      to 230 ps and the divider miscounted.
+   c. The cross-coupled NMOS pair switched off during the write by the
+      opposite clock. No faster, and it miscounted at some sizes.
+   d. Pull-ups gated by the data as well as the twin, beside a weak
+      always-on pair. Rises of 150 to 300 ps, and it miscounted.
+
+   Neither this divider nor that of 5.1 divided at 3.3 GHz at slow_cold
+   on that deck, so the margin above the 3 GHz clock is no smaller than
+   before.
 
 6. Model
 --------

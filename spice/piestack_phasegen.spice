@@ -67,8 +67,8 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 * The writers only pull down, so no write can drive both sides of a latch
 * high. The clock device sits next to the output, so a data change during
 * the hold discharges only the inner node and the held level does not dip.
-xmma_c  ma     clkb   ma_n vss  sg13_lv_nmos w=6u    l=0.13u   $ wins the fight against the hold pmos at slow_cold
-xmma_d  ma_n   sb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
+xmma_c  ma     clkb   ma_n vss  sg13_lv_nmos w=6u    l=0.13u   $ beats the hold pmos at slow_cold, 12 um on clkb as before
+xmma_d  ma_n   sb     vss  vss  sg13_lv_nmos w=6u    l=0.13u   $ same as the clock device
 xmmb_c  mb     clkb   mb_n vss  sg13_lv_nmos w=6u    l=0.13u
 xmmb_d  mb_n   sa     vss  vss  sg13_lv_nmos w=6u    l=0.13u
 
@@ -77,8 +77,8 @@ xmmb_d  mb_n   sa     vss  vss  sg13_lv_nmos w=6u    l=0.13u
 * regenerates to a latch state even without mismatch.
 xmha_n  ma     mb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ holds the low side, light on the rising one
 xmha_p  ma     mb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u   $ half the write stack, sets the rise
-xmhb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
-xmhb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u
+xmhb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin
+xmhb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ a tenth above its twin
 
 * ---------------------------------------------------------------- slave write (open while clk high)
 xmsa_c  sa     clk    sa_n vss  sg13_lv_nmos w=6u    l=0.13u   $ same as the master
@@ -89,8 +89,8 @@ xmsb_d  sb_n   mb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
 * ---------------------------------------------------------------- slave hold
 xmla_n  sa     sb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ same as the master pair
 xmla_p  sa     sb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
-xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u
+xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin
+xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ a tenth above its twin
 .ends
 
 * ============================================================================
