@@ -3,21 +3,34 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- LO driver
+* Stages are split into parallel instances of two or more fingers, because
+* the kit draws one length error per instance and the falling edges must
+* keep their spacing under mismatch. Smaller pieces slowed lo at slow_cold.
 .subckt piestack_lo_driver ph lo vdd vss
 
-* input stage, about 28 fF on the phase generator
-xmp1  s1 ph  vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  m=1  $ P/N 2.4 for equal edges
-xmn1  s1 ph  vss vss sg13_lv_nmos w=5u  l=0.13u ng=2  m=1  $ taper 4 to the next stage
+* input stage, about 44 fF on ph at slow_cold
+xmp1a s1 ph  vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4  m=1  $ fanout 2 keeps s1 fast for 15% pulses
+xmp1b s1 ph  vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4  m=1  $ second half of 20 um
+xmn1a s1 ph  vss vss sg13_lv_nmos w=4u  l=0.13u ng=2  m=1  $ P/N 2.5 for equal edges
+xmn1b s1 ph  vss vss sg13_lv_nmos w=4u  l=0.13u ng=2  m=1  $ second half of 8 um
 
 * middle stage
-xmp2  s2 s1  vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1  $ sharp input edge for the last stage
-xmn2  s2 s1  vss vss sg13_lv_nmos w=20u l=0.13u ng=6  m=1  $ taper 1.5 to the last stage
+xmp2a s2 s1  vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2  m=1  $ fifth of 40 um, fanout 2 to the last stage
+xmp2b s2 s1  vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2  m=1  $ fifth of 40 um
+xmp2c s2 s1  vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2  m=1  $ fifth of 40 um
+xmp2d s2 s1  vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2  m=1  $ fifth of 40 um
+xmp2e s2 s1  vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2  m=1  $ fifth of 40 um
+xmn2a s2 s1  vss vss sg13_lv_nmos w=6u  l=0.13u ng=2  m=1  $ 18 um, more gave a wider lo at fast_hot
+xmn2b s2 s1  vss vss sg13_lv_nmos w=6u  l=0.13u ng=2  m=1  $ third of 18 um
+xmn2c s2 s1  vss vss sg13_lv_nmos w=6u  l=0.13u ng=2  m=1  $ third of 18 um
 
 * output stage
 * A larger last stage gave slower edges in simulation, because its own drain
-* and input load grow faster than the drive, so the taper ends at 1.5.
-xmp3  lo s2  vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24 m=1  $ rise 31 ps at slow_cold into two gates
-xmn3  lo s2  vss vss sg13_lv_nmos w=30u l=0.13u ng=12 m=1  $ fall 28 ps at slow_cold into two gates
+* and input load grow faster than the drive, so the taper ends near 1.5.
+xmp3a lo s2  vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12 m=1  $ rise 34 ps at slow_cold into two gates
+xmp3b lo s2  vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12 m=1  $ second half of 72 um
+xmn3a lo s2  vss vss sg13_lv_nmos w=15u l=0.13u ng=6  m=1  $ fall 33 ps at slow_cold into two gates
+xmn3b lo s2  vss vss sg13_lv_nmos w=15u l=0.13u ng=6  m=1  $ second half of 30 um
 
 .ends piestack_lo_driver
 
