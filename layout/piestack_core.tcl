@@ -99,8 +99,7 @@ proc middle {band} {
 proc driver {k x0 side track} {
     global vss_bottom vdd_top channel finger
     # stage: pmos finger, pmos fingers, nmos finger, nmos fingers
-    # The middle nmos (20 um in 6 fingers) is drawn 19.98 um on the 5 nm grid.
-    set stages {{3 24 2.5 12} {4 12 3.33 6} {3 4 2.5 2}}
+    set stages {{3 24 2.5 12} {4 10 3 6} {2.5 8 2 4}}
     set lane $x0
     set offset 1.5
     foreach stage $stages number {3 2 1} {
@@ -124,9 +123,11 @@ proc driver {k x0 side track} {
         paint_box metal3 [expr {$lane - 0.3}] [middle $nodd] [expr {$lane + 0.3}] [middle $podd]
 
         # sources to the rails on the far side
+        # Straps start 0.1 um before the near diffusion, because some finger
+        # widths put a via1 cut at the strap corner (M2.c1).
         set rail [expr {$far + $side * 0.95}]
-        strap $peven $near [expr {$rail + $side * 0.3}]
-        strap $neven $nnear [expr {$rail + $side * 0.3}]
+        strap $peven [expr {$near - $side * 0.1}] [expr {$rail + $side * 0.3}]
+        strap $neven [expr {$nnear - $side * 0.1}] [expr {$rail + $side * 0.3}]
         paint_box metal2 [expr {$rail - 0.3}] [middle $peven] [expr {$rail + 0.3}] [expr {$vdd_top + 1.1}]
         via via1 $rail [expr {$vdd_top + 0.85}] 0.4
         paint_box metal2 [expr {$rail - 0.3}] [middle $neven] [expr {$rail + 0.3}] [expr {$vss_bottom - 1.1}]

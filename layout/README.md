@@ -39,7 +39,7 @@ The wiring capacitance below is the total of each net in the extraction by
 | n0 .. n3 | 26.6 |
 | lo0 .. lo3 | 47.2 to 47.3 |
 | bb0 .. bb3 | 8.4 |
-| ph0 .. ph3 | 5.9 |
+| ph0 .. ph3 | 10.1 |
 
 ## 3. Results
 
@@ -50,12 +50,13 @@ extracted figures are from `signoff run signoff/piestack_core.toml`, the
 schematic ones from `signoff sim signoff/piestack_core.toml core_tone
 --schematic` with the same deck.
 
-| Corner | Extracted (dB) | Schematic (dB) | CPU-s, extracted | CPU-s, schematic |
+| Corner | Extracted (dB) | Schematic (dB) | Analysis s, extracted | Analysis s, schematic |
 |---|---|---|---|---|
-| tt | 4.25 | 4.49 | 155 | 20 |
-| slow_cold | 4.77 | 4.91 | 151 | 16 |
-| fast_hot | 3.38 | 3.71 | 177 | 19 |
+| tt | 3.84 | 4.06 | 61 | 16 |
+| slow_cold | 4.32 | 4.49 | 49 | 13 |
+| fast_hot | 3.28 | 3.51 | 61 | 15 |
 
 The limit is 3.0 dB at every corner. DRC and LVS are clean in the same
-sign-off run. The extracted netlist has one device for every finger (324
-against 36), which sets its cost.
+sign-off run. The analysis times are ngspice's own, with two runs sharing
+the machine at a time. The extracted netlist has one device for every
+finger (340 against 76 instances in the schematic), which sets its cost.
