@@ -70,6 +70,84 @@ another bench is given.
    then took 47 CPU-seconds against 45 on the schematic core. The core's own
    configuration signs off on Magic's netlist as it is.
 
+1.9 LO driver lost narrow ph pulses at slow_cold
+   The 12u/5u, 48u/20u and 72u/30u driver passed no lo pulse for ph pulses
+   of 10 to 15% at slow_cold and 1.5 GHz, and turned 18% into 13.1% with a
+   50 ps rise (``block_lo_driver``, schematic, 32 ps ph edges through 50
+   ohm, run build/runs/drv_base_sc). The input stage drove four times its
+   own gate width, so s1 rose too slowly, and the 20u NMOS of the middle
+   stage then could not pull s2 down through the Miller load of the output
+   stage inside a 100 ps pulse. On the extracted core of that driver 18%
+   gave 4.5% and the edges were 40 ps (run build/runs/drv_base_sc_ext).
+
+   The input stage is now 20u/8u at a fanout of 2 into a 40u/18u middle
+   stage, and the output stage stays at 72u/30u. The widths below are the
+   50% widths of lo0 for ph pulses from the testbench at 1.5 GHz
+   (schematic, runs build/runs/drv_sch and, for the old driver,
+   build/runs/drv_base_sc and build/runs/drv_base_tt_fh).
+
+   ===========  =====  =====  =====  =====  =====  =====
+   ph width, %  10     12     15     18     21     25
+   ===========  =====  =====  =====  =====  =====  =====
+   slow_cold    0      0      14.5   19.0   22.6   26.8
+   tt           9.1    12.5   16.0   19.2   22.2   26.2
+   fast_hot     10.8   13.1   16.2   19.2   22.2   26.2
+   old, slow    0      0      0      13.1   19.6   25.0
+   old, fast    8.9    12.0   15.7   18.9   21.9   25.9
+   ===========  =====  =====  =====  =====  =====  =====
+
+   At 25% the lo edges are 33.6/32.6 ps at slow_cold, 25.8/23.9 ps at tt
+   and 21.4/20.4 ps at fast_hot (rise/fall, 10 to 90%). The rise at a 15%
+   pulse is 34.5 ps at slow_cold. Below about 18% the lo width still grows
+   by 1.5 points for each point of ph at slow_cold. The input capacitance
+   on ph rises from 25.6 to 44.0 fF at slow_cold (27.7 to 47.4 at tt, 30.2
+   to 50.6 at fast_hot), so the phase generator's output inverter must grow
+   with it. The ``core_tone`` gain on the schematic core is 4.49, 4.06 and
+   3.51 dB at slow_cold, tt and fast_hot, against 4.91, 4.49 and 3.71 dB
+   with the old driver (run build/runs/drv_sch_tone).
+
+   On the extracted core the driver gives 13.3, 18.7, 22.5 and 26.7% for
+   ph pulses of 15, 18, 21 and 25% at slow_cold, and 26.1% for 25% at
+   fast_hot (run build/runs/drv_ext). Its lo edges at 25% are 38.9/40.1 ps
+   at slow_cold and 23.5/24.1 ps at fast_hot, over the 35 and 22 ps
+   targets, because the drawn lo net adds 47 fF of its own wiring beside
+   the 20 fF of the testbench (open). The old driver gave 40 ps at
+   slow_cold on its extraction. The extracted ``core_gain`` is 3.84, 4.32
+   and 3.28 dB at tt, slow_cold and fast_hot (``signoff run
+   signoff/piestack_core.toml``, copied to build/runs/drv_signoff).
+
+1.10 Driver share of the fall spacing error
+   With identical ph edges on the four drivers, the falls of lo at the
+   switch threshold were compared over ten samples at slow_cold and 1.5 GHz
+   (``block_lo_driver``, schematic). The old driver gave spreads of 2.3 to
+   6.2 ps (0.35 to 0.92 point) and a spacing error of 0.39 point rms, from
+   -0.76 to +0.92 point (run build/runs/drv_base_sc_mc). The new driver
+   gives spreads of 1.0 to 3.4 ps (0.15 to 0.51 point) and 0.22 point rms,
+   from -0.51 to +0.48 point (run build/runs/drv_sch_sc_mc).
+
+   The kit draws one 2 nm length error for each instance, whatever its
+   width or finger count, so a stage drawn as one instance carries a full
+   1.5% drive error into the fall. Each stage is therefore split into
+   parallel instances of two or more fingers. On a 16u/6u, 32u/18u,
+   72u/30u trial driver the spacing error was 0.34 point rms as single
+   instances, 0.30 with two or three instances a device, and 0.21 with
+   every device split into pieces of two fingers. The last split slowed
+   the lo fall at slow_cold from 34.6 to 36.5 ps, so the output stage is
+   kept in two halves (scratch runs in build/runs/drv_explore, the same
+   deck with the driver replaced).
+
+1.11 Driver trials not kept
+   The trials below were run on the ``block_lo_driver`` deck at slow_cold
+   and fast_hot, 1.5 GHz (build/runs/drv_explore). A balanced 12u/5u,
+   30u/12u middle taper gave 7.5% for a 15% pulse and a 39 ps rise. Five
+   stages from 6u/2.5u gave no pulse at 15% and 220 ps of delay. Skewed
+   input and middle stages (16u/6u and 32u/18u, output 72u/33u) passed 15%
+   as 14.7% with 35.6 fF on ph, but widened lo by 3.1 points at 25% and
+   slow_cold and by 1.9 points at fast_hot. The wider pulses overlap, and
+   ``core_tone`` fell to 2.76 dB at fast_hot on the schematic (its run
+   folder was reused as build/runs/drv_sch_tone for the kept driver). A
+   larger output stage (84u/36u) did not speed the edges.
+
 2. Phase generator
 ------------------
 
