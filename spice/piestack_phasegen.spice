@@ -63,34 +63,36 @@ xph3 tmb    tsb   trim12 trim13 trim14 trim15 ph3 vdd vss piestack_phasegen_phas
 
 .subckt piestack_phasegen_divider clk clkb ma mb sa sb vdd vss
 
-* ---------------------------------------------------------------- master write (open while clk low)
-* The writers only pull down, so no write can drive both sides of a latch
-* high. The clock device sits next to the output, so a data change during
-* the hold discharges only the inner node and the held level does not dip.
-xmma_c  ma     clkb   ma_n vss  sg13_lv_nmos w=6u    l=0.13u   $ beats the hold pmos at slow_cold, 12 um on clkb as before
-xmma_d  ma_n   sb     vss  vss  sg13_lv_nmos w=6u    l=0.13u   $ same as the clock device
-xmmb_c  mb     clkb   mb_n vss  sg13_lv_nmos w=6u    l=0.13u
-xmmb_d  mb_n   sa     vss  vss  sg13_lv_nmos w=6u    l=0.13u
+* ---------------------------------------------------------------- divider, master (open while clk low)
+* Clocked inverters write the latch, so the write is driven and a weak
+* always-on pair only holds the state. The pair is slightly unequal so that a
+* start with both sides at the same level resolves.
+xmma_dn ma_n   sb     vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ writes a 15 fF node within a quarter clock at slow_cold
+xmma_cn ma     clkb   ma_n vss  sg13_lv_nmos w=2u    l=0.13u
+xmma_cp ma     clk    ma_p vdd  sg13_lv_pmos w=4u    l=0.13u
+xmma_dp ma_p   sb     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xmmb_dn mb_n   sa     vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmmb_cn mb     clkb   mb_n vss  sg13_lv_nmos w=2u    l=0.13u
+xmmb_cp mb     clk    mb_p vdd  sg13_lv_pmos w=4u    l=0.13u
+xmmb_dp mb_p   sa     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xmka_n  ma     mb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ a sixth of the write stack
+xmka_p  ma     mb     vdd  vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmkb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin, so that equal sides resolve
+xmkb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
 
-* ---------------------------------------------------------------- master hold
-* The b side is a tenth stronger, so a start with both sides at one level
-* regenerates to a latch state even without mismatch.
-xmha_n  ma     mb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ holds the low side, light on the rising one
-xmha_p  ma     mb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u   $ half the write stack, sets the rise
-xmhb_n  mb     ma     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin
-xmhb_p  mb     ma     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ a tenth above its twin
-
-* ---------------------------------------------------------------- slave write (open while clk high)
-xmsa_c  sa     clk    sa_n vss  sg13_lv_nmos w=6u    l=0.13u   $ same as the master
-xmsa_d  sa_n   ma     vss  vss  sg13_lv_nmos w=6u    l=0.13u
-xmsb_c  sb     clk    sb_n vss  sg13_lv_nmos w=6u    l=0.13u
-xmsb_d  sb_n   mb     vss  vss  sg13_lv_nmos w=6u    l=0.13u
-
-* ---------------------------------------------------------------- slave hold
+* ---------------------------------------------------------------- divider, slave (open while clk high)
+xmsa_dn sa_n   ma     vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ same as the master
+xmsa_cn sa     clk    sa_n vss  sg13_lv_nmos w=2u    l=0.13u
+xmsa_cp sa     clkb   sa_p vdd  sg13_lv_pmos w=4u    l=0.13u
+xmsa_dp sa_p   ma     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+xmsb_dn sb_n   mb     vss  vss  sg13_lv_nmos w=2u    l=0.13u
+xmsb_cn sb     clk    sb_n vss  sg13_lv_nmos w=2u    l=0.13u
+xmsb_cp sb     clkb   sb_p vdd  sg13_lv_pmos w=4u    l=0.13u
+xmsb_dp sb_p   mb     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xmla_n  sa     sb     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ same as the master pair
-xmla_p  sa     sb     vdd  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u   $ a tenth above its twin
-xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ a tenth above its twin
+xmla_p  sa     sb     vdd  vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmlb_n  sb     sa     vss  vss  sg13_lv_nmos w=0.33u l=0.13u
+xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=0.44u  l=0.13u
 .ends
 
 * ============================================================================
@@ -106,13 +108,13 @@ xmlb_p  sb     sa     vdd  vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ a tenth above i
 * offset part of the faster charging.
 * A clear bit ties its units to vdd, where no channel can form. Left
 * floating, they drifted at fast_hot and some stayed partly on.
-xmv_n   va     lead   vss  vss  sg13_lv_nmos w=1.5u  l=0.13u        $ empties va well inside half a period
+xmv_n   va     lead   vss  vss  sg13_lv_nmos w=3u    l=0.13u        $ empties 15 larger units well inside half a period
 xmv_p   vp     lead   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u        $ below the resistor at every corner
 xrv     vp     va     vss  rppd w=1u    l=2.4u  b=0 m=1             $ 0.75 kohm at slow_cold, area for matching
-xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=1    $ 0.5 point a step at slow_cold
-xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=2
-xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.4u m=4
-xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.4u m=8
+xcv0    vx0    va     vx0  vss  sg13_lv_nmos w=0.5u  l=0.5u m=1    $ 0.65 point a step at slow_cold, code 15 stays above 15%
+xcv1    vx1    va     vx1  vss  sg13_lv_nmos w=0.5u  l=0.5u m=2
+xcv2    vx2    va     vx2  vss  sg13_lv_nmos w=0.5u  l=0.5u m=4
+xcv3    vx3    va     vx3  vss  sg13_lv_nmos w=0.5u  l=0.5u m=8
 xmvs0   vx0    t0     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=1    $ settles a unit in a few ps
 xmvs1   vx1    t1     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
 xmvs2   vx2    t2     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=4
@@ -129,15 +131,15 @@ xmvh3   vx3    t3     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=8
 * third lead stage, so both paths pass five stages.
 xmx_n   tx     trail  vss  vss  sg13_lv_nmos w=2u    l=0.13u        $ drives one ramp switch pair
 xmx_p   tx     trail  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
-xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
+xmf_n   vb     tx     vss  vss  sg13_lv_nmos w=3u    l=0.13u
 xmf_p   vq     tx     vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
 xrf     vq     vb     vss  rppd w=1u    l=2.4u  b=0 m=1
-xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.4u m=3    $ fixed code 3, on
-xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.4u m=12   $ remaining units, off
-xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=3
-xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=12
-xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=3
-xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=12
+xcf1    fx1    vb     fx1  vss  sg13_lv_nmos w=0.5u  l=0.5u m=2    $ fixed code 2, on
+xcf0    fx0    vb     fx0  vss  sg13_lv_nmos w=0.5u  l=0.5u m=13   $ remaining units, off
+xmfs1   fx1    vdd    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=2
+xmfs0   fx0    vss    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u m=13
+xmfh1   fx1    vdd    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=2
+xmfh0   fx0    vss    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u m=13
 
 * ---------------------------------------------------------------- ramp inverters
 * Both ramps see the same light inverter, because a heavy load on a slow
