@@ -136,6 +136,13 @@ another bench is given.
    kept in two halves (scratch runs in build/runs/drv_explore, the same
    deck with the driver replaced).
 
+   Whole-circuit runs take the merged extraction, in which
+   tools/merge_fingers.py joins the parallel instances of a stage into one
+   device, so those runs and the model's seeded phase generator runs draw
+   one length error for each stage. They overstate the driver's share of
+   the spacing error, by about as much as 0.30 point rms exceeds 0.21 on
+   the trial driver above.
+
 1.11 Driver trials not kept
    The trials below were run on the ``block_lo_driver`` deck at slow_cold
    and fast_hot, 1.5 GHz (build/runs/drv_explore). A balanced 12u/5u,
@@ -268,7 +275,7 @@ another bench is given.
    widths of 38 to 58%). Each tap is now a buffer of the opposite latch node
    whose first inverter keeps the old 1u/2u size.
 
-2.14 LO driver needs a wide ph at slow_cold (open)
+2.14 LO driver needs a wide ph at slow_cold (closed by 1.9)
    The first stage of the LO driver in the core (12u/5u into about 68 um of
    gate) is slow at slow_cold. Driven from the testbench with 32 ps ph edges
    at 1.5 GHz, ph pulses of 12 and 15% gave no lo pulse, 18% gave 13.1% with
@@ -458,6 +465,301 @@ another bench is given.
    7 at 0.5 GHz (2.17). The ph and lo edges and the supply power were not
    simulated again. The stages that drive ph and lo are unchanged, and the
    change only removes capacitance.
+
+2.24 Untrimmed edges timed from shared windows (attempt, not kept)
+   The end of every pulse now comes from one shared window per pair of
+   phases, and only the pulse gate and the LO driver of a phase lie on that
+   edge. The even phases run while clk is high and the odd ones while clkb
+   is high. A shared copy of the trim ramp at code 5 starts on the fall of
+   clk (clkb for the odd pair), and its trip pulls the pair's end node low
+   through one inverter and a NAND. The start of a pulse comes from a
+   per-phase trim ramp started one inverter after the rise of the same
+   clock, so both edges pass one ramp and the same number of gates. The
+   master enables the even phases and the slave the odd ones, through a
+   series PMOS and the reset of the phase ramp, and a set-reset latch per
+   phase holds ph low from the start until the end node falls. The phase
+   generator has 224 devices, against 212 for the previous phase stages
+   with the same divider.
+
+   The stages on the falling edge and their delays are given below for ten
+   samples at fast_hot, 1.5 GHz, code 8 (``block_skew``, extracted core of
+   the new LO driver, run build/runs/edges_skew_fh10_split). The share is
+   the part of the spacing-error variance that each stage's
+   phase-to-phase difference carries.
+
+   ==========  =====================================  ==========  =====
+   Stage       Nodes                                  Delay, ps   Share
+   ==========  =====================================  ==========  =====
+   clock       clk2x to clk or clkb, shared           58          28%
+   ramp        clk fall to the ramp inverter, shared  78          19%
+   window      ramp inverter to end, shared           60          19%
+   gate        end to ph, per phase                   33          10%
+   LO driver   ph to lo at the switch threshold       72          23%
+   ==========  =====================================  ==========  =====
+
+   The fall spacing errors are 0.35 point rms, from -0.87 to +0.87 point.
+   The enable margins are at least 51.5 ps before the start clock falls
+   and 52.1 ps after it rises. At tt and 1.5 GHz without mismatch the
+   errors are within 0.07 point and the margins are 25.2 and 69.5 ps, and
+   at fast_hot within 0.09 point with 57.3 and 54.9 ps (runs
+   build/runs/edges_skew_tt and build/runs/edges_skew_fh). The clk input
+   inverter sets clk against clkb, and its PMOS was sized to 6.6u so that
+   the nominal spacing error of the pairs stays within 0.1 point.
+
+   With the pulse gate's 12u PMOS drawn as one instance, the same samples
+   gave 0.44 point rms, from -1.03 to +0.83 point, with 27% of the
+   variance in the gate and 38% in the LO driver (run
+   build/runs/edges_skew_fh10). The kit draws one length error for each
+   instance, and three 4u instances cut the gate's part of the spacing
+   error from 0.18 to 0.09 point rms. Splitting the clock drivers, the ramp
+   PMOS and the window devices of the shared path the same way gave 0.34
+   point rms, from -0.84 to +0.58 point, which ten samples cannot tell
+   from 0.35, so those splits were not kept (run
+   build/runs/edges_skew_fh10_split2).
+
+   At slow_cold and 1.5 GHz the circuit gives no pulse that the bench can
+   measure, in all ten samples (run build/runs/edges_skew_sc). Without
+   mismatch at code 0 (the scratch deck of 2.25, build/dev/out/fin_sc_0),
+   the shared ramp crosses half supply 81 ps after the fall of clk, its
+   inverter falls at 141 ps and the end node at 249 ps, while the window
+   reopens two stages after the next rise of clk, at 283 ps. The end node
+   is low for about 35 ps and reaches only 0.22 V, so the phase latches
+   are not cleared. The enable of the next even phase also falls 35 ps
+   after the start clock, because it follows the slow rising edge of the
+   divider's hold. The close path needs about 1.5 quarter periods at
+   slow_cold, so the structure needs a ramp and window gates that close
+   well inside a quarter period there, or a reopening timed from the
+   close. The rows trim_accuracy, trim_range, trim_step and the
+   whole-circuit rows at slow_cold cannot pass with this phase generator.
+
+   The other properties, all on the extracted core of the new LO driver,
+   are given below, with their run folders under build/runs. The range
+   runs hold ten samples each.
+
+   ==================================  ===========================  ================================
+   Property                            Run                          Result
+   ==================================  ===========================  ================================
+   Step, fast_hot, 1.5 GHz             sweep, edges_sweep_fh        0.324 to 0.376 point, mean 0.350
+   Code 0 widths, fast_hot             sweep, edges_sweep_fh        29.90 to 30.29%
+   Code 15 widths, fast_hot            sweep, edges_sweep_fh        24.64 to 25.05%
+   Step, slow_cold, 1.5 GHz            sweep, edges_sweep_sc        no pulses, no figure
+   Range margin, slow_cold, 1.5 GHz    range, edges_range_sc        no pulses, no figure
+   Range margin, slow_cold, 0.5 GHz    range, edges_range_sc05      -0.76 to +0.07 points
+   Code 0 widths, slow_cold, 0.5 GHz   range, edges_range_sc05      27.79 to 28.77%
+   Code 15 widths, slow_cold, 0.5 GHz  range, edges_range_sc05      24.51 to 25.76%
+   Phase generator current, tt         block_phasegen, edges_pg_tt  6.08 mA (3.68 mA before)
+   ==================================  ===========================  ================================
+
+   The divider still leaves every latch and level start in order with these
+   phase stages, at tt and fast_hot (``divider_start``, runs
+   build/runs/edges_divstart_tt and build/runs/edges_divstart_fh). Its
+   master rises 98 ps and falls 39 ps after the clock at tt, and the
+   enables follow the slower edge on one side.
+
+   Code 15 leaves two phases above 25% at fast_hot, and nine of ten
+   samples at slow_cold and 0.5 GHz, because the widening holds about 16
+   steps. The phase generator now draws 2.4 mA more at tt, so the whole
+   circuit would reach about 11.7 mW against the 12 mW limit. The mixer
+   bench was not run.
+
+2.25 Timing of the shared windows (attempts, not kept)
+   Several ways of opening and closing the shared windows were tried on the
+   phase generator with the core and baseband, at codes 0 and 15 and 1.5
+   GHz at the three corners, with internal nodes saved (a copy of
+   ``block_phasegen``, scratch folder build/dev). A window reopened by the
+   reset of its own ramp opened after the earliest start, because the ramp
+   inverter is slow to rise, and clipped the low codes at tt. Start and
+   stop clocks stretched by a NOR gate gave the slow_cold ramps more time,
+   but the NOR outputs reached only 0.6 to 0.75 V at slow_cold. A
+   self-timed low pulse on the end node, from a gate and a weak inverter,
+   was too shallow to reset the phase latches. Enables built as a NAND of
+   both latch sides, so that both edges follow the writers, loaded the
+   divider so much that it lost its period at slow_cold. A second shared
+   ramp at code 0 that opens the window kept its output low too long and
+   held the window open through the close. A keep pulse that holds the
+   window shut for two stages after each trip (an and-or-invert end gate)
+   kept tt and fast_hot within 0.13 point of nominal spacing, but at
+   slow_cold the phase ramps then reached only 0.55 to 0.7 V, because the
+   1u/2u enable inverter that drives the ramp's 12u series PMOS switches
+   too slowly inside a quarter period, and no pulse came out.
+
+2.26 Timing of the shared windows at slow_cold (attempts, not kept)
+   The phase generator of 2.24 is unchanged. Several end paths and phase
+   latches were tried on a copy of ``block_phasegen`` that saves internal
+   nodes (schematic core, no mismatch, codes 0 and 15, scratch folder
+   build/dev/e2, one deck and one output per tag). None gave four pulses
+   at slow_cold and 1.5 GHz.
+
+   At slow_cold and 1.5 GHz the two edges of a code 0 pulse were timed as
+   below on tag p_slow_cold, which has the phase latch of attempt D and
+   the enables of attempt E. The start runs from the rise of clk to the
+   fall of ph, and the end from the fall of clk to the rise of ph.
+
+   ==========================================  ==========
+   Stage at slow_cold, 1.5 GHz, code 0          Delay, ps
+   ==========================================  ==========
+   start clock inverter                        25
+   phase ramp, start clock to set              138
+   set to hold                                 77
+   hold to ph (pulse gate)                     70
+   shared ramp, clk to late                    128 to 146
+   late to end (window)                        90
+   end to ph                                   40
+   ==========================================  ==========
+
+   The shared ramp charges only while clk is low and is emptied when clk
+   rises, so it must trip within 167 ps. That bounds the end at about 260
+   to 275 ps after the fall of clk, while the start needs about 310 ps
+   after the rise. The ph pulse at code 0 is then at most about 130 ps
+   (19.5%), and the code 15 ramps have not tripped when their start clock
+   rises. A larger end code or a heavier load on late moves the trip past
+   the rise of clk, where the reset cuts it. Every attempt below fails on
+   one side of this budget.
+
+   The attempts and their results are given below.
+
+   ============  ===============================================  ====================================================
+   Tags          Change                                           Result
+   ============  ===============================================  ====================================================
+   a, f          end pulse from wb and a three-stage delay of     slow_cold, no pulse. late recovers only about
+                 wb, reopening timed from the close               100 ps after the rise of clk, so wb is not low
+                                                                  long enough to rearm the delay
+   h, i          a latch set by the trip disables and empties     tt 30.8 to 31.2% at code 0 and 25.4 to 26.0% at
+                 the shared ramp, cleared while clk is high       code 15, fast_hot 30.2 to 30.6% and 25.1 to
+                                                                  25.4%. slow_cold, no pulse. The set input on late
+                                                                  moves the trip to 163 to 170 ps and end stays low
+                                                                  for 210 to 260 ps, so every other trip is lost
+   r, s, t, u    shared ramp started by a pulse at the fall of    slow_cold, no pulse. The start pulse, the ramp,
+                 clk (the rise of clkin from s on) and run until  the trip and the recovery need about 370 ps,
+                 its own trip, independent of the rise of clk     against 333 ps of clk period
+   o, p          phase latch set by a short pulse on the fall     clears without waiting for the ramp reset. tt and
+                 of set and cleared by end alone (attempt D)      fast_hot keep their pulses, nominal spacing within
+                                                                  0.14 point
+   m, p          enables from the falling edge of the other       opening margin at slow_cold 18 to 26 ps on tag p
+                 master node through two inverters (attempt E)    (2.24: 35 ps late), closing margin 245 to 260 ps
+   v5            two more stages before the window reopens        slow_cold, code 0 gives 30.0 and 30.8% on the
+                                                                  even phases and no pulse on the odd ones. The
+                                                                  close is then timed by the window (231 ps) rather
+                                                                  than the ramp, and the trim spans only 1.3 to 1.5
+                                                                  points at 0.5 GHz
+   y5, z5, q1    reopening delayed on its falling edge only,      reopens 200 ps or more after the rise of clk at
+                 by a NAND of two taps or a weak window           tt and clips code 0 at 0.5 GHz
+                 inverter (also q1.5)
+   r4            D, E, code 5 end ramp, 16u window NMOS and       end falls fully at slow_cold (149 ps low), but ph
+                 8u wb PMOS                                       is only 11 to 15% wide at code 0
+   c1            D, code 5 end ramp, 5u reset device in the       see the next table
+                 shared ramp inverter, r4
+   k4            c1 with a 4u NMOS in every ramp inverter         tt 28.2 to 28.3% at code 0 and 22.8 to 23.0% at
+                                                                  code 15, fast_hot 27.6 to 27.9% and 23.6 to
+                                                                  24.0%. slow_cold, no pulse, because the shared
+                                                                  copy still crosses half supply 167 ps after the
+                                                                  fall of clk
+   ============  ===============================================  ====================================================
+
+   Tag c1 was also run through ``block_phasegen`` with the block swapped
+   in for the run and restored afterwards (runs build/runs/edges_c1_pg_tt,
+   build/runs/edges_c1_pg_slow_cold and build/runs/edges_c1_pg_fast_hot).
+   The 0.5 GHz figures come from the scratch tags c1h_slow_cold, c1h_tt
+   and c1h_fast_hot. The widths are those of lo at 50%.
+
+   ===========================  ===============  ===============  ================
+   Property                     slow_cold        tt               fast_hot
+   ===========================  ===============  ===============  ================
+   Code 0 widths, 1.5 GHz       no pulse         30.41 to 30.56%  29.98 to 30.37%
+   Code 15 widths, 1.5 GHz      no pulse         22.73 to 22.82%  23.52 to 23.93%
+   Code 0 widths, 0.5 GHz       27.55 to 27.95%  27.03 to 27.14%  26.75 to 26.87%
+   Code 15 widths, 0.5 GHz      23.54 to 23.77%  24.25 to 24.29%  24.52 to 24.64%
+   Phase generator current      no pulse         6.65 to 6.76 mA  8.08 to 8.19 mA
+   ===========================  ===============  ===============  ================
+
+   c1 puts code 15 below 25% at every corner and fLO shown and keeps
+   code 0 above it, but it draws about 0.6 mA more than the block of 2.24
+   at tt (6.08 mA, run build/runs/edges_pg_tt) and still gives no pulse at
+   slow_cold and 1.5 GHz, so it was not kept. The pulse latch and the
+   two-stage enables account for most of the extra current. With the
+   phase generator of 2.24 the mixer bench at tt and 1.5 GHz gives
+   11.69 mW, a gain of 4.49 dB, 20.7 MHz of bandwidth and 33.1 dB of 2fLO
+   rejection (run build/runs/edges_mixer_tt), so the 0.7 mW that c1 adds
+   would exceed the 12 mW limit.
+
+   The ramp inverter is the slow part of every ramp at slow_cold. The
+   output of a phase ramp crosses half supply only when va has reached
+   about 0.91 V of 1.08 V (tag l_slow_cold), and that of the shared copy
+   at about 0.92 V of 1.2 V at tt (tag f_tt), where the charge curve is
+   already flat. Two inverters after the ramp inverter, so that it drives
+   only a 0.5u/1u gate, did not help (tags b1 and b2). The buffered output
+   of the shared copy crossed half supply 264 ps after the fall of clk at
+   slow_cold, against 146 ps without the buffer (tag r4), and tt lost its
+   pulses as well.
+
+   The start path has to lose about 60 ps at slow_cold, or the shared ramp
+   has to keep charging past the rise of clk. The first needs a ramp
+   inverter that switches lower on the charge curve at slow_cold, which
+   the ramp's own notes trade against the unit step mismatch, and a latch
+   without a series device on its set side. The second needs a shared
+   ramp whose start, trip and recovery fit in one clk period at slow_cold.
+   Tags r to u, with a 2u pull-up on late during recovery, needed about
+   370 ps. block_skew, range and sweep were not run on any of these
+   attempts.
+
+2.27 Trim step raised for the lighter LO driver (kept)
+   With the shared windows of 2.24 to 2.26 giving no pulse at slow_cold,
+   the phase stages of 2.23 were kept with the divider of 5.1, and the
+   trim was set for the LO driver of 1.9, which passes ph pulses down to
+   about 12 to 15% at slow_cold. The larger trim units and the wider
+   pulses that this allows made the ramps slower to empty, so the reset
+   NMOS of both ramps went from 1.5u to 3u. Each variant below was run on
+   ``range`` at slow_cold over the ten samples of the mismatch set at 1.5
+   and 0.5 GHz, on the extracted core with the driver of 1.9.
+
+   ================  =========  =======  ==========================  ============================
+   Run               Unit L     Stretch  Margin at 1.5 GHz, points   Margin at 0.5 GHz, points
+   ================  =========  =======  ==========================  ============================
+   fb_range_sc       0.40 um    3        -1.22 to +2.42              -0.35 to +0.45
+   fb_range_sc2      0.60 um    3        no lo pulse at code 15 (2)  +0.17 to +1.04
+   fb_range_sc3      0.50 um    3        +0.10 to +3.57              -0.27 to +0.56
+   fb_range_sc4      0.55 um    2        no lo pulse at code 15 (2)  +0.17 to +1.02
+   fb_range_B        0.53 um    2        no lo pulse at code 15 (2)  +0.07 to +0.91
+   fb_range_C        0.50 um    1        no lo pulse at code 15 (2)  +0.12 to +0.95
+   fb_range_A        0.50 um    2        +0.81 to +4.20              -0.08 to +0.75
+   ================  =========  =======  ==========================  ============================
+
+   The number in brackets is the number of samples in which a phase lost
+   its lo pulse at code 15, so the run gave no figure. The driver of 1.9
+   removed the code-0 end of the miss (every code-0 width is now above
+   26.5% at 1.5 GHz), and the code-15 end is now bounded from both sides.
+   At 1.5 GHz the step varies so much between samples at slow_cold that
+   the narrowest code-15 pulse (about 12% in fb_range_sc4, against 23% in
+   the widest phase of the same set) is lost once the mean step passes
+   about 0.65 point. At 0.5 GHz the untrimmed widening grows from about 40
+   ps to about 50 ps while the range stays near 57 ps, so the code-15 end
+   needs a larger step. Variant A was kept. It meets trim_range at 1.5 GHz
+   and misses it at 0.5 GHz by 0.08 point in one phase of sample 7. Closing
+   the 0.5 GHz end needs less step spread under mismatch or a widening
+   that does not grow at low fLO, and this cell gives neither.
+
+   With variant A the step at slow_cold and 1.5 GHz is 0.62 to 0.82 point
+   (mean 0.67, largest 1.22 times the mean, ``sweep``, run
+   lead_sweep_sc), and code 0 gives 30.8 to 31.1% and code 15 gives 20.5
+   to 21.2% without mismatch. At fast_hot the step is 0.28 to 0.37 point
+   (mean 0.33, run fb_sweep_fh with the stretch at code 3, which does not
+   change the step). The trim bench at slow_cold (run lead_trim_sc, ten
+   samples) gives a width error of 0.25 to 1.28 points after the search,
+   an untrimmed error of 5.9 to 7.9 points, a gain of 3.44 to 5.26 dB and
+   a clearance of -1.46 to -3.72 points, and no sample raises cal_error.
+   The mixer at tt and 1.5 GHz draws 8.98 mW (run lead_mixer_tt).
+
+2.28 Status of 2.14, 2.17, 2.19 and 2.20
+   The LO driver of 1.9 passes ph pulses down to about 12 to 15% at
+   slow_cold, which closes 2.14, and with the trim of 2.27 the code-0 end
+   of the range is met in every sample, which closes the code-0 part of
+   2.17. The code-15 end at 0.5 GHz stays open (2.27). The phase stages
+   are those of 2.23, so the fall skew of 2.20 and the overlap of 2.19
+   are unchanged in kind: the trim bench gives a clearance of -1.46 to
+   -3.72 points (run lead_trim_sc). The shared windows of 2.24 gave 0.35
+   point rms of fall-spacing error at fast_hot, which shows that retiming
+   reaches the skew target where its timing fits, but no variant fitted
+   the ramp delays into a quarter period at slow_cold and 1.5 GHz (2.26).
 
 3. Detector
 -----------
@@ -855,7 +1157,7 @@ another bench is given.
 5. Divider start-up
 -------------------
 
-5.1 Level start held by the writers (closed by 5.2)
+5.1 Level start held by the writers (open)
    The ÷2 is a ring of two latches, each written by clocked inverters from
    the other. Besides the dividing mode, that ring has a static state with
    both sides of each latch level (ma = mb high, sa = sb low, or the
@@ -899,7 +1201,7 @@ another bench is given.
    resolves on its keepers. The first of these is taken in 5.2, which
    closes this note.
 
-5.2 Divider with pull-down writers (open)
+5.2 Divider with pull-down writers (attempt, not kept)
    Each latch of the ÷2 is now differential. Two clocked NMOS stacks
    write it by pulling one side down, and an always-on cross-coupled
    inverter pair holds the state and regenerates it. No writer can pull a
@@ -1020,6 +1322,50 @@ another bench is given.
    Neither this divider nor that of 5.1 divided at 3.3 GHz at slow_cold
    on that deck, so the margin above the 3 GHz clock is no smaller than
    before.
+
+   The divider was not kept, because no phase stage that ends its pulses
+   on falling latch nodes was found that works at slow_cold (2.24 to
+   2.26 and 5.3). The divider of 5.1 is back in place.
+
+5.3 Phase stages for the pull-down divider (attempts, not kept)
+   The phase stages of 2.23 end phase k on the rise of the opposite tap,
+   which follows a rising latch node. With the divider of 5.2 that node
+   lags its falling twin by about 80 ps at slow_cold, so the end was
+   taken from falling latch nodes instead. The start of a pulse passes
+   the two tap inverters, the ramp and three inverters after it, and
+   inverts an even number of times from a falling latch node, while the
+   end must invert an odd number of times, so an end path from a falling
+   node is one stage shorter or longer than the start path. Each attempt
+   below was run on ``block_phasegen`` at slow_cold and fast_hot, 1.5 GHz,
+   codes 0 and 15, on the extracted core with the driver of 1.9 (runs
+   lead_pg_slow_cold and lead_pg_fast_hot, reused for each attempt).
+
+   a. End from the first tap inverter of the complementary node (one
+      stage short), units and stretch as in 2.23. fast_hot gave 23.8 to
+      24.6% at code 0, and slow_cold gave a pulse on lo0 alone.
+   b. End from the next phase's lead tap into the stretch ramp without
+      its inverter (one stage short), units of 0.6 um. With the stretch
+      at code 3, fast_hot gave 24.3 to 25.0% at code 0 and slow_cold no
+      pulse. With the stretch at code 11, fast_hot gave 27.2 to 28.0% at
+      code 0 and 21.5 to 22.3% at code 15, while slow_cold still gave no
+      pulse, because the stretch ramp no longer emptied within its low
+      half period. With 3u reset devices slow_cold gave 0 to 22.4% at
+      code 0. The window at the pulse gate was 26% wide there, and the
+      gate and driver narrowed it to 22.7% at lo, so a missing stage costs
+      about 5 points at slow_cold against 2 at fast_hot and cannot be made
+      up by a fixed number of trim steps.
+   c. End from the first tap inverter through an always-on transmission
+      gate that stands in for the missing stage, as in the clock buffer,
+      units of 0.6 um and 3u reset devices. fast_hot gave 28.0 to 28.7% at
+      code 0 and 22.3 to 23.1% at code 15, and slow_cold a pulse on lo0
+      alone (19.8%).
+
+   With the divider of 5.1 the start bench gives the latch starts at every
+   corner, level starts 0, 1 and 4 of 4 at tt, slow_cold and fast_hot, and
+   a start with the clock ramping from a rail at every corner, but the
+   supply ramp with the clock running fails at slow_cold (``divider_start``,
+   run lead_div). A clock held at a rail lets the slave resolve on its
+   keepers, so the datasheet has the clock started after the supply.
 
 6. Model
 --------
