@@ -123,9 +123,14 @@ ports outside the analog table are listed below.
 The widths are trimmed once after power-up, with the LO at 1.5 GHz, where
 one point of duty is the shortest time (6.7 ps).
 
-1. Start clk2x at 3 GHz and clk_cal at 500 MHz, and hold rst_n low for at
-   least 30 ns. Reset holds every code at 0, the widest pulse, with the
-   detector enabled, so the averagers settle on the untrimmed widths.
+1. Bring vdd up with clk2x held at either rail, then start clk2x at 3 GHz
+   and clk_cal at 500 MHz, and hold rst_n low for at least 30 ns with both
+   clocks running. Reset holds every code at 0, the widest pulse, with the
+   detector enabled, so the averagers settle on the untrimmed widths. The
+   divider has no reset. Started with the clock held, it leaves every
+   state, but a supply ramp with the clock already running can leave it at
+   slow_cold with both sides of each latch level, so that two phases never
+   pulse and the search raises cal_error.
 2. Release rst_n. After the two-flop synchroniser every phase is compared
    once at code 0, one every second cycle of clk_cal, and takes trial bit 3
    as soon as its comparison has fired. The phases are then compared in

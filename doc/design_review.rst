@@ -357,9 +357,8 @@ After the corners, the drawn core, the model and the logic landed, the
 netlists, the decks that rows read, the search, the model and the failure
 notes were read once more against the specification. E1 to E5 come from that
 reading, and E6 and E7 from the failure notes. The table gives each finding
-with its fix and the run, row or test that covers it now. E3, E4, E6 and E7
-need the phase generator rebuilt, and their rows stay in signoff/pending
-until it is.
+with its fix and the run, row or test that covers it now. E4 and E6 are
+still open, with their rows in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -402,17 +401,23 @@ until it is.
      - moderate
      - The margin is the smaller of w0 - 25 and 25 - w15 over the phases,
        and both ends are printed. The search raises cal_error for a phase
-       narrow at code 0.
-     - trim_range at slow_cold at 0.5 and 1.5 GHz (open, listed);
+       narrow at code 0. With the driver and step of E7 every code-0 width
+       is above 26.5% at slow_cold (doc/failures.rst 2.27).
+     - trim_range at slow_cold at 0.5 and 1.5 GHz (0.5 GHz open, listed);
        tests/test_post.py
    * - E4
      - A level start of the divider leaves two phases dead, and the search
        still ends with done.
      - serious
      - The search raises cal_error, with done low, for a phase that stays
-       wide at code 15 or narrow at code 0. A divider that leaves every
-       start state comes with the phase generator rebuild.
-     - logic_bench cal_error cases; divider_level_start (open, listed)
+       wide at code 15 or narrow at code 0. A divider with pull-down
+       writers starts from every state (doc/failures.rst 5.2), but no
+       phase stage was found that ends its pulses on its falling latch
+       nodes at slow_cold (2.24 to 2.26, 5.3), so it was not kept. The
+       datasheet has clk2x started after the supply, which the divider
+       leaves in order at every corner.
+     - logic_bench cal_error cases; divider_clock_ramp_start;
+       divider_level_start (open, listed)
    * - E5
      - Reset release was not synchronised to clk_cal, so a release near an
        edge could let the first decision come 3 ns after bit 3 was set.
@@ -425,17 +430,22 @@ until it is.
      - The untrimmed falling edges pass about 830 ps of per-phase stages at
        slow_cold, whose mismatch gives 1.89 points rms of spacing error.
      - serious
-     - Edges timed from shared clock nodes near the output, with the
-       widening applied once, come with the phase generator rebuild. The
-       model now draws the spread that this leaves.
+     - Ending every pulse from a shared window per pair of phases cut the
+       spacing error to 0.35 point rms at fast_hot, but no variant fitted
+       the ramp delays into a quarter period at slow_cold and 1.5 GHz
+       (doc/failures.rst 2.24 to 2.26), so the phase stages of 2.23 stay.
+       The falling edge under its own calibration is the remaining
+       repair. The model draws the spread that the present stages leave.
      - trim_clearance (open, listed); block_skew
    * - E7
      - The LO driver's narrow-pulse limit was named as the repair for
        trim_range and not tried.
      - moderate
-     - A lighter first stage comes with the phase generator rebuild and the
-       core drawn again.
-     - trim_range, trim_step, core_gain (trim_range open, listed)
+     - The driver's first stage drives a fanout of 2, so it passes ph
+       pulses down to about 12 to 15% at slow_cold (doc/failures.rst 1.9),
+       the core is drawn again, and the trim step at slow_cold is raised
+       to 0.62 to 0.82 point (2.27).
+     - trim_range, trim_step, core_gain, gain
 
 The figures below are from the clean-clone sign-off run of commit da8fc0e.
 For E1, the trim bench's gain after the search over the ten slow_cold

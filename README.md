@@ -225,17 +225,21 @@ gives the cuts made so far.
 
 signoff/pending lists every row that is not met, with its figure and
 reason. `.ci/run` prints it. Three measured rows are open, each after three
-recorded attempts, and all three wait for the phase generator to be
-rebuilt. The trim range at slow_cold misses at both ends in sample 6 and at
-the narrow end in samples 6 and 7 at 0.5 GHz, because the LO driver of the
-core needs a wide ph pulse there (doc/failures.rst 2.14, 2.17 and 2.23).
-Phase 3 of sample 6 is 24.83% at code 0, so the trim bench's search raises
-cal_error there in place of done.
-Neighbouring phases overlap at the switch threshold after trim, because
-mismatch along the trail path skews the falling edges of the four phases by
-about 1.9 points rms (2.19 to 2.23). The divider does not leave a start with
-both sides of a latch level while the clock runs (5.1), and the search then
-raises cal_error in place of done.
+or more recorded attempts. The trim range is met at 1.5 GHz, where the
+lighter LO driver of the core now passes the narrow pulses of code 15, but
+at 0.5 GHz code 15 leaves one phase of one sample just above 25%, because
+the step varies widely under mismatch at slow_cold and the widening grows at
+low fLO (doc/failures.rst 2.17 and 2.27). Neighbouring phases overlap at the
+switch threshold after trim, because mismatch along the trail path skews
+the falling edges of the four phases (2.19 to 2.23). Ending every pulse
+from a shared window cut that skew to 0.35 point rms at fast_hot, but no
+variant fitted its ramp delays into a quarter period at slow_cold and
+1.5 GHz (2.24 to 2.26). The divider does not leave a start with both sides
+of a latch level while the clock runs (5.1), and the search then raises
+cal_error in place of done. A divider with pull-down writers starts from
+every state (5.2), but no phase stage tried could end its pulses on that
+divider's falling latch nodes at slow_cold (5.3), so the datasheet has the
+clock started after the supply.
 
 The model's IIP3 at tt is 26.3 dBm against 8.3 to 9.4 dBm in the
 transistor two-tone records of `make two-tone`, so the stretch row iip3
