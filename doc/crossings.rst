@@ -10,24 +10,20 @@ Crossings and recorded sweeps
 
 The shortest bench of each block was run once at four crossings of the
 specification's ranges, with the two commands of ``make crossings``, on
-commit 18262ea (the phase generator and detector as schematics, the core
-extracted). The target then stopped after its first command, whose missed
-row failed it, so core_tone was started by hand with the same command, and
-the target now runs both before it fails. The
-crossings are slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the
-slow_cold corner itself), fast and hot at low supply (ff, 1.08 V, 85 C,
-passives bcs), and passives against transistors at both ends (ss, 1.08 V,
--40 C with bcs passives, and ff, 1.32 V, 85 C with wcs passives). The
+commit 9175031 (the phase generator and detector as schematics, the core
+extracted with the LO driver of doc/failures.rst 1.9). The crossings are
+slow and cold (ss, 1.08 V, -40 C, passives wcs, which is the slow_cold
+corner itself), fast and hot at low supply (ff, 1.08 V, 85 C, passives
+bcs), and passives against transistors at both ends (ss, 1.08 V, -40 C
+with bcs passives, and ff, 1.32 V, 85 C with wcs passives). The
 configurations are benches/crossings/piestack.toml and
 benches/crossings/piestack_core.toml. range and offset ran two mismatch
 samples at each crossing, divider_start ran nominal and the same two
-samples, and core_tone ran nominal, all at fLO 1.5 GHz. The first run of
-these crossings, on commit 8bde400, gave the same picture before the
-lighter tap inverter (doc/failures.rst 2.23) and the two-cycle wait (3.11).
-The offset bench and the search have changed since commit 18262ea (3.10,
-3.12), and offset has not been run at the crossings on the new bench.
+samples, and core_tone ran nominal, all at fLO 1.5 GHz. The target ends
+with an error, because divider_level_start is missed at three crossings.
 
-The table gives what each run gave.
+The table gives what each run gave. The supply ramp column gives the
+nominal run first and then the two samples.
 
 .. list-table::
    :header-rows: 1
@@ -36,55 +32,62 @@ The table gives what each run gave.
      - core_tone gain (dB)
      - range margin (points)
      - offset (mV)
-     - divider_start latch states
-     - divider_start level starts
+     - Level starts
+     - Clock ramp start
+     - Supply ramp start
    * - ss, 1.08 V, -40 C, wcs
-     - 4.77
-     - 4.90, 2.96
-     - -3.24, 1.62
-     - 4 of 4
+     - 4.32
+     - 4.20, 3.68
+     - -2.16, 2.16
      - 1 of 4
+     - 1, 1, 1
+     - 0, 1, 0
    * - ff, 1.08 V, 85 C, bcs
-     - 3.72
-     - 2.66, 1.91
-     - 4.86, 8.10
-     - 4 of 4
+     - 3.60
+     - 2.76, 2.36
+     - 4.32, 8.64
      - 2 of 4 (4 in one sample)
+     - 1, 1, 1
+     - 1, 1, 1
    * - ss, 1.08 V, -40 C, bcs
-     - 4.77
-     - 4.62, 2.64
-     - 0.00, 3.24
-     - 4 of 4
+     - 4.32
+     - 3.96, 3.10
+     - 0.00, 2.16
      - 1 of 4
+     - 1, 1, 1
+     - 0, 1, 0
    * - ff, 1.32 V, 85 C, wcs
-     - 3.38
-     - 1.82, 1.48
-     - 3.96, 7.92
+     - 3.28
+     - 2.08, 2.02
+     - 2.64, 7.92
      - 4 of 4
-     - 4 of 4
+     - 1, 1, 1
+     - 1, 1, 1
 
-Every block keeps working at every crossing. The core's gain is lowest with
-fast transistors and slow passives (3.38 dB), the same figure as at
-fast_hot, and stays above the 3.0 dB limit. The trim range at 1.5 GHz keeps
-a margin in these samples. The divider leaves its four latch states in order
-everywhere, and the open fault of level starts (doc/failures.rst 5.1) shows
-at every crossing but fast transistors with slow passives. Two offset
-samples give no sigma. With fast transistors both samples read 4 to 8 mV,
-inside the spread of the 30 samples at fast_hot (-2.0 to 9.9 mV), whose
-mean is +4.4 mV against -0.5 mV at tt and +2.4 mV at slow_cold (sign-off
-run of commit 1bd877a). The row reads the sigma alone, so this shift of
-the trip with the corner, about a third of a point at 1.32 V, shows only
-in the trim accuracy.
+Every block keeps working at every crossing, and the divider leaves its
+four latch states in order everywhere. The core's gain is lowest with fast
+transistors and slow passives (3.28 dB), the same figure as at fast_hot,
+and stays above the 3.0 dB limit. The trim range at 1.5 GHz keeps at least
+2.0 points of margin in these samples. A start with the clock ramping from
+a rail after the supply, which the datasheet's trim procedure asks for,
+gives ordered phases at every crossing, while a supply ramp with the clock
+running does not with slow transistors in two of three runs, and level
+starts fail there as well (doc/failures.rst 5.1, 5.3). Two offset samples
+give no sigma. With fast transistors both samples read 2.6 to 8.6 mV,
+inside the spread of the 30 samples at fast_hot, whose mean is +4.4 mV
+against -0.5 mV at tt (sign-off run of commit 1bd877a). The row reads the
+sigma alone, so this shift of the trip with the corner shows only in the
+trim accuracy.
 
 2. Trim characteristic at the ends of the corners
 -------------------------------------------------
 
-The trim of the phase generator was swept over every code at slow_cold and
-fast_hot, and its range was run at fast_hot, once each, outside CI. These
-runs used the phase generator as committed in dd36466 with the schematic
-core, every code held on all four phases, no mismatch and fLO 1.5 GHz
-(``signoff sim signoff/piestack.toml sweep`` and ``range``). Widths are the
-50% widths at the switch gates.
+The trim was swept over every code at slow_cold outside CI, on commit
+9175031 with the extracted core, every code held on all four phases, no
+mismatch and fLO 1.5 GHz (``signoff sim signoff/piestack.toml sweep``, run
+lead_sweep_sc), and its range was run at fast_hot without mismatch at both
+fLO (``range``, run lead_range_fh). Widths are the 50% widths at the switch
+gates.
 
 The table gives the widths at slow_cold, where the step is largest.
 
@@ -97,37 +100,36 @@ The table gives the widths at slow_cold, where the step is largest.
      - lo2 (%)
      - lo3 (%)
    * - 0
-     - 28.90
-     - 28.40
-     - 28.78
-     - 28.76
+     - 31.13
+     - 30.80
+     - 31.05
+     - 31.10
    * - 4
-     - 26.77
-     - 26.17
-     - 26.61
-     - 26.57
+     - 28.44
+     - 28.05
+     - 28.36
+     - 28.36
    * - 8
-     - 24.64
-     - 23.97
-     - 24.48
-     - 24.45
+     - 25.93
+     - 25.45
+     - 25.81
+     - 25.80
    * - 12
-     - 22.59
-     - 21.72
-     - 22.42
-     - 22.36
+     - 23.35
+     - 22.78
+     - 23.25
+     - 23.20
    * - 15
+     - 21.22
+     - 20.49
+     - 21.09
      - 21.04
-     - 19.81
-     - 20.85
-     - 20.66
 
-Every step at slow_cold lies between 0.50 and 0.68 point (mean 0.54), and
-the largest steps come at codes 13 to 15 on lo1, where the LO driver of the
-core starts to narrow a short ph pulse further (doc/failures.rst 2.14). At
-fast_hot the steps lie between 0.23 and 0.29 point (mean 0.25), so the
-slow-to-fast ratio of the mean step is 2.2 and the trim step row holds with
-0.29 point against its 1 point limit.
+Every step at slow_cold lies between 0.62 and 0.82 point (mean 0.67), and
+the largest step comes at code 15 on lo1, where the LO driver of the core
+starts to narrow the shortest ph pulse further. The largest step is 1.22
+times the mean. The fast_hot sweep of the sign-off run is in the
+datasheet's curves.
 
 The next table gives the range at fast_hot, where 15 steps are shortest.
 
@@ -137,21 +139,15 @@ The next table gives the range at fast_hot, where 15 steps are shortest.
    * - fLO
      - Code 0 (%)
      - Code 15 (%)
-     - Margin below 25% (points)
+     - Margin (points)
    * - 1.5 GHz
-     - 27.78 to 27.88
-     - 23.99 to 24.11
-     - 0.89
+     - 28.09 to 28.22
+     - 23.20 to 23.30
+     - 1.70
    * - 0.5 GHz
-     - 25.94 to 25.99
-     - 24.68 to 24.73
-     - 0.27
-
-At 0.5 GHz and fast_hot the nominal margin is 0.27 point, which the
-mismatch spread uses up: in samples 1 to 5 of the range bench's mismatch
-set at that point (the rest were not run) one phase of sample 4 stayed at
-25.03% at code 15. The same row at slow_cold and 0.5 GHz misses by 0.13
-point (doc/failures.rst 2.17).
+     - 26.04 to 26.09
+     - 24.42 to 24.47
+     - 0.53
 
 3. Trim set at 0.5 GHz
 ----------------------
@@ -159,39 +155,43 @@ point (doc/failures.rst 2.17).
 ``make trim-0g5`` runs the trim bench at slow_cold over the same ten
 mismatch samples as the sign-off row, with the search at 1.5 GHz and the LO
 retuned to 0.5 GHz before the widths are read. It was run once on commit
-18262ea, and the 1.5 GHz column comes from the clean-clone sign-off run of
-commit 1bd877a, whose phase generator, logic and trim bench are the same.
-An earlier run on commit 8bde400 gave the same picture. The search has
-changed since (doc/failures.rst 3.12), and the set has not been run again
-on it.
+9175031 (folder build/trim-0g5), and the 1.5 GHz column comes from the same
+bench at 1.5 GHz on the same commit (run lead_trim_sc).
 
-Every sample found the same codes as in the 1.5 GHz set. The table gives
-the range over the ten samples.
+Every sample raised done and none raised cal_error. The table gives the
+range over the ten samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - 0.5 GHz
-     - 1.5 GHz (sign-off row)
+     - 1.5 GHz
    * - Widths after trim (%)
-     - 25.24 to 25.80
-     - see trim_accuracy
+     - 25.10 to 25.85
+     - 24.04 to 26.28
    * - Width error after trim, worst phase (points)
-     - 0.51 to 0.80
-     - 0.20 to 1.20
+     - 0.52 to 0.85
+     - 0.25 to 1.28
    * - Clearance at the switch threshold (points)
-     - -0.72 to -1.60
-     - -1.34 to -3.34
-   * - Untrimmed error, worst phase (points)
-     - 2.74 to 5.74
-     - 2.74 to 5.74
+     - -0.59 to -1.54
+     - -1.46 to -3.72
+   * - Fall-spacing error, rms (points)
+     - 0.14 to 0.70
+     - 0.66 to 2.35
+   * - Gain after trim (dB)
+     - 4.47 to 4.98
+     - 3.44 to 5.26
+   * - Untrimmed widths (%)
+     - 28.23 to 32.89
+     - 28.23 to 32.88
 
-The codes found at 1.5 GHz hold at 0.5 GHz within 0.8 point in every
-sample, inside the 2 point limit. The phases still overlap at the switch
-threshold, as at 1.5 GHz (doc/failures.rst 2.19 and 2.20). The target
-ends with an error, because the clearance row is missed at 0.5 GHz as
-well.
+The codes found at 1.5 GHz hold at 0.5 GHz within 0.85 point in every
+sample, inside the 2 point limit, and every width comes out above 25%. The
+phases still overlap at the switch threshold, by less than at 1.5 GHz
+because the same skew in time is a third as many points (doc/failures.rst
+2.19 and 2.20). The target ends with an error, because the clearance row
+is missed at 0.5 GHz as well.
 
 4. Two-tone record at tt
 ------------------------

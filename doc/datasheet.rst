@@ -145,8 +145,9 @@ one point of duty is the shortest time (6.7 ps).
    25% at this supply and temperature.
 4. Retune clk2x to the wanted LO. The codes are kept, but the widening of
    each pulse grows a little as the LO slows, so the widths move with fLO.
-   After a search at 1.5 GHz they come out about 0.2 to 0.8 point above 25%
-   at 0.5 GHz (25.24 to 25.80% over ten mismatch samples at slow_cold).
+   After a search at 1.5 GHz they come out about 0.1 to 0.9 point above 25%
+   at 0.5 GHz (25.10 to 25.85% over ten mismatch samples at slow_cold,
+   doc/crossings.rst section 3).
 5. Calibrate again, by pulsing rst_n, after a change of supply or
    temperature that moves the widths by more than one step.
 
