@@ -171,9 +171,10 @@ targets below write the datasheet's curves and tables:
 
 ## 6. Simulation cost
 
-The whole circuit has 32 PSP transistors in the drawn core (Magic's 324
-fingers merged back into the schematic's devices), 212 in the phase
-generator and 105 in the detector. The benches drive each output of the
+The whole circuit has 32 PSP transistors in the drawn core (Magic's 336
+fingers merged back into one device for each stage, where the schematic
+splits each LO driver stage into two to five parallel instances against
+length mismatch), 212 in the phase generator and 105 in the detector. The benches drive each output of the
 logic from its bridge through 2 kOhm, the output resistance of the kit
 buffer cell that the placed logic would drive it with (doc/failures.rst
 4.7, 4.9). Every deck that a row reads runs at ngspice's
