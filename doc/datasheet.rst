@@ -176,7 +176,7 @@ leave (agreement_widest_gain).
 
 .. results: written by tools/results_tables.py
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit da8fc0e (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 82c1ae6 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 .. list-table::
    :header-rows: 1
@@ -190,72 +190,72 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - Status
    * - gain (Voltage gain per path, 50 ohm source EMF to baseband, fLO 1.5 GHz, extracted core)
      - at least 3
-     - 4.20
+     - 4.15
      - dB
      - fast_hot, 1.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - gain_lo_range (Voltage gain per path at the low end of the LO range, fLO 0.5 GHz)
      - at least 3
-     - 4.83
+     - 4.80
      - dB
      - fast_hot, 0.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - function_typical (Whole circuit calibrates itself and mixes at fLO 1.0 GHz)
      - at least 3
-     - 4.81
+     - 5.02
      - dB
      - tt, 1 GHz
      - schematic, extracted core
      - met on the schematic
    * - bandwidth (Baseband -3 dB bandwidth, from the I/Q envelope time constant)
      - at least 14, at most 28
-     - 15.9
+     - 15.8
      - MHz
      - slow_cold, 0.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - harmonic_2flo (Response at 2fLO below the fundamental)
      - at least 25
-     - 29.49
+     - 29.52
      - dB
      - tt, 0.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - power (Supply power at fLO 1.5 GHz after calibration)
      - at most 12
-     - 8.77
+     - 8.98
      - mW
      - tt, 1.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - trim_accuracy (Every LO pulse width within 25% +-2 points after trim, worst phase)
      - at most 2
-     - 1.22
+     - 1.28
      - points
-     - slow_cold, 1.5 GHz, sample 6
+     - slow_cold, 1.5 GHz, sample 10
      - schematic, extracted core
      - met on the schematic
    * - trim_untrimmed (Untrimmed pulse-width error, worst phase, printed)
      - no limit
-     - 2.73
+     - 5.88
      - points
      - slow_cold, 1.5 GHz, sample 1
      - schematic, extracted core
      - measured on the schematic (stretch)
    * - trim_step (Largest trim step at fLO 1.5 GHz)
      - at most 1
-     - 0.30
+     - 0.38
      - points
      - fast_hot, 1.5 GHz
      - schematic, extracted core
      - met on the schematic
    * - trim_range (Trim range minus untrimmed spread, worst phase)
      - at least 0
-     - -0.22
+     - -0.08
      - points
-     - slow_cold, 1.5 GHz, sample 6
+     - slow_cold, 0.5 GHz, sample 7
      - schematic, extracted core
      - missed on the schematic
    * - calcheck (Short typical run, one comparator decision per phase, decisions right)
@@ -283,12 +283,12 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - at most 0.5
      - 0.10
      - dB
-     - fast_hot, 1.5 GHz
+     - tt, 1.5 GHz
      - model and transistors
      - met on the schematic
    * - noise_figure (Noise figure at fLO 1 GHz, model estimate from on-state .noise with harmonic folding)
      - at most 8
-     - 2.14
+     - 2.15
      - dB
      - slow_cold, 1 GHz
      - model
@@ -337,28 +337,28 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - met
    * - gain_mismatch (Gain per path over 1,000 draws of trim, fall-edge and detector mismatch after the search, worst draw, model)
      - at least 3
-     - 3.65
+     - 3.67
      - dB
      - fast_hot, 1.5 GHz
      - model
      - met on the schematic
    * - width_error (Largest width error after the search over 1,000 draws of trim, fall-edge and detector mismatch, model)
      - at most 2
-     - 1.52
+     - 1.38
      - points
      - slow_cold, 1.5 GHz
      - model
      - met on the schematic
    * - trim_clearance (Gap between neighbouring phases at the switch threshold after trim, worst of the mismatch set)
      - at least 0
-     - -3.36
+     - -3.72
      - points
-     - slow_cold, 1.5 GHz, sample 6
+     - slow_cold, 1.5 GHz, sample 9
      - schematic, extracted core
      - missed on the schematic
    * - trim_gain (Gain per path after the search, worst of the mismatch set, tone at fLO + 1 MHz, extracted core)
      - at least 3
-     - 3.78
+     - 3.44
      - dB
      - slow_cold, 1.5 GHz, sample 6
      - schematic, extracted core
@@ -377,16 +377,23 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - tt, 1.5 GHz
      - schematic, extracted core
      - missed on the schematic
+   * - divider_clock_ramp_start (Divider started by clk2x ramping up from a rail after power-up, four phases in order)
+     - at least 1
+     - 1
+     -  
+     - tt, 1.5 GHz
+     - schematic, extracted core
+     - met on the schematic
    * - agreement_widest_gain (Gain per path on transistors at the widest codes that the model's mismatch draws allow)
      - at least 3
-     - 3.32
+     - 3.29
      - dB
      - fast_hot, 1.5 GHz
      - model and transistors
      - met on the schematic
    * - core_gain (Voltage gain per path of the extracted core and baseband, LO phases from the testbench, fLO 1.5 GHz)
      - at least 3
-     - 3.38
+     - 3.28
      - dB
      - fast_hot, 1.5 GHz
      - extracted layout
@@ -397,16 +404,15 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
 5. Curves
 ---------
 
-The curves come from ``tools/datasheet_plots.py``. Gain and bandwidth
-against fLO are the mixer rows of the sign-off run named in section 4 (0.5
-and 1.5 GHz at every corner and 1.0 GHz at tt, no mismatch, extracted
-core). The widths against code come from the sweep bench at each corner at
-1.5 GHz, with every phase held at each code (fast_hot from the sign-off run,
-tt and slow_cold from ``signoff sim`` of the same bench on commit 73b4da6,
-whose sweep bench and circuits are those of the sign-off run). The
-calibration sequence is the trim bench at tt and 1.5 GHz, run with
-``signoff sim`` on commit 73b4da6, which adds the trace outputs to the
-bench. It finds codes 12, 10, 11 and 10, and done rises at 111 ns.
+The curves come from ``tools/datasheet_plots.py``, run by ``make
+datasheet-plots``. Gain and bandwidth against fLO are the mixer rows of the
+sign-off run named in section 4 (0.5 and 1.5 GHz at every corner and 1.0
+GHz at tt, no mismatch, extracted core). The widths against code come from
+the sweep bench at each corner at 1.5 GHz, with every phase held at each
+code (fast_hot from the sign-off run, tt and slow_cold from ``signoff sim``
+of the same bench on commit 82c1ae6). The calibration sequence is the trim
+bench at tt and 1.5 GHz, run with ``signoff sim`` on the same commit. It
+finds codes 13, 10, 12 and 11, and done rises at 117 ns.
 
 .. image:: plots/gain_bandwidth.png
 

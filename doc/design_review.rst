@@ -447,16 +447,20 @@ still open, with their rows in signoff/pending.
        to 0.62 to 0.82 point (2.27).
      - trim_range, trim_step, core_gain, gain
 
-The figures below are from the clean-clone sign-off run of commit da8fc0e.
+The figures below are from the clean-clone sign-off run of commit 82c1ae6.
 For E1, the trim bench's gain after the search over the ten slow_cold
-samples is 3.78 to 5.25 dB, with fall-spacing errors of 1.0 to 2.1 points
-rms, I/Q phase errors of -4.2 to +6.0 degrees and the image 15.8 to 29.3
-dB below the signal, and the model's worst draw of gain_mismatch is 3.65 dB
-at fast_hot. For E2, the agreement bench puts the model within 0.08, 0.002
-and 0.10 dB of the transistors at tt, slow_cold and fast_hot, and the
-widest codes of the draws give 3.32 dB on the transistors at fast_hot. For
-E3, the range margin is -0.22 points at 1.5 GHz, and code 0 leaves phase 3
-of sample 6 at 24.83%, where the trim bench's search raises cal_error. For
-E5, the logic bench passes its 90 cases with releases from -2 ns to +2 ns
-of a clock edge, and the flow's slack is 0.236 ns at slow and 0.075 ns at
-fast.
+samples is 3.44 to 5.26 dB, with fall-spacing errors of 0.66 to 2.35 points
+rms and I/Q phase errors of -4.4 to +8.0 degrees, and the model's worst
+draw of gain_mismatch is 3.67 dB at fast_hot. For E2, the agreement bench
+puts the model within 0.10 dB of the transistors at every corner, and the
+widest codes of the draws give 3.29 dB on the transistors at fast_hot. For
+E3 and E7, the range margin at slow_cold is 0.81 to 4.20 points at 1.5 GHz
+and -0.08 to +0.75 at 0.5 GHz, every code-0 width clears 25% by at least
+1.4 points, no trim sample raises cal_error, the step at fast_hot is at
+most 0.38 point, and core_gain is 3.28 dB at fast_hot. For E4, the divider
+leaves its four latch states and a start with the clock ramping from a rail
+in order at every corner, and level starts give 0, 1 and 4 of 4 at tt,
+slow_cold and fast_hot. For E5, the logic bench passes its 90 cases with
+releases from -2 ns to +2 ns of a clock edge, and the flow's slack is 0.236
+ns at slow and 0.075 ns at fast. For E6, the clearance after trim is -1.46
+to -3.72 points over the ten slow_cold samples.

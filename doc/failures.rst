@@ -739,15 +739,15 @@ another bench is given.
    that does not grow at low fLO, and this cell gives neither.
 
    With variant A the step at slow_cold and 1.5 GHz is 0.62 to 0.82 point
-   (mean 0.67, largest 1.22 times the mean, ``sweep``, run
-   lead_sweep_sc), and code 0 gives 30.8 to 31.1% and code 15 gives 20.5
-   to 21.2% without mismatch. At fast_hot the step is 0.28 to 0.37 point
-   (mean 0.33, run fb_sweep_fh with the stretch at code 3, which does not
-   change the step). The trim bench at slow_cold (run lead_trim_sc, ten
-   samples) gives a width error of 0.25 to 1.28 points after the search,
-   an untrimmed error of 5.9 to 7.9 points, a gain of 3.44 to 5.26 dB and
-   a clearance of -1.46 to -3.72 points, and no sample raises cal_error.
-   The mixer at tt and 1.5 GHz draws 8.98 mW (run lead_mixer_tt).
+   (mean 0.67, largest 1.22 times the mean, ``sweep``, run lead_sweep_sc),
+   and code 0 gives 30.8 to 31.1% and code 15 gives 20.5 to 21.2% without
+   mismatch. At fast_hot the largest step is 0.38 point and the mean 0.33
+   (clean-clone sign-off run of commit 82c1ae6). The trim bench at
+   slow_cold (run lead_trim_sc, ten samples) gives a width error of 0.25 to
+   1.28 points after the search, an untrimmed error of 5.9 to 7.9 points, a
+   gain of 3.44 to 5.26 dB and a clearance of -1.46 to -3.72 points, and no
+   sample raises cal_error. The mixer at tt and 1.5 GHz draws 8.98 mW (run
+   lead_mixer_tt).
 
 2.28 Status of 2.14, 2.17, 2.19 and 2.20
    The LO driver of 1.9 passes ph pulses down to about 12 to 15% at

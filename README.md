@@ -42,39 +42,40 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/results_tables.py -->
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit da8fc0e (.ci/run, 2026-12-21, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 82c1ae6 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
 
 | Row | Limit | Figure | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
-| gain | at least 3 | 4.20 | dB | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
-| gain_lo_range | at least 3 | 4.83 | dB | fast_hot, 0.5 GHz | schematic, extracted core | met on the schematic |
-| function_typical | at least 3 | 4.81 | dB | tt, 1 GHz | schematic, extracted core | met on the schematic |
-| bandwidth | at least 14, at most 28 | 15.9 | MHz | slow_cold, 0.5 GHz | schematic, extracted core | met on the schematic |
-| harmonic_2flo | at least 25 | 29.49 | dB | tt, 0.5 GHz | schematic, extracted core | met on the schematic |
-| power | at most 12 | 8.77 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
-| trim_accuracy | at most 2 | 1.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
-| trim_untrimmed | no limit | 2.73 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
-| trim_step | at most 1 | 0.30 | points | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
-| trim_range | at least 0 | -0.22 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
+| gain | at least 3 | 4.15 | dB | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
+| gain_lo_range | at least 3 | 4.80 | dB | fast_hot, 0.5 GHz | schematic, extracted core | met on the schematic |
+| function_typical | at least 3 | 5.02 | dB | tt, 1 GHz | schematic, extracted core | met on the schematic |
+| bandwidth | at least 14, at most 28 | 15.8 | MHz | slow_cold, 0.5 GHz | schematic, extracted core | met on the schematic |
+| harmonic_2flo | at least 25 | 29.52 | dB | tt, 0.5 GHz | schematic, extracted core | met on the schematic |
+| power | at most 12 | 8.98 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_accuracy | at most 2 | 1.28 | points | slow_cold, 1.5 GHz, sample 10 | schematic, extracted core | met on the schematic |
+| trim_untrimmed | no limit | 5.88 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
+| trim_step | at most 1 | 0.38 | points | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_range | at least 0 | -0.08 | points | slow_cold, 0.5 GHz, sample 7 | schematic, extracted core | missed on the schematic |
 | calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | comparator_offset | at most 4 | 3.05 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
 | cal_time | at most 5 | 0.090 | us | tt, 1.5 GHz | model | met on the schematic |
-| model_agreement | at most 0.5 | 0.10 | dB | fast_hot, 1.5 GHz | model and transistors | met on the schematic |
-| noise_figure | at most 8 | 2.14 | dB | slow_cold, 1 GHz | model | met on the schematic (stretch) |
+| model_agreement | at most 0.5 | 0.10 | dB | tt, 1.5 GHz | model and transistors | met on the schematic |
+| noise_figure | at most 8 | 2.15 | dB | slow_cold, 1 GHz | model | met on the schematic (stretch) |
 | iip3 | at least 0 | 7.7 | dBm | fast_hot, 1.5 GHz | model | met on the schematic (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
 | flow_violations | at most 0 | 0 |  | tt | logic | met |
 | flow_slack_slow | at least 0 | 0.236 | ns | tt | logic | met |
 | flow_slack_fast | at least 0 | 0.075 | ns | tt | logic | met |
-| gain_mismatch | at least 3 | 3.65 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
-| width_error | at most 2 | 1.52 | points | slow_cold, 1.5 GHz | model | met on the schematic |
-| trim_clearance | at least 0 | -3.36 | points | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | missed on the schematic |
-| trim_gain | at least 3 | 3.78 | dB | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
+| gain_mismatch | at least 3 | 3.67 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
+| width_error | at most 2 | 1.38 | points | slow_cold, 1.5 GHz | model | met on the schematic |
+| trim_clearance | at least 0 | -3.72 | points | slow_cold, 1.5 GHz, sample 9 | schematic, extracted core | missed on the schematic |
+| trim_gain | at least 3 | 3.44 | dB | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
 | divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
 | divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, extracted core | missed on the schematic |
-| agreement_widest_gain | at least 3 | 3.32 | dB | fast_hot, 1.5 GHz | model and transistors | met on the schematic |
-| core_gain | at least 3 | 3.38 | dB | fast_hot, 1.5 GHz | extracted layout | met |
+| divider_clock_ramp_start | at least 1 | 1 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| agreement_widest_gain | at least 3 | 3.29 | dB | fast_hot, 1.5 GHz | model and transistors | met on the schematic |
+| core_gain | at least 3 | 3.28 | dB | fast_hot, 1.5 GHz | extracted layout | met |
 
 <!-- end of results -->
 
@@ -183,44 +184,38 @@ default reltol of 1e-3 with gear integration.
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
 give it. The figures are the wall times of the runs in the clean-clone run
-of commit da8fc0e, where eight runs shared the eight cores, so a run's wall
+of commit 82c1ae6, where eight runs shared the eight cores, so a run's wall
 time is close to its CPU time. The flow runs on two cores.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
-| mixer | 190 ns, 260 ns where the 2fLO row reads it | 298 to 542 (mean 410) | 7 | 80 min |
-| trim | 164 ns | 266 to 294 (mean 279) | 10 | 50 min |
-| calcheck | 51 ns | 103 | 1, and once more for its fault | 30 min |
-| sweep | 16 × 8 ns | 206 | 1 | 30 min |
-| range | 2 × 8 ns | 20 to 26 (mean 23) | 20 | 30 min |
-| offset | 84 ns | 12 to 20 (mean 14) | 90 | 30 min |
-| divider_start | 8 × 5 ns | 27 to 38 | 3 | 30 min |
-| model | block runs | 122 to 131 at 1.5 GHz, 40 to 45 at 1.0 GHz | 6, and three more for its fault | 20 min |
-| agreement | block runs and a 76 ns tone run, two at fast_hot | 119 to 131, 349 at fast_hot | 3 | 30 min |
-| logic | Verilator and Icarus | 7 | 1, and once more for its fault | 30 min |
-| flow | stock OpenROAD flow | 82 (wall, two cores) | 1 | 20 min |
-| core_tone | 73 ns | 81 to 92 (extracted) | 3, and the layout fault's LVS | 30 min |
+| mixer | 190 ns, 260 ns where the 2fLO row reads it | 322 to 606 (mean 465) | 7 | 80 min |
+| trim | 164 ns | 288 to 310 (mean 296) | 10 | 50 min |
+| calcheck | 51 ns | 122 | 1, and once more for its fault | 30 min |
+| sweep | 16 × 8 ns | 224 | 1 | 30 min |
+| range | 2 × 8 ns | 21 to 29 (mean 25) | 20 | 30 min |
+| offset | 84 ns | 12 to 21 (mean 14) | 90 | 30 min |
+| divider_start | 10 starts of 5 to 8 ns | 40 to 57 | 3 | 30 min |
+| model | block runs | 143 to 162 at 1.5 GHz, 39 to 50 at 1.0 GHz | 6, and three more for its fault | 20 min |
+| agreement | block runs and a 76 ns tone run, two at fast_hot | 143 to 147, 388 at fast_hot | 3 | 30 min |
+| logic | Verilator and Icarus | 6 | 1, and once more for its fault | 30 min |
+| flow | stock OpenROAD flow | 102 (wall, two cores) | 1 | 20 min |
+| core_tone | 73 ns | 87 to 110 (extracted) | 3, and the layout fault's LVS | 30 min |
 
 Every PSP device costs about the same at each time point, and the matrix
 load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
 tt). The reset and the search take 118 ns of every mixer and trim run. The
-clean-clone run took 1,645 s of wall time on eight cores (27 minutes):
-about 52 s to build and test, 1,317 s for the rows of piestack, whose runs
-add up to about 9,000 s, then 276 s for its three faults, with the core's
-configuration running beside them. The run of commit 7abbc2a, whose benches
-differ only in how the agreement bench reads its gain, took 1,917 s, and
-its mixer runs 479 to 778 s each, so the machine alone moves a run by a
-third. Against the run of
-commit 61678f3 (61 minutes), the mixer runs that no 2fLO row reads stop
-70 ns sooner, while the trim runs are 40 ns longer, and the agreement
-bench, the model's seeded block runs and a third fault were added. Most of
-the drop comes from the machine, though: the offset bench, which did not
-change, took 14 s a run here against 38 s in that run, and the benches that
-did not change took between a third and a half of their time there.
-Against the budgets of architecture section 6, every bench's budget is met
-except divider_start (60 CPU-seconds in all against 96). The run is within
-the 60-minute goal and near the 30-minute aim, and doc/failures.rst 4.8
-gives the cuts made so far.
+clean-clone run took 1,796 s of wall time on eight cores (30 minutes):
+about 57 s to build and test, 1,433 s for the rows of piestack, then 306 s
+for its three faults, with the core's configuration running beside them.
+Against the run of commit da8fc0e (1,645 s), the whole-circuit runs are
+about 13% slower, as the mixer runs (mean 465 s against 410 s) show,
+and the divider_start bench runs two more starts. The device count of the
+whole-circuit runs did not change, so part of the difference is the
+machine's. Against the budgets of architecture section 6, every bench's
+budget is met except divider_start (146 CPU-seconds in all against 96). The
+run is within the 60-minute goal and at the 30-minute aim, and
+doc/failures.rst 4.8 gives the cuts made so far.
 
 ## 7. Open items
 
