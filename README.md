@@ -230,7 +230,9 @@ switch threshold after trim, because mismatch along the trail path skews
 the falling edges of the four phases (2.19 to 2.23). Ending every pulse
 from a shared window cut that skew to 0.35 point rms at fast_hot, but no
 variant fitted its ramp delays into a quarter period at slow_cold and
-1.5 GHz (2.24 to 2.26). The divider does not leave a start with both sides
+1.5 GHz (2.24 to 2.26). The repair that remains is a falling edge under its
+own calibration, with a spacing detector that reuses the averagers and the
+comparator, which is not built yet. The divider does not leave a start with both sides
 of a latch level while the clock runs (5.1), and the search then raises
 cal_error in place of done. A divider with pull-down writers starts from
 every state (5.2), but no phase stage tried could end its pulses on that
