@@ -761,6 +761,30 @@ another bench is given.
    reaches the skew target where its timing fits, but no variant fitted
    the ramp delays into a quarter period at slow_cold and 1.5 GHz (2.26).
 
+2.29 Clearance budget after trim (open)
+   After the search the gap from phase k to phase k+1 at the switch
+   threshold is 25 points less the threshold width of phase k+1, plus the
+   spacing error e_k of their falling edges. The threshold width is the 50%
+   width plus its two edges above the threshold, 0.14 to 0.49 point at
+   slow_cold (2.20). The search leaves the 50% width a uniform fraction of
+   a step below its target, so with the step of 2.27 (mean 0.67 point) and
+   a comparator offset of 3.1 mV rms (0.29 point) the trimmed widths spread
+   by about 0.34 point rms around the target less half a step. The worst of
+   40 values in ten samples lies about 2.2 sigma from the mean. The trim
+   accuracy row then needs the target at least 23 + 0.33 + 2.2 x 0.34 =
+   24.1%, and the clearance row needs 25 - (target - 0.33 + threshold
+   widening) - 2.2 x sqrt(0.34^2 + sigma_e^2) at or above 0. With the
+   target at 24.1% this leaves 1.23 points less the threshold widening for
+   2.2 sigma of the gap, so the spacing error may reach about 0.36 point rms
+   where the widening is 0.14 point and almost nothing where it is 0.49
+   point. A slicer that reads the conduction window does not help, because
+   the accuracy row judges the 50% width. Both rows can hold together only
+   with the falling edges calibrated to about 0.3 point rms, below the 0.65
+   point that retiming aims at, and the present phase stages give 0.66 to
+   2.35 points rms in the trim samples (clean-clone sign-off run of commit
+   82c1ae6). No reference below VDD/4 was tried, because by this budget it
+   trades the clearance row for the accuracy row point for point.
+
 3. Detector
 -----------
 
