@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MERGED  := $(BUILD)/extracted/piestack_core_merged.spice
 
 .PHONY: all setup cosim layout layout-png extract typical test pytest signoff \
-        crossings trim-0g5 two-tone datasheet-plots results clean
+        crossings trim-0g5 two-tone power-extracted datasheet-plots results clean
 
 all: cosim layout extract
 
@@ -119,6 +119,14 @@ two-tone: setup all
 	signoff sim signoff/piestack.toml two_tone --corner tt --at flo=1.5e9 \
 	    --out $(BUILD)/two-tone
 
+# Mixer bench at tt and 1.5 GHz on the core's extraction as drawn, one
+# device per finger. The merged netlist of the sign-off runs under-reads the
+# drain charge of the fingers, so the results tables take the power row from
+# this run.
+power-extracted: setup all
+	signoff sim signoff/piestack.toml mixer --corner tt --at flo=1.5e9 \
+	    -D core_netlist=piestack_core --out $(BUILD)/power-extracted
+
 # ---------------------------------------------------------------- datasheet
 # Curves and results tables from the last sign-off run. The sweep at tt and
 # slow_cold and the trim bench at tt are run here, since sign-off runs the
@@ -139,13 +147,19 @@ datasheet-plots: setup all
 	    --sweep fast_hot=$(SIGNOFF_RUN)/sweep/fast_hot_$(POINT) \
 	    --trim $(PLOT_RUNS)/trim/spec/trim/tt_$(POINT) --out doc/plots
 
-# RUN_NAME names the sign-off run in the tables, for example
-# make results RUN_NAME="the clean-clone sign-off run of commit abc1234"
+# RUN_NAME names the sign-off run in the tables and POWER_RUN the run of
+# make power-extracted that gives the power row, for example
+# make results RUN_NAME="the clean-clone sign-off run of commit abc1234" \
+#     POWER_RUN="make power-extracted at commit abc1234"
+POWER_FOLDER := $(BUILD)/power-extracted/spec
+
 results:
 	test -n "$(RUN_NAME)" || { echo "give RUN_NAME"; exit 1; }
+	test -n "$(POWER_RUN)" || { echo "give POWER_RUN"; exit 1; }
 	$(PYTHON) tools/results_tables.py "$(RUN_NAME)" \
 	    --config signoff/piestack.toml --folder $(SIGNOFF_RUN) \
-	    --config signoff/piestack_core.toml --folder $(CORE_RUN)
+	    --config signoff/piestack_core.toml --folder $(CORE_RUN) \
+	    --power $(POWER_FOLDER) --power-run "$(POWER_RUN)"
 
 clean:
 	rm -rf $(BUILD)

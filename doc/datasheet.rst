@@ -58,7 +58,8 @@ The top level ``piestack`` has the ports below.
    * - bb0 .. bb3
      - out
      - 0 V DC
-     - Baseband node of each path
+     - Baseband node of each path; gain and bandwidth hold with 0.5 pF on
+       each node and no resistive load
    * - clk2x
      - in
      - 0 to VDD
@@ -156,12 +157,16 @@ one point of duty is the shortest time (6.7 ps).
 
 Gain is per path, from the EMF of the 50 ohm source to the halved
 difference of opposite baseband nodes, with a tone at fLO + 1 MHz of -30
-dBm available, and the differential I/Q gain is 6.02 dB higher. Bandwidth
+dBm available, and the differential I/Q gain is 6.02 dB higher. Gain and
+bandwidth hold with 0.5 pF on each baseband node and no resistive load:
+more capacitance lowers the bandwidth, and a resistive load lowers the
+gain. Bandwidth
 is 1/(2 pi tau) of the I/Q envelope settling after the tone starts. The
 2fLO figure is the per-path even mode for a tone at 2fLO + 10 MHz, fitted
 at 10 MHz over a whole cycle. The Source column says whether a figure comes
 from the model, from the schematic, or from the schematic blocks with the
-drawn core extracted. Rows that are missed or not built yet are listed in
+drawn core extracted, either as drawn or with the fingers of each device
+merged back into one. Rows that are missed or not built yet are listed in
 signoff/pending with their reasons.
 
 The trim bench keeps the same tone on the input through the search, and

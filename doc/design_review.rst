@@ -356,9 +356,10 @@ Review of the second landing
 After the corners, the drawn core, the model and the logic landed, the
 netlists, the decks that rows read, the search, the model and the failure
 notes were read once more against the specification. E1 to E5 come from that
-reading, and E6 and E7 from the failure notes. The table gives each finding
-with its fix and the run, row or test that covers it now. E4 and E6 are
-still open, with their rows in signoff/pending.
+reading, E6 and E7 from the failure notes, and E8 from a run of the mixer
+bench on the core's extraction as drawn. The table gives each finding with
+its fix and the run, row or test that covers it now. E4 and E6 are still
+open, with their rows in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +447,13 @@ still open, with their rows in signoff/pending.
        the core is drawn again, and the trim step at slow_cold is raised
        to 0.62 to 0.82 point (2.27).
      - trim_range, trim_step, core_gain, gain
+   * - E8
+     - The power row was read on the merged core netlist, which under-reads
+       supply power against the extraction it is made from.
+     - minor
+     - The results tables take the power row from make power-extracted, on
+       the extraction as drawn.
+     - power; tests/test_results_tables.py
 
 The figures below are from the clean-clone sign-off run of commit 82c1ae6.
 For E1, the trim bench's gain after the search over the ten slow_cold

@@ -7,9 +7,15 @@
 Each document holds one block between the two marker comments below. Rows
 and figures come from spec/table.md and spec/values.csv of each
 configuration's run folder, and the rows' benches from the configurations.
+A row with no limit has no worse side, so it gets the largest figure of
+values.csv and its place. The whole-circuit runs take the core's
+extraction with its fingers merged, which under-reads the supply power, so
+the power row comes from the spec folder of make power-extracted, the mixer
+bench on the extraction as drawn.
 """
 
 import argparse
+import csv
 import re
 import sys
 import tomllib
@@ -22,6 +28,9 @@ SCHEMATIC_ONLY = {"offset"}
 SOURCES = {"model": "model", "agreement": "model and transistors", "logic": "logic",
            "flow": "logic"}
 PLACE = re.compile(r"^(\w+) flo=([0-9.eE+]+)(.*)$")
+POWER = "power"
+MERGED = "schematic, merged extracted core"
+DRAWN = "schematic, extracted core"
 
 
 # ---------------------------------------------------------------- inputs
@@ -45,6 +54,26 @@ def table_rows(folder):
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
             for line in lines[2:]]
+
+
+def largest(folder, name):
+    """(value, place) of the largest figure of one row in spec/values.csv."""
+    with open(Path(folder, "values.csv"), newline="") as stream:
+        records = [record for record in csv.DictReader(stream) if record["row"] == name]
+    if not records:
+        raise SystemExit(f"{folder}: values.csv has no figure of row {name}")
+    record = max(records, key=lambda record: float(record["value"]))
+    return record["value"], record["where"]
+
+
+def power_row(config, folder):
+    """The power row of a run on the core's extraction as drawn, as a table row."""
+    specs, _ = specs_of(config)
+    about = specs[POWER].get("about", POWER)
+    rows = [row for row in table_rows(folder) if row["Row"] == about]
+    if len(rows) != 1:
+        raise SystemExit(f"{folder}: table.md needs one row {about!r}")
+    return rows[0]
 
 
 # ---------------------------------------------------------------- formatting
@@ -75,12 +104,13 @@ def source(spec, kind):
         return "extracted layout"
     if bench in SCHEMATIC_ONLY:
         return "schematic"
-    return "schematic, extracted core"
+    return MERGED
 
 
-def summary(configs, folders):
-    """(name, about, limit, figure, unit, where, source, status) for every row."""
-    rows = []
+def summary(configs, folders, power_folder):
+    """(name, about, limit, figure, unit, where, source, status) for every row,
+    and the power figure of the merged netlist that the drawn one replaced."""
+    rows, merged_power = [], None
     for config, folder in zip(configs, folders):
         specs, kind = specs_of(config)
         by_about = {spec.get("about", name): spec | {"name": name} for name, spec in specs.items()}
@@ -88,27 +118,43 @@ def summary(configs, folders):
             spec = by_about.get(row["Row"])
             if spec is None:
                 raise SystemExit(f"{folder}: row {row['Row']!r} is in no [[spec]] of {config}")
-            rows.append((spec["name"], row["Row"], row["Limit"], rounded(row["Worst"], row["Unit"]),
-                         row["Unit"], place(row["Where"]), source(spec, kind), row["Status"]))
-    return rows
+            origin = source(spec, kind)
+            figure, where = row["Worst"], row["Where"]
+            if "min" not in spec and "max" not in spec:
+                figure, where = largest(folder, spec["name"])
+            if spec["name"] == POWER and origin == MERGED:
+                merged_power = rounded(figure, row["Unit"])
+                row = power_row(config, power_folder)
+                figure, where, origin = row["Worst"], row["Where"], DRAWN
+            rows.append((spec["name"], row["Row"], row["Limit"], rounded(figure, row["Unit"]),
+                         row["Unit"], place(where), origin, row["Status"]))
+    if merged_power is None:
+        raise SystemExit(f"no whole-circuit row {POWER} in {', '.join(folders)}")
+    return rows, merged_power
 
 
 # ---------------------------------------------------------------- blocks
 HEADER = ("Row", "Limit", "Figure", "Unit", "Worst at", "Source", "Status")
 
 
-def markdown(rows, run_name):
-    lines = [f"<!-- {BEGIN} -->", "",
-             f"The table gives each row at its worst point in {run_name}.", "",
+def introduction(run_name, power_run, merged_power):
+    return (f"The table gives each row at its worst point in {run_name}, and a row with no "
+            f"limit at its largest figure. The source {MERGED!r} is the core's extraction with "
+            f"the fingers of each device merged back into one. It reads the supply power low, so "
+            f"the power row is from {power_run}, on the extraction as drawn, one device per "
+            f"finger; the merged netlist gave {merged_power} mW there.")
+
+
+def markdown(rows, run_name, power_run, merged_power):
+    lines = [f"<!-- {BEGIN} -->", "", introduction(run_name, power_run, merged_power), "",
              "| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
     for name, _, limit, figure, unit, where, origin, status in rows:
         lines.append(f"| {name} | {limit} | {figure} | {unit} | {where} | {origin} | {status} |")
     return "\n".join(lines + ["", f"<!-- {END} -->"])
 
 
-def restructured(rows, run_name):
-    lines = [f".. {BEGIN}", "",
-             f"The table gives each row at its worst point in {run_name}.", "",
+def restructured(rows, run_name, power_run, merged_power):
+    lines = [f".. {BEGIN}", "", introduction(run_name, power_run, merged_power), "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(HEADER))
     for name, about, limit, figure, unit, where, origin, status in rows:
@@ -134,15 +180,19 @@ def main(argv=None):
     parser.add_argument("--config", action="append", required=True,
                         help="configuration of a run folder, in the order of --folder")
     parser.add_argument("--folder", action="append", required=True, help="spec folder of a sign-off run")
+    parser.add_argument("--power", required=True,
+                        help="spec folder of make power-extracted, the mixer bench on the drawn extraction")
+    parser.add_argument("--power-run", required=True, help="words that name the power run")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     arguments = parser.parse_args(argv)
     if len(arguments.config) != len(arguments.folder):
         parser.error("give one --config for each --folder")
 
-    rows = summary(arguments.config, arguments.folder)
-    replace_block(arguments.readme, BEGIN, END, markdown(rows, arguments.run_name))
-    replace_block(arguments.datasheet, BEGIN, END, restructured(rows, arguments.run_name))
+    rows, merged_power = summary(arguments.config, arguments.folder, arguments.power)
+    words = (arguments.run_name, arguments.power_run, merged_power)
+    replace_block(arguments.readme, BEGIN, END, markdown(rows, *words))
+    replace_block(arguments.datasheet, BEGIN, END, restructured(rows, *words))
     return 0
 
 

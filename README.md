@@ -33,8 +33,10 @@ with a quarter of the supply.
 ## 2. Results
 
 Gain is per path, from the EMF of the 50 Ω source to the halved difference of
-opposite baseband nodes, with a tone at fLO + 1 MHz of -30 dBm available. The
-differential I/Q gain is 6.02 dB higher and is printed beside it as
+opposite baseband nodes, with a tone at fLO + 1 MHz of -30 dBm available.
+Gain and bandwidth hold with 0.5 pF on each baseband node and no resistive
+load: more capacitance lowers the bandwidth, and a resistive load lowers the
+gain. The differential I/Q gain is 6.02 dB higher and is printed beside it as
 gain_iq_db. Bandwidth is 1/(2πτ), where τ is the time constant of the I/Q
 envelope settling after the tone starts. The 2fLO figure compares the
 per-path fundamental with the per-path even mode ((bb0 + bb2) - (bb1 +
@@ -89,7 +91,7 @@ placed logic would drive them with.
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | rf | in | 0 V DC | RF input from a 50 Ω source, DC path through the switches |
-| bb0 .. bb3 | out | 0 V DC | Baseband node of each path |
+| bb0 .. bb3 | out | 0 V DC | Baseband node of each path; gain and bandwidth hold with 0.5 pF on each node and no resistive load |
 | clk2x | in | 0 to VDD | Clock at 2fLO (1 to 3 GHz), 50% duty |
 | trim0 .. trim15 | in | 0 to VDD | Four 4-bit codes, phase k on trim[4k+3:4k]; code 0 is the widest pulse, 15 the narrowest |
 | sel0, sel1 | in | 0 to VDD | Phase routed to the comparator |
@@ -158,8 +160,9 @@ sign-off configuration in signoff/, whole:
     make test
 
 `.ci/run` builds from source and runs `make test`, then prints
-signoff/pending and the wall time. Three longer runs stay outside CI, and
-their results, failures too, are kept in doc/crossings.rst. The last two
+signoff/pending and the wall time. Four longer runs stay outside CI. The
+results of the first three, failures too, are kept in doc/crossings.rst,
+and the fourth gives the power row of the results tables. The last two
 targets below write the datasheet's curves and tables:
 
 | Target | What it runs |
@@ -167,25 +170,34 @@ targets below write the datasheet's curves and tables:
 | `make crossings` | range, divider_start, offset and core_tone once at slow and cold, fast and hot at 1.08 V, and passives against transistors (ss with bcs, ff with wcs) |
 | `make trim-0g5` | the trim set at slow_cold, ten samples, with the LO retuned to 0.5 GHz after the search at 1.5 GHz |
 | `make two-tone` | one transistor two-tone record at tt and 1.5 GHz, tones at fLO + 3 and + 5 MHz of -20 dBm each over 500 ns, beside the model's IIP3 for the same tones |
+| `make power-extracted` | the mixer bench once at tt and 1.5 GHz on the core's extraction as drawn, one device per finger, for the supply power |
 | `make datasheet-plots` | the datasheet's curves from the last sign-off run, with the sweep at tt and slow_cold and the trim bench at tt run again |
-| `make results RUN_NAME=...` | the results tables of the README and the datasheet from the last sign-off run |
+| `make results RUN_NAME=... POWER_RUN=...` | the results tables of the README and the datasheet from the last sign-off run and the last power-extracted run |
 
 ## 6. Simulation cost
 
 The whole circuit has 32 PSP transistors in the drawn core (Magic's 336
 fingers merged back into one device for each stage, where the schematic
 splits each LO driver stage into two to five parallel instances against
-length mismatch), 212 in the phase generator and 105 in the detector. The benches drive each output of the
-logic from its bridge through 2 kOhm, the output resistance of the kit
-buffer cell that the placed logic would drive it with (doc/failures.rst
-4.7, 4.9). Every deck that a row reads runs at ngspice's
-default reltol of 1e-3 with gear integration.
+length mismatch), 212 in the phase generator and 105 in the detector. The
+merged netlist under-reads the supply power against the extraction that it
+is made from: at tt and 1.5 GHz the mixer bench gives 8.98 mW on it
+(clean-clone sign-off run of commit 82c1ae6) and 10.02 mW on the extraction
+as drawn, one device per finger (`make power-extracted` of 2026-12-22 on
+the circuits of commit 2158c3f), so the results tables take the power row
+from the latter. The benches drive each output of the logic from its
+bridge through 2 kOhm, the output resistance of the kit buffer cell that
+the placed logic would drive it with (doc/failures.rst 4.7, 4.9). Every
+deck that a row reads runs at ngspice's default reltol of 1e-3 with gear
+integration.
 
 The table gives the cost of one run of each bench, one thread a run, with
 the time limit that signoff/piestack.toml and signoff/piestack_core.toml
 give it. The figures are the wall times of the runs in the clean-clone run
 of commit 82c1ae6, where eight runs shared the eight cores, so a run's wall
-time is close to its CPU time. The flow runs on two cores.
+time is close to its CPU time. The flow runs on two cores. The run of
+`make power-extracted` is outside CI and ran alone, and its figure is the
+user time that `time` gave.
 
 | Bench | Simulated | CPU-s of one run | Runs in CI | Time limit |
 |---|---|---|---|---|
@@ -201,6 +213,7 @@ time is close to its CPU time. The flow runs on two cores.
 | logic | Verilator and Icarus | 6 | 1, and once more for its fault | 30 min |
 | flow | stock OpenROAD flow | 102 (wall, two cores) | 1 | 20 min |
 | core_tone | 73 ns | 87 to 110 (extracted) | 3, and the layout fault's LVS | 30 min |
+| mixer on the extraction as drawn (`make power-extracted`) | 260 ns | 1,959 (run of 2026-12-22) | 0 | 80 min |
 
 Every PSP device costs about the same at each time point, and the matrix
 load takes 90% of a run (ngspice's rusage on 50 ns of the trim bench at
@@ -221,14 +234,19 @@ doc/failures.rst 4.8 gives the cuts made so far.
 
 signoff/pending lists every row that is not met, with its figure and
 reason. `.ci/run` prints it. Three measured rows are open, each after three
-or more recorded attempts. The trim range is met at 1.5 GHz, where the
-lighter LO driver of the core now passes the narrow pulses of code 15, but
-at 0.5 GHz code 15 leaves one phase of one sample just above 25%, because
-the step varies widely under mismatch at slow_cold and the widening grows at
-low fLO (doc/failures.rst 2.17 and 2.27). Neighbouring phases overlap at the
-switch threshold after trim, because mismatch along the trail path skews
-the falling edges of the four phases (2.19 to 2.23). Ending every pulse
-from a shared window cut that skew to 0.35 point rms at fast_hot, but no
+or more recorded attempts. The trim range is met at 1.5 GHz, but at
+0.5 GHz code 15 leaves one phase of one sample just above 25%, because the
+step varies widely under mismatch at slow_cold and the widening grows at
+low fLO (doc/failures.rst 2.17 and 2.27). At slow_cold under mismatch the
+top codes can also leave the narrowest phase with no lo pulse at all (seen
+failing at code 15 at 1.5 GHz), because the LO driver of the core passes
+only ph pulses above about 12 to 15% there (1.9, 2.27) and the spread of
+the step takes the narrowest phase below that. The search never selects
+those codes, because it ends at the first code that reads narrow, and a
+phase that loses its pulse reads narrow many codes earlier. Neighbouring
+phases overlap at the switch threshold after trim, because mismatch along
+the trail path skews the falling edges of the four phases (2.19 to 2.23).
+Ending every pulse from a shared window cut that skew to 0.35 point rms at fast_hot, but no
 variant fitted its ramp delays into a quarter period at slow_cold and
 1.5 GHz (2.24 to 2.26). The repair that remains is a falling edge under its
 own calibration, with a spacing detector that reuses the averagers and the
