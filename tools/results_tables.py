@@ -139,10 +139,11 @@ HEADER = ("Row", "Limit", "Figure", "Unit", "Worst at", "Source", "Status")
 
 def introduction(run_name, power_run, merged_power):
     return (f"The table gives each row at its worst point in {run_name}, and a row with no "
-            f"limit at its largest figure. The source {MERGED!r} is the core's extraction with "
-            f"the fingers of each device merged back into one. It reads the supply power low, so "
-            f"the power row is from {power_run}, on the extraction as drawn, one device per "
-            f"finger; the merged netlist gave {merged_power} mW there.")
+            f"limit at its largest figure. The source {MERGED!r} is the schematic blocks around "
+            f"the core's extraction with the fingers of each device merged back into one. That "
+            f"netlist reads the supply power low, so the power row is from {power_run}, on the "
+            f"extraction as drawn, one device per finger; the merged netlist gave {merged_power} "
+            f"mW there.")
 
 
 def markdown(rows, run_name, power_run, merged_power):
