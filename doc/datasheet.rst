@@ -181,7 +181,7 @@ leave (agreement_widest_gain).
 
 .. results: written by tools/results_tables.py
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit 82c1ae6 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 5bfdce4 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core), and a row with no limit at its largest figure. The source 'schematic, merged extracted core' is the schematic blocks around the core's extraction with the fingers of each device merged back into one. That netlist reads the supply power low, so the power row is from the run of make power-extracted of 2026-12-22 on the circuits of commit 2158c3f, on the extraction as drawn, one device per finger; the merged netlist gave 8.98 mW there.
 
 .. list-table::
    :header-rows: 1
@@ -198,39 +198,39 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - 4.15
      - dB
      - fast_hot, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - gain_lo_range (Voltage gain per path at the low end of the LO range, fLO 0.5 GHz)
      - at least 3
      - 4.80
      - dB
      - fast_hot, 0.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - function_typical (Whole circuit calibrates itself and mixes at fLO 1.0 GHz)
      - at least 3
      - 5.02
      - dB
      - tt, 1 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - bandwidth (Baseband -3 dB bandwidth, from the I/Q envelope time constant)
      - at least 14, at most 28
      - 15.8
      - MHz
      - slow_cold, 0.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - harmonic_2flo (Response at 2fLO below the fundamental)
      - at least 25
      - 29.52
      - dB
      - tt, 0.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - power (Supply power at fLO 1.5 GHz after calibration)
      - at most 12
-     - 8.98
+     - 10.02
      - mW
      - tt, 1.5 GHz
      - schematic, extracted core
@@ -240,35 +240,35 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - 1.28
      - points
      - slow_cold, 1.5 GHz, sample 10
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - trim_untrimmed (Untrimmed pulse-width error, worst phase, printed)
      - no limit
-     - 5.88
+     - 7.88
      - points
-     - slow_cold, 1.5 GHz, sample 1
-     - schematic, extracted core
+     - slow_cold, 1.5 GHz, sample 6
+     - schematic, merged extracted core
      - measured on the schematic (stretch)
    * - trim_step (Largest trim step at fLO 1.5 GHz)
      - at most 1
      - 0.38
      - points
      - fast_hot, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - trim_range (Trim range minus untrimmed spread, worst phase)
      - at least 0
      - -0.08
      - points
      - slow_cold, 0.5 GHz, sample 7
-     - schematic, extracted core
+     - schematic, merged extracted core
      - missed on the schematic
    * - calcheck (Short typical run, one comparator decision per phase, decisions right)
      - at least 4
      - 4
      -  
      - tt, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - comparator_offset (Detector comparator input offset sigma, untrimmed, schematic mismatch)
      - at most 4
@@ -359,35 +359,35 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
      - -3.72
      - points
      - slow_cold, 1.5 GHz, sample 9
-     - schematic, extracted core
+     - schematic, merged extracted core
      - missed on the schematic
    * - trim_gain (Gain per path after the search, worst of the mismatch set, tone at fLO + 1 MHz, extracted core)
      - at least 3
      - 3.44
      - dB
      - slow_cold, 1.5 GHz, sample 6
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - divider_start (Divider started from each of its four latch states, four phases in order)
      - at least 4
      - 4
      -  
      - tt, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - divider_level_start (Divider started with both sides of a latch level, four phases in order)
      - at least 4
      - 0
      -  
      - tt, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - missed on the schematic
    * - divider_clock_ramp_start (Divider started by clk2x ramping up from a rail after power-up, four phases in order)
      - at least 1
      - 1
      -  
      - tt, 1.5 GHz
-     - schematic, extracted core
+     - schematic, merged extracted core
      - met on the schematic
    * - agreement_widest_gain (Gain per path on transistors at the widest codes that the model's mismatch draws allow)
      - at least 3

@@ -44,21 +44,21 @@ bb3))/4 for a tone at 2fLO + 10 MHz, fitted at 10 MHz over a whole cycle.
 
 <!-- results: written by tools/results_tables.py -->
 
-The table gives each row at its worst point in the clean-clone sign-off run of commit 82c1ae6 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core).
+The table gives each row at its worst point in the clean-clone sign-off run of commit 5bfdce4 (.ci/run, 2026-12-22, SIGNOFF OPEN for piestack and SIGNOFF PASS for piestack_core), and a row with no limit at its largest figure. The source 'schematic, merged extracted core' is the schematic blocks around the core's extraction with the fingers of each device merged back into one. That netlist reads the supply power low, so the power row is from the run of make power-extracted of 2026-12-22 on the circuits of commit 2158c3f, on the extraction as drawn, one device per finger; the merged netlist gave 8.98 mW there.
 
 | Row | Limit | Figure | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
-| gain | at least 3 | 4.15 | dB | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
-| gain_lo_range | at least 3 | 4.80 | dB | fast_hot, 0.5 GHz | schematic, extracted core | met on the schematic |
-| function_typical | at least 3 | 5.02 | dB | tt, 1 GHz | schematic, extracted core | met on the schematic |
-| bandwidth | at least 14, at most 28 | 15.8 | MHz | slow_cold, 0.5 GHz | schematic, extracted core | met on the schematic |
-| harmonic_2flo | at least 25 | 29.52 | dB | tt, 0.5 GHz | schematic, extracted core | met on the schematic |
-| power | at most 12 | 8.98 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
-| trim_accuracy | at most 2 | 1.28 | points | slow_cold, 1.5 GHz, sample 10 | schematic, extracted core | met on the schematic |
-| trim_untrimmed | no limit | 5.88 | points | slow_cold, 1.5 GHz, sample 1 | schematic, extracted core | measured on the schematic (stretch) |
-| trim_step | at most 1 | 0.38 | points | fast_hot, 1.5 GHz | schematic, extracted core | met on the schematic |
-| trim_range | at least 0 | -0.08 | points | slow_cold, 0.5 GHz, sample 7 | schematic, extracted core | missed on the schematic |
-| calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| gain | at least 3 | 4.15 | dB | fast_hot, 1.5 GHz | schematic, merged extracted core | met on the schematic |
+| gain_lo_range | at least 3 | 4.80 | dB | fast_hot, 0.5 GHz | schematic, merged extracted core | met on the schematic |
+| function_typical | at least 3 | 5.02 | dB | tt, 1 GHz | schematic, merged extracted core | met on the schematic |
+| bandwidth | at least 14, at most 28 | 15.8 | MHz | slow_cold, 0.5 GHz | schematic, merged extracted core | met on the schematic |
+| harmonic_2flo | at least 25 | 29.52 | dB | tt, 0.5 GHz | schematic, merged extracted core | met on the schematic |
+| power | at most 12 | 10.02 | mW | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_accuracy | at most 2 | 1.28 | points | slow_cold, 1.5 GHz, sample 10 | schematic, merged extracted core | met on the schematic |
+| trim_untrimmed | no limit | 7.88 | points | slow_cold, 1.5 GHz, sample 6 | schematic, merged extracted core | measured on the schematic (stretch) |
+| trim_step | at most 1 | 0.38 | points | fast_hot, 1.5 GHz | schematic, merged extracted core | met on the schematic |
+| trim_range | at least 0 | -0.08 | points | slow_cold, 0.5 GHz, sample 7 | schematic, merged extracted core | missed on the schematic |
+| calcheck | at least 4 | 4 |  | tt, 1.5 GHz | schematic, merged extracted core | met on the schematic |
 | comparator_offset | at most 4 | 3.05 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
 | cal_time | at most 5 | 0.090 | us | tt, 1.5 GHz | model | met on the schematic |
 | model_agreement | at most 0.5 | 0.10 | dB | tt, 1.5 GHz | model and transistors | met on the schematic |
@@ -71,11 +71,11 @@ The table gives each row at its worst point in the clean-clone sign-off run of c
 | flow_slack_fast | at least 0 | 0.075 | ns | tt | logic | met |
 | gain_mismatch | at least 3 | 3.67 | dB | fast_hot, 1.5 GHz | model | met on the schematic |
 | width_error | at most 2 | 1.38 | points | slow_cold, 1.5 GHz | model | met on the schematic |
-| trim_clearance | at least 0 | -3.72 | points | slow_cold, 1.5 GHz, sample 9 | schematic, extracted core | missed on the schematic |
-| trim_gain | at least 3 | 3.44 | dB | slow_cold, 1.5 GHz, sample 6 | schematic, extracted core | met on the schematic |
-| divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
-| divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, extracted core | missed on the schematic |
-| divider_clock_ramp_start | at least 1 | 1 |  | tt, 1.5 GHz | schematic, extracted core | met on the schematic |
+| trim_clearance | at least 0 | -3.72 | points | slow_cold, 1.5 GHz, sample 9 | schematic, merged extracted core | missed on the schematic |
+| trim_gain | at least 3 | 3.44 | dB | slow_cold, 1.5 GHz, sample 6 | schematic, merged extracted core | met on the schematic |
+| divider_start | at least 4 | 4 |  | tt, 1.5 GHz | schematic, merged extracted core | met on the schematic |
+| divider_level_start | at least 4 | 0 |  | tt, 1.5 GHz | schematic, merged extracted core | missed on the schematic |
+| divider_clock_ramp_start | at least 1 | 1 |  | tt, 1.5 GHz | schematic, merged extracted core | met on the schematic |
 | agreement_widest_gain | at least 3 | 3.29 | dB | fast_hot, 1.5 GHz | model and transistors | met on the schematic |
 | core_gain | at least 3 | 3.28 | dB | fast_hot, 1.5 GHz | extracted layout | met |
 
@@ -228,7 +228,12 @@ whole-circuit runs did not change, so part of the difference is the
 machine's. Against the budgets of architecture section 6, every bench's
 budget is met except divider_start (146 CPU-seconds in all against 96). The
 run is within the 60-minute goal and at the 30-minute aim, and
-doc/failures.rst 4.8 gives the cuts made so far.
+doc/failures.rst 4.8 gives the cuts made so far. The clean-clone run of
+commit 5bfdce4, on the same circuits and with the same figures, took 3,341
+s of wall time, with each mixer run taking 724 to 1,260 s and each trim run
+576 to 697 s, about twice the times of the table, so a run's cost here
+varies with the machine by up to a factor of two. Every time limit still
+holds twice the longer of the two times.
 
 ## 7. Open items
 
