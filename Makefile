@@ -121,8 +121,8 @@ two-tone: setup all
 
 # Mixer bench at tt and 1.5 GHz on the core's extraction as drawn, one
 # device per finger. The merged netlist of the sign-off runs under-reads the
-# drain charge of the fingers, so the results tables take the power row from
-# this run.
+# supply power against it (README section 6), so the results tables take the
+# power row from this run.
 power-extracted: setup all
 	signoff sim signoff/piestack.toml mixer --corner tt --at flo=1.5e9 \
 	    -D core_netlist=piestack_core --out $(BUILD)/power-extracted

@@ -75,30 +75,28 @@ def run(tmp_path):
     return config, signoff, power
 
 
-def by_name(rows):
-    return {row[0]: row for row in rows}
+def summarised(run):
+    """Rows of the written run folders by name, and the merged power figure."""
+    config, signoff, power = run
+    rows, merged = results_tables.summary([config], [signoff], power)
+    return {row[0]: row for row in rows}, merged
 
 
 def test_row_without_limit_takes_its_largest_figure_and_place(run):
-    config, signoff, power = run
-    rows, _ = results_tables.summary([config], [signoff], power)
-    row = by_name(rows)["trim_untrimmed"]
+    row = summarised(run)[0]["trim_untrimmed"]
     assert row[3] == "7.93"
     assert row[5] == "slow_cold, 1.5 GHz, sample 2"
 
 
 def test_rows_with_a_limit_keep_their_worst_figure(run):
-    config, signoff, power = run
-    rows, _ = results_tables.summary([config], [signoff], power)
-    row = by_name(rows)["gain"]
+    row = summarised(run)[0]["gain"]
     assert row[3] == "4.15"
     assert row[6] == results_tables.MERGED
 
 
 def test_power_row_comes_from_the_drawn_extraction(run):
-    config, signoff, power = run
-    rows, merged = results_tables.summary([config], [signoff], power)
-    row = by_name(rows)["power"]
+    rows, merged = summarised(run)
+    row = rows["power"]
     assert row[3] == "10.04"
     assert row[5] == "tt, 1.5 GHz"
     assert row[6] == results_tables.DRAWN

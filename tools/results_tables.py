@@ -66,10 +66,8 @@ def largest(folder, name):
     return record["value"], record["where"]
 
 
-def power_row(config, folder):
+def power_row(folder, about):
     """The power row of a run on the core's extraction as drawn, as a table row."""
-    specs, _ = specs_of(config)
-    about = specs[POWER].get("about", POWER)
     rows = [row for row in table_rows(folder) if row["Row"] == about]
     if len(rows) != 1:
         raise SystemExit(f"{folder}: table.md needs one row {about!r}")
@@ -124,7 +122,7 @@ def summary(configs, folders, power_folder):
                 figure, where = largest(folder, spec["name"])
             if spec["name"] == POWER and origin == MERGED:
                 merged_power = rounded(figure, row["Unit"])
-                row = power_row(config, power_folder)
+                row = power_row(power_folder, row["Row"])
                 figure, where, origin = row["Worst"], row["Where"], DRAWN
             rows.append((spec["name"], row["Row"], row["Limit"], rounded(figure, row["Unit"]),
                          row["Unit"], place(where), origin, row["Status"]))
